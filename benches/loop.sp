@@ -39,11 +39,6 @@ RINJ INJS INJ 100
 VTM TMS 0 0
 RTM TMS TM 100
 
-* reset-held input level
-* the reset switch sets IN = S at every wake and C1 holds that charge through a
-* record; this DC-only path stands for it in the operating point, and is open
-* above 1 kHz
-LHOLD IN XFB.S 1e6
 
 .control
 set wr_singlescale
