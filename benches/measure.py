@@ -55,14 +55,14 @@ def ac_figures(freq, zmag, f_mid=5e6, f_read=20e6):
     mid_db = _log_interp(freq, zdb, f_mid)
     read_db = _log_interp(freq, zdb, f_read)
 
-    # bandwidth: last fall through mid - 3 dB above f_mid
+    # bandwidth: first fall through mid - 3 dB above f_mid
     above = freq >= f_mid
     f_up, z_up = freq[above], zdb[above]
     limit = mid_db - 3.0
     crossings = np.nonzero((z_up[:-1] >= limit) & (z_up[1:] < limit))[0]
     if len(crossings) == 0:
         raise MeasureError("response never falls 3 dB below mid-band")
-    k = crossings[-1]
+    k = crossings[0]
     fraction = (z_up[k] - limit) / (z_up[k] - z_up[k + 1])
     bw = 10 ** (math.log10(f_up[k]) + fraction * (math.log10(f_up[k + 1]) - math.log10(f_up[k])))
 
@@ -90,14 +90,14 @@ def loop_gain(tv, ti):
 
 
 def phase_margin(freq, gain):
-    """Phase margin in degrees at the last unity crossing of a negative-feedback loop gain."""
+    """Phase margin in degrees at the first unity crossing of a negative-feedback loop gain."""
     freq = np.asarray(freq, float)
     gain = np.asarray(gain, complex)
     magnitude = np.abs(gain)
     crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if len(crossings) == 0:
         raise MeasureError("loop gain never crosses unity")
-    k = crossings[-1]
+    k = crossings[0]
     phase = np.unwrap(np.angle(gain))
     fraction = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
     phase_at = phase[k] + fraction * (phase[k + 1] - phase[k])

@@ -43,6 +43,19 @@ def test_ac_figures_no_rolloff_fails():
         measure.ac_figures(freq, np.full(freq.shape, 1e5))
 
 
+def test_ac_figures_first_crossing_of_a_dip():
+    # a notch at 40 MHz dips below -3 dB; the response recovers before the 150 MHz roll-off
+    freq = np.logspace(5, 9, 4001)
+    s = 2j * np.pi * freq
+    notch = 2 * np.pi * 40e6
+    dip = (s ** 2 + 0.1 * notch * s + notch ** 2) / (s ** 2 + 0.5 * notch * s + notch ** 2)
+    z = 200e3 * dip / (1 + s / (2 * np.pi * 150e6))
+    recovered = 20 * np.log10(abs(z[np.argmin(abs(freq - 60e6))]) / 200e3)
+    assert recovered > -3
+    figures = measure.ac_figures(freq, np.abs(z))
+    assert 25 < figures["bw_mhz"] < 40
+
+
 def test_value_at_interpolates_and_refuses_outside():
     freq = np.logspace(6, 8, 21)
     density = 1e-13 * freq / 1e6
@@ -65,6 +78,20 @@ def test_phase_margin_two_poles():
     expected = 180 - math.degrees(math.atan(crossing / 1e6) + math.atan(crossing / 100e6))
     assert measure.phase_margin(freq, gain) == pytest.approx(expected, abs=0.5)
     assert 45 < expected < 60
+
+
+def test_phase_margin_first_of_two_crossings():
+    # gain crosses unity near 10 MHz, rises above it through a resonance, and falls again
+    freq = np.logspace(4, 10, 6001)
+    s = 2j * np.pi * freq
+    resonance = 2 * np.pi * 100e6
+    bump = resonance ** 2 / (s ** 2 + 0.05 * resonance * s + resonance ** 2)
+    gain = 10 / (1 + s / (2 * np.pi * 1e6)) * bump
+    magnitude = np.abs(gain)
+    first = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    assert len(first) >= 2
+    expected = 180 - math.degrees(math.atan(freq[first[0]] / 1e6))
+    assert measure.phase_margin(freq, gain) == pytest.approx(expected, abs=1.0)
 
 
 def test_phase_margin_refuses_positive_feedback_and_low_gain():
