@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 
-.PHONY: all sizing channel test signoff check clean
+.PHONY: all sizing channel test signoff check crossings clean
 all: rtl sizing
 
 include rtl/build.mk
@@ -17,6 +17,18 @@ sizing:
 channel: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) doc/plot_channel.py build/signoff/channel.sim.channel/spec/channel/tt/channel.dat doc/channel_tt.png
+
+# shortest benches at the crossings of the ranges, outside CI
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := ac headroom
+
+crossings: rtl
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		for corner in $(CROSSING_CORNERS); do \
+			$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
+		done; \
+	done | tee build/crossings/crossings.log
 
 test: all
 	$(PYTHON) -m pytest tests -q

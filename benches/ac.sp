@@ -20,12 +20,27 @@ RTM TMS TM 100
 
 
 .control
+let vhigh = @VDD[dc]
+
+* input level held by M5, awake
 op
+let in_offset_mv = 1e3 * (v(xch.xtia.xfb.s) - v(in))
+print in_offset_mv
+
+* element attached
 ac dec 40 1e5 1e9
 set wr_singlescale
 set wr_vecnames
 let zre = real(v(out))
 let zim = imag(v(out))
 wrdata ac.dat zre zim
+
+* element removed, dummy element switched in
+alter CEL 1e-18
+alter @VTM[dc] = vhigh
+ac dec 40 1e5 1e9
+let zre = real(v(out))
+let zim = imag(v(out))
+wrdata ac_test.dat zre zim
 .endc
 .end

@@ -157,3 +157,31 @@ def tone(time, values, frequency, start, stop, points=4096):
     samples = np.interp(grid, time, values)
     samples = samples - samples.mean()
     return complex(2.0 / points * np.sum(samples * np.exp(-2j * math.pi * frequency * grid)))
+
+
+def edge(time, values, level, rising=True, after=None):
+    """Time of the first crossing of level in the given direction, after an optional time."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if rising:
+        found = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    else:
+        found = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    if after is not None:
+        found = found[time[found + 1] > after]
+    if len(found) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge through {level:g}")
+    k = found[0]
+    return float(time[k] + (level - values[k]) / (values[k + 1] - values[k]) * (time[k + 1] - time[k]))
+
+
+def drift(time, values, start, stop):
+    """Largest departure of a waveform over [start, stop] from its value at start, with its sign."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g}..{stop:g} s outside the record")
+    reference = float(np.interp(start, time, values))
+    inside = (time >= start) & (time <= stop)
+    departure = np.append(values[inside], np.interp(stop, time, values)) - reference
+    return float(departure[np.argmax(np.abs(departure))])

@@ -14,6 +14,9 @@ TEST_DUTY = 0.6
 # cap_cmim 1.8 um x 1.8 um at typical: 1.5 fF/um^2 area, 40 aF/um perimeter
 INJECTOR_NOMINAL = 1.5e-15 * 1.8 * 1.8 + 0.04e-15 * 4 * 1.8
 SIGNAL_PEAK = 0.02
+# drift of S is read from 0.2 us after the reset switch opens, over 5 us
+RELEASE_SETTLED = 0.2e-6
+RELEASE_WINDOW = 5e-6
 
 
 def report(name, value):
@@ -34,8 +37,8 @@ def rising_edge(time, values, level):
     return time[k] + (level - values[k]) / (values[k + 1] - values[k]) * (time[k + 1] - time[k])
 
 
-def ac_transimpedance(folder):
-    data = measure.read_table(os.path.join(folder, "ac.dat"), ["frequency", "zre", "zim"])
+def ac_transimpedance(folder, name="ac.dat"):
+    data = measure.read_table(os.path.join(folder, name), ["frequency", "zre", "zim"])
     return data["frequency"], np.hypot(data["zre"], data["zim"])
 
 
@@ -43,6 +46,12 @@ def post_ac(folder):
     freq, zmag = ac_transimpedance(folder)
     for name, value in measure.ac_figures(freq, zmag).items():
         report(name, value)
+
+    # test mode: element removed, dummy element on IN
+    freq, zmag = ac_transimpedance(folder, "ac_test.dat")
+    figures = measure.ac_figures(freq, zmag)
+    report("peaking_test_db", figures["peaking_db"])
+    report("bw_test_mhz", figures["bw_mhz"])
 
 
 def post_noise(folder):
@@ -108,6 +117,27 @@ def post_channel(folder):
     report("zt_echo_kohm", abs(out) / abs(inp) / 1e3)
 
 
+def post_psrr(folder):
+    data = measure.read_table(os.path.join(folder, "psrr.dat"), ["frequency", "zre", "zim", "sre", "sim"])
+    transimpedance = measure.value_at(data["frequency"], np.hypot(data["zre"], data["zim"]), ECHO_FREQUENCY)
+    supply = measure.value_at(data["frequency"], np.hypot(data["sre"], data["sim"]), ECHO_FREQUENCY)
+    report("supply_out_db", 20 * math.log10(supply))
+    # input-referred: amperes per volt of supply, printed in nA/mV
+    report("supply_na_per_mv", supply / transimpedance * 1e6)
+
+
+def post_release(folder):
+    data = measure.read_table(os.path.join(folder, "release.dat"), ["time", "supply", "reset", "test_mode", "source_m1"])
+    time = data["time"]
+    half = float(np.median(data["supply"])) / 2
+    wake = measure.edge(time, data["test_mode"], half, rising=True)
+    release = measure.edge(time, data["reset"], half, rising=False, after=wake)
+    mode_end = measure.edge(time, data["test_mode"], half, rising=False, after=wake)
+    report("mode_lead_ns", (release - mode_end) * 1e9)
+    start = release + RELEASE_SETTLED
+    report("s_drift_mv", measure.drift(time, data["source_m1"], start, start + RELEASE_WINDOW) * 1e3)
+
+
 def post_testread(folder):
     freq, zmag = ac_transimpedance(folder)
     reference = measure.value_at(freq, zmag, ECHO_FREQUENCY)
@@ -130,6 +160,8 @@ BENCHES = {
     "headroom": post_headroom,
     "channel": post_channel,
     "testread": post_testread,
+    "psrr": post_psrr,
+    "release": post_release,
 }
 
 

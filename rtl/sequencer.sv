@@ -166,7 +166,9 @@ module sequencer #(
             M5_RST    <= (state_next == SLEEP) || (state_next == WAKE);
             INJ       <= ((state_next == BURST) || (state_next == FINISH))
                          && (phase_next < PHASE_HIGH);
-            TEST_MODE <= (state_next == WAKE)
+            // Drop TEST_MODE one clock before M5_RST, so that the dummy
+            // switch's turn-off charge lands while IN is still tied to S
+            TEST_MODE <= ((state_next == WAKE) && (count_next != '0))
                          || ((state_next != SLEEP) && TEST_EN);
         end
     end

@@ -178,3 +178,72 @@ def test_rising_edge_not_falling():
     time = np.linspace(0, 1, 101)
     values = np.where((time > 0.2) & (time < 0.6), 1.0, 0.0)
     assert post.rising_edge(time, values, 0.5) == pytest.approx(0.205, abs=0.006)
+
+
+def test_edge_direction_and_after():
+    time = np.linspace(0, 1, 1001)
+    pulse = np.where((time > 0.2) & (time < 0.6), 1.0, 0.0)
+    assert measure.edge(time, pulse, 0.5, rising=True) == pytest.approx(0.2005, abs=0.0005)
+    assert measure.edge(time, pulse, 0.5, rising=False) == pytest.approx(0.5995, abs=0.0005)
+    with pytest.raises(measure.MeasureError):
+        measure.edge(time, pulse, 0.5, rising=True, after=0.3)
+
+
+def test_drift_keeps_sign_and_largest_departure():
+    time = np.linspace(0, 10e-6, 10001)
+    falling = 0.4 - 2e-3 * time / 10e-6
+    assert measure.drift(time, falling, 1e-6, 6e-6) == pytest.approx(-1e-3, rel=1e-3)
+    bump = 0.4 + 3e-3 * np.exp(-((time - 3e-6) / 0.2e-6) ** 2)
+    assert measure.drift(time, bump, 1e-6, 6e-6) == pytest.approx(3e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.drift(time, falling, 6e-6, 12e-6)
+
+
+def test_post_psrr_ratio_at_20_mhz(tmp_path):
+    # OUT = 150 kOhm per ampere and 0.3 V per volt of supply: 2 uA/V, printed as 2 nA/mV
+    freq = np.logspace(6, 8, 41)
+    rows = "\n".join(f"{f:g} 150000 0 0 0.3" for f in freq)
+    (tmp_path / "psrr.dat").write_text(" frequency zre zim sre sim\n" + rows + "\n")
+    lines = run_post("psrr", tmp_path)
+    assert lines["supply_na_per_mv"] == pytest.approx(2.0, rel=1e-3)
+    (tmp_path / "psrr.dat").write_text(" frequency zre zim sre\n" + "1e6 1 0 1\n" * 3)
+    with pytest.raises(SystemExit):
+        run_post("psrr", tmp_path)
+
+
+def test_post_release_lead_and_drift(tmp_path):
+    time = np.linspace(0, 6e-6, 60001)
+    test_mode = np.where((time > 100e-9) & (time < 160e-9), 1.2, 0.0)
+    reset = np.where((time < 170e-9), 1.2, 0.0)
+    source = 0.4 - 2e-3 * np.clip(time - 370e-9, 0, None) / 5e-6
+    table = np.column_stack([time, np.full_like(time, 1.2), reset, test_mode, source])
+    np.savetxt(tmp_path / "release.dat", table, header="time supply reset test_mode source_m1", comments=" ")
+    lines = run_post("release", tmp_path)
+    assert lines["mode_lead_ns"] == pytest.approx(10, abs=0.3)
+    assert lines["s_drift_mv"] == pytest.approx(-2.0, rel=0.01)
+    # test mode ending after the release reads as a negative lead
+    late = np.where((time > 100e-9) & (time < 180e-9), 1.2, 0.0)
+    table[:, 3] = late
+    np.savetxt(tmp_path / "release.dat", table, header="time supply reset test_mode source_m1", comments=" ")
+    assert run_post("release", tmp_path)["mode_lead_ns"] == pytest.approx(-10, abs=0.3)
+
+
+def run_post(bench, folder):
+    """Run a bench's figure extraction on a folder; return its printed figures."""
+    import contextlib
+    import io
+    import os
+    output = io.StringIO()
+    previous = os.environ.get("SIGNOFF_DIR")
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    try:
+        with contextlib.redirect_stdout(output):
+            status = post.main(["post.py", bench])
+    finally:
+        if previous is None:
+            del os.environ["SIGNOFF_DIR"]
+        else:
+            os.environ["SIGNOFF_DIR"] = previous
+    if status != 0:
+        raise SystemExit(status)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.getvalue().splitlines()}
