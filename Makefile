@@ -8,6 +8,7 @@ CONFIG := signoff/channel.toml
 all: rtl sizing
 
 include rtl/build.mk
+include layout/build.mk
 
 # gm/ID, switch and delay tables
 sizing:
