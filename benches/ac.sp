@@ -1,5 +1,7 @@
 ac: transimpedance, bandwidth and peaking
 .include ../cells/channel.spice
+.include ../cells/bias.spice
+.include ../cells/buffer.spice
 .include fixture.inc
 
 XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
