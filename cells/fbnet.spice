@@ -8,13 +8,20 @@
 XM1 RDN G S VSS sg13_lv_nmos w=3u l=1u
 
 * M1 sink
-* 0.3x the 1u/2u bias unit: 3 uA at gm/ID 6 (tables: VDSsat 0.28 V), so its
-* noise current, divided by the current gain, stays near 40 fA/rtHz
-XMK S VBNF VSS VSS sg13_lv_nmos w=0.3u l=2u
+* three 1u/2u units of the VBNF diode at 1 uA each: 3 uA at gm/ID 15,
+* VDSsat 0.15 V (tables), so S keeps its margin down to 0.28 V at ff_hot
+XMK S VBNF VSS VSS sg13_lv_nmos w=3u l=2u ng=3
+
+* filtered rail
+* RD hangs from VDDF: 0.5u x 20u rppd (11 kOhm) into 10 pF puts the corner
+* near 1.6 MHz, so supply ripple at 20 MHz reaches RDN thirteen times weaker
+* and the rail stays capacitive, well below RD, across the band
+XRF VDD VDDF VSS rppd w=0.5u l=20u
+XCF VDDF VSS cap_cmim w=82u l=82u
 
 * drain resistor RD
-* rppd 0.5u x 56u: about 29 kOhm with heads; G*RD sets the transimpedance
-XRD VDD RDN VSS rppd w=0.5u l=56u
+* rppd 0.5u x 40u: about 21 kOhm with heads; G*RD sets the transimpedance
+XRD VDDF RDN VSS rppd w=0.5u l=40u
 
 * feedback capacitors
 * C1 one unit, C2 eleven units: current gain 1 + C2/C1 = 12, matched by construction
@@ -32,10 +39,12 @@ XC2J S VSS cap_cmim w=9.9u l=9.9u
 XC2K S VSS cap_cmim w=9.9u l=9.9u
 
 * pseudo-resistor M5
-* two diode-connected PMOS back to back; 2u/0.13u leaks enough (pA) to hold
-* IN within about 15 mV of S against M2's gate current, still gigaohms
-XM5A MID MID IN IN sg13_lv_pmos w=2u l=0.13u
-XM5B MID MID S S sg13_lv_pmos w=2u l=0.13u
+* two diode-connected NMOS back to back, 10u/8u: 8 Gohm at ss 0 C holds IN
+* within 10 mV of S against M2's gate current, 11 Mohm at ff 85 C keeps its
+* noise near 40 fA/rtHz (pseudo tables). A PMOS pair spreads 1600x or more
+* between those corners and misses one bound or the other at any size.
+XM5A MID MID IN VSS sg13_lv_nmos w=10u l=8u
+XM5B MID MID S VSS sg13_lv_nmos w=10u l=8u
 
 * reset switch
 * complementary, minimum size: charge injection on C1 below 1 mV

@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 
 import numpy as np
 
-from . import cells, kit, mos, switch, table
+from . import cells, kit, mos, pseudo, switch, table
 
 # Cap the pool: each worker runs one single-threaded ngspice
 WORKERS = 3
@@ -15,7 +15,7 @@ WORKERS = 3
 def run_job(kind, arguments):
     """Run one sweep in a worker; return its rows and run time."""
     start = time.monotonic()
-    module = {"mos": mos, "switch": switch, "cells": cells}[kind]
+    module = {"mos": mos, "switch": switch, "pseudo": pseudo, "cells": cells}[kind]
     rows = module.sweep(*arguments)
     return rows, time.monotonic() - start
 
@@ -26,6 +26,9 @@ def describe(kind, arguments):
         return f"{device} {corner} L={length:g}u"
     if kind == "switch":
         return f"switch {arguments[0]}"
+    if kind == "pseudo":
+        corner, device, width = arguments
+        return f"pseudo-resistor {device} W={width:g}u {corner}"
     return " ".join(arguments)
 
 
@@ -34,6 +37,7 @@ def build(workers=WORKERS, output=sys.stdout):
     start = time.monotonic()
     jobs = ([("mos", job) for job in mos.jobs()]
             + [("switch", job) for job in switch.jobs()]
+            + [("pseudo", job) for job in pseudo.jobs()]
             + [("cells", job) for job in cells.jobs()])
     results = {}
     failures = []
@@ -76,6 +80,13 @@ def write_tables(results, output):
         path = kit.TABLES / f"switch_{corner}.csv"
         table.write(path, "switch", switch.COLUMNS, results[("switch", (corner,))],
                     describe_corner(corner) + switch.NOTES)
+        print(f"wrote {path}", file=output)
+    # Write one pseudo-resistor table per corner
+    for corner in kit.CORNERS:
+        sweeps = {arguments: rows for (kind, arguments), rows in results.items() if kind == "pseudo"}
+        path = kit.TABLES / f"pseudo_{corner}.csv"
+        table.write(path, "pseudo", pseudo.COLUMNS, pseudo.merge(sweeps, corner),
+                    describe_corner(corner) + pseudo.NOTES)
         print(f"wrote {path}", file=output)
     # Write one delay table per cell and corner
     for cell in cells.CELLS:

@@ -26,6 +26,7 @@ Named as in `signoff/channel.limits.toml`: `tt` (27 C, 1.20 V), `ss_cold`
 | `nmos_<corner>.csv` | W = 10 um; L = 0.13 to 4 um; VDS 0.3, 0.6 V; VSB 0, 0.4 V; VGS 0.1 to 1.0 V in 10 mV |
 | `pmos_<corner>.csv` | as NMOS, magnitudes; VSD 0.25, 0.3, 0.6 V; VBS 0 |
 | `switch_<corner>.csv` | on-resistance of 1u/0.13u NMOS, PMOS and complementary switches against the node voltage, VDD 1.08, 1.2, 1.32 V |
+| `pseudo_<corner>.csv` | zero-bias resistance of two diode-connected NMOS or PMOS back to back, W 1 to 10 um, L 0.13 to 8 um, common level 0.2 to 0.6 V |
 | `sg13g2_buf_2_<corner>.csv`, `sg13g2_inv_1_<corner>.csv` | 50% delays and 10-90% output slopes into 20, 50, 100, 200 fF, 100 ps input ramp |
 
 MOS columns: `vgs_V`, `id_A`, `id_w_A_per_m`, `gm_id_per_V`, `gm_gds`, `ft_Hz`
