@@ -1,5 +1,6 @@
 # Transimpedance core layout
 import json
+import math
 import os
 import subprocess
 import sys
@@ -13,8 +14,8 @@ DEVICE_FOLDER = "build/gds/tia_devices"
 # The floor plan leaves room for 30% growth of M5, RF, RD and CF, so a size
 # change is an edit of one line here.
 UNIT = 9.9
-CF_SIDE = 40.0
-RF_LENGTH = 40.0
+CF_SIDE = 82.0
+RF_LENGTH = 20.0
 RD_LENGTH = 40.0
 RESISTOR_WIDTH = 0.5
 M5_W, M5_L = 10.0, 8.0
@@ -27,6 +28,11 @@ MS_W, MS_L, MS_NG = 30.0, 0.13, 6
 CINJ_SIDE = 1.8
 CDUMMY_SIDE = 7.7
 GROWTH = 1.3
+
+# CF is drawn as equal units in parallel, because one 82 um plate exceeds the
+# kit's largest MIM device (5625 um2, MIM.g). LVS adds their areas.
+CF_UNITS = 2
+CF_UNIT_SIDE = round(CF_SIDE / math.sqrt(CF_UNITS), 2)
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (36, 0)
@@ -100,7 +106,7 @@ def um(value):
 
 DEVICES = {
     "unit": ["cmim", {"w": um(UNIT), "l": um(UNIT)}],
-    "cf": ["cmim", {"w": um(CF_SIDE), "l": um(CF_SIDE)}],
+    "cf": ["cmim", {"w": um(CF_UNIT_SIDE), "l": um(CF_UNIT_SIDE)}],
     "cinj": ["cmim", {"w": um(CINJ_SIDE), "l": um(CINJ_SIDE)}],
     "cdummy": ["cmim", {"w": um(CDUMMY_SIDE), "l": um(CDUMMY_SIDE)}],
     "rf": ["rppd", {"w": um(RESISTOR_WIDTH), "l": um(RF_LENGTH), "b": 0}],
@@ -575,11 +581,26 @@ def place_injector(cells, frame, rows):
 
 
 def place_passives(cells, frame, rows):
-    # filter capacitor CF, anchored at its right edge, grows to the left and up
-    cf_right = -11.0
-    top.add(gdstk.Reference(cells["cf"], (cf_right - 0.6 - CF_SIDE, 0.6)))
+    # filter capacitor CF, units stacked at the left edge, grows to the left and up
+    # The PCell's top plate reaches almost to the MIM edge on large units, so the
+    # pitch is set by TopMetal1 spacing (1.64 um) and one Metal5 sheet joins the
+    # bottom plates.
     cf_top = boxes(cells["cf"], TM1)[0]
-    cf_top_right = cf_right - 0.6 - CF_SIDE + cf_top[2]
+    cf_right, cf_bottom = -11.0, -3.5
+    cf_pitch = round(max(CF_UNIT_SIDE + 1.2, cf_top[3] - cf_top[1] + 1.64) + 0.005, 2)
+    cf_left = cf_right - 0.6 - CF_UNIT_SIDE
+    for k in range(CF_UNITS):
+        top.add(gdstk.Reference(cells["cf"], (cf_left, cf_bottom + 0.6 + k * cf_pitch)))
+    cf_height = (CF_UNITS - 1) * cf_pitch + CF_UNIT_SIDE + 1.2
+    box(M5, cf_right - CF_UNIT_SIDE - 1.2, cf_bottom, cf_right, cf_bottom + cf_height)
+    cf_top_right = cf_left + cf_top[2]
+
+    # join the top plates (VDDF) across each seam
+    cf_middle = cf_left + CF_UNIT_SIDE / 2
+    for k in range(1, CF_UNITS):
+        below = cf_bottom + 0.6 + (k - 1) * cf_pitch + cf_top[3]
+        above = cf_bottom + 0.6 + k * cf_pitch + cf_top[1]
+        box(TM1, cf_middle - 2.0, below - 0.5, cf_middle + 2.0, above + 0.5)
     box(M5, cf_right, 10.0, -1.5, 12.0)
 
     # RF and RD, standing; VDDF heads at the bottom, tops grow upwards
