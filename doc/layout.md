@@ -1,6 +1,6 @@
 # Layout of the transimpedance core
 
-The drawn cell is `tia` (fbnet, core_amp and injector flattened into one cell), 151.4 um x 116.2 um,
+The drawn cell is `tia` (fbnet, core_amp and injector flattened into one cell), 169.4 um x 118.8 um,
 on SG13G2. `layout/tia.py` places the kit's PCells (`layout/pcells.py` generates them through
 KLayout) and wires them with rectangles and via stacks. You build it with `make layout`, which
 writes `build/gds/tia.gds`.
@@ -27,8 +27,16 @@ the clamps; the PMOS well with M4, the sleep switch MS and the inverter PMOS; th
 M5 (one two-finger cell, S, MID and IN from left to right); and the reset switch. G, the bias
 lines, RST and EN are routed from the left and never cross IN. The dummy element and Cinj sit
 right of the IN exit with their top plates on the IN TopMetal1, and the injector switches and
-their inverter lie further right, away from IN. CF, RF and RD are left of the array, RF and RD
-standing next to CF with their VDDF heads at the bottom.
+their inverter lie further right, away from IN.
+
+CF (82 um x 82 um in the schematic) is drawn as two equal cap_cmim units of 57.98 um x 57.98 um,
+because one 82 um plate exceeds the largest MIM device the kit allows (5625 um², rule MIM.g). LVS
+adds the areas of parallel units, and their sum differs from the schematic by 0.01%. The units are
+stacked in one column at the left edge, the side furthest from IN. Their bottom plates lie on one
+Metal5 sheet that is tied to the ring of the array, and a TopMetal1 bridge joins the top plates
+(VDDF) across the seam. The seam is set by TopMetal1 spacing, since the PCell draws the top plate
+almost to the MIM edge on units this large. RF and RD stand in the channel between CF and the
+array, with their VDDF heads at the bottom.
 
 M2 is drawn as eight fingers of 5 um, the outer two being dummies with gate, source and drain on
 VSS. The sizes of M5, RF, RD and CF are single constants at the top of `layout/tia.py`, and the
@@ -53,23 +61,46 @@ Every port is labelled on metal in the top cell.
 ## Results
 
 The figures come from `signoff run signoff/tia.toml` (KLayout DRC, Magic extraction, netgen LVS)
-on the fbnet with the NMOS pseudo-resistor, the filtered VDDF rail and the 3u/2u sink.
+at commit 868b539, with RF of 0.5 um x 20 um and CF of 82 um x 82 um. The run takes 30 to 40 s.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
 | LVS | 40 devices and 12 ports match |
-| Wiring capacitance, whole cell | 173.8 fF |
-| Wiring capacitance on IN | 20.6 fF |
+| Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
+| Cell area | 20121 um² |
+| Wiring capacitance, whole cell | 189.6 fF |
 
-The IN figure is the sum of the extracted couplings of IN: 14.1 fF to VSS, 3.6 fF to S,
-1.0 fF to the dummy element's plate, 0.6 fF each to D2 and MID, and less than 0.3 fF to any other
-net. About 12 fF of it is on TopMetal1 (the exit, whose edges couple to the Metal5 plates on
-either side of its gap, the stack and the top plates' bridges), and about 8 fF on the Metal3 spine
-with M2's gate bar, M5 and the reset switch. The extraction
-also counts TopMetal1 over Metal5 inside each MIM, so part of the 3.6 fF to S is already in the
-C1 model.
+Wiring capacitance of the sensitive nets, as the sum of each net's extracted couplings:
 
-The zt row fails at every corner, on the extracted netlist (0.13 kOhm at tt) and on the schematic
-alike (0.14 kOhm at tt). In the operating point IN and S agree within 20 uV, but G sits at VDD and
-RDN near 0.2 V, so the fault lies in the bias of this fbnet revision and not in the layout.
+| Net | Extracted name | Wiring capacitance | Largest part |
+|---|---|---|---|
+| IN | IN | 20.6 fF | 14.1 fF to VSS |
+| G | g | 6.0 fF | 2.3 fF to the source of M4 |
+| S | xfb_s | 44.4 fF | 37.4 fF to VSS |
+| RDN | RDN | 7.5 fF | 5.2 fF to VSS |
+| VDDF | xfb_vddf | 25.8 fF | 25.4 fF to VSS |
+
+The IN figure is 14.1 fF to VSS, 3.6 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF each
+to D2 and MID, and less than 0.3 fF to any other net. About 12 fF of it is on TopMetal1 (the exit,
+whose edges couple to the Metal5 plates on either side of its gap, the stack and the top plates'
+bridges), and about 8 fF on the Metal3 spine with M2's gate bar, M5 and the reset switch. The
+extraction also counts TopMetal1 over Metal5 inside each MIM, so part of the 3.6 fF to S is already
+in the C1 model. The S and VDDF figures are small next to C2 (1.6 pF) and CF (10 pF), which lie
+in parallel with them.
+
+The zt row is voided in this run, because `benches/ac.sp` prints the offset of IN from
+`v(xch.xtia.xfb.s)`. That name exists only in the schematic. In the flat extracted netlist the
+node is `xch.xtia.xfb_s`, and signoff renames such probes only below an instance of the extracted
+cell in the deck itself, not inside the channel. With that one probe renamed, the same extracted
+netlist meets the row at every corner:
+
+| Corner | zt at 20 MHz | Offset of IN from S |
+|---|---|---|
+| tt | 182.2 kOhm | 1.24 mV |
+| ss_cold | 185.9 kOhm | 0.04 mV |
+| ss_hot | 151.6 kOhm | 2.21 mV |
+| ff_cold | 169.3 kOhm | 0.02 mV |
+| ff_hot | 199.2 kOhm | 0.42 mV |
+
+The limit is 120 kOhm.
