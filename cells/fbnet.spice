@@ -13,11 +13,13 @@ XM1 RDN G S VSS sg13_lv_nmos w=3u l=1u
 XMK S VBNF VSS VSS sg13_lv_nmos w=3u l=2u ng=3
 
 * filtered rail
-* RD hangs from VDDF: 0.5u x 20u rppd (11 kOhm) into 10 pF puts the corner
+* RD hangs from VDDF: 0.5u x 20u rppd (11 kOhm) into 10 pF (two units, since
+* one plate of 82 um would exceed the kit's largest MIM) puts the corner
 * near 1.6 MHz, so supply ripple at 20 MHz reaches RDN thirteen times weaker
 * and the rail stays capacitive, well below RD, across the band
 XRF VDD VDDF VSS rppd w=0.5u l=20u
-XCF VDDF VSS cap_cmim w=82u l=82u
+XCFA VDDF VSS cap_cmim w=57.98u l=57.98u
+XCFB VDDF VSS cap_cmim w=57.98u l=57.98u
 
 * drain resistor RD
 * rppd 0.5u x 40u: about 21 kOhm with heads; G*RD sets the transimpedance
@@ -50,6 +52,13 @@ XM5B MID MID S VSS sg13_lv_nmos w=10u l=8u
 * complementary, minimum size: charge injection on C1 below 1 mV
 XMRN IN RST S VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRP IN RST_B S VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* M5 midpoint reset
+* MID carries 200 fF of M5 gate and leaks to IN and S through picoamps; left
+* behind at wake, it charges from IN for microseconds and S drifts tens of
+* mV. Tied to S while RST = 1, it starts at its own level.
+XMMN MID RST S VSS sg13_lv_nmos w=0.3u l=0.13u
+XMMP MID RST_B S VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * sleep clamps
 * short channel: off leakage low when awake; G clamp small to spare C_G
