@@ -458,10 +458,12 @@ def place_devices(cells, frame):
     via(s_x, m5_y, M2, M3)
     via(in_x, m5_y, M2, M3)
 
-    # reset switch: NMOS and PMOS in its own well
-    mrn = Mos(cells["n03"], 50.0, row_d)
+    # reset and midpoint switches: the two PMOS share one well between the NMOS
+    mmn = Mos(cells["n03"], 41.8, row_d)
+    mmp = Mos(cells["p03"], 44.0, row_d)
     mrp = Mos(cells["p03"], 45.6, row_d)
-    box(NWELL, 44.9, row_d - 1.0, 48.0, row_d + 1.6)
+    mrn = Mos(cells["n03"], 50.0, row_d)
+    box(NWELL, 43.4, row_d - 1.0, 48.0, row_d + 1.6)
     tap(46.9, row_d - 0.4, 47.6, row_d + 1.0, well=True)
     reset_track, reset_b_track = row_d + 1.8, row_d + 2.5
     in_track, s_track = row_d + 0.15, row_d - 0.55
@@ -481,6 +483,18 @@ def place_devices(cells, frame):
     bar = mrp.gate([0], "top", reach=reset_b_track + 0.15 - (mrp.top + 0.44))
     via((bar[0] + bar[2]) / 2, reset_b_track, M1, M2)
     hwire(M2, inverters["reset"][1], (bar[0] + bar[2]) / 2, reset_b_track)
+
+    # midpoint switch: MID drops straight onto the gate bar of M5, S onto the S track
+    mmn.extend(1, m5.top + 0.3)
+    mmp.extend(0, m5.top + 0.3)
+    for device, index in ((mmn, 0), (mmp, 1)):
+        device.extend(index, s_track - 0.15)
+        device.via(index, s_track)
+    for device, track in ((mmn, reset_track), (mmp, reset_b_track)):
+        bar = device.gate([0], "top", reach=track + 0.15 - (device.top + 0.44))
+        via((bar[0] + bar[2]) / 2, track, M1, M2)
+
+    # reset lines from the inverter
     gate_x, out_x = inverters["reset"]
     via(gate_x, reset_track, M2, M3)
     vwire(M3, gate_x, row_b - 0.7, reset_track)
