@@ -24,7 +24,9 @@ length, and S leaves two gaps to the left. Above the array, IN drops to a Metal3
 right edge of the transistor area, and S to a second spine at its left edge. Between the spines
 are, from the bottom: M2 (its gate bar next to the IN spine), the cascode M3, M1, its sink MK and
 the clamps; the PMOS well with M4, the sleep switch MS and the inverter PMOS; the pseudo-resistor
-M5 (one two-finger cell, S, MID and IN from left to right); and the reset switch. G, the bias
+M5 (one two-finger cell, S, MID and IN from left to right); and the reset switch. The midpoint
+switch (MMN, MMP) is placed in the reset row left of the reset switch, with its PMOS in the reset
+PMOS well, so MID reaches it by two Metal1 drops of 4 um from the gate bar of M5. G, the bias
 lines, RST and EN are routed from the left and never cross IN. The dummy element and Cinj sit
 right of the IN exit with their top plates on the IN TopMetal1, and the injector switches and
 their inverter lie further right, away from IN.
@@ -61,15 +63,16 @@ Every port is labelled on metal in the top cell.
 ## Results
 
 The figures come from `signoff run signoff/tia.toml` (KLayout DRC, Magic extraction, netgen LVS)
-at commit 868b539, with RF of 0.5 um x 20 um and CF of 82 um x 82 um. The run takes 30 to 40 s.
+at commit d29952b, with RF of 0.5 um x 20 um and CF as two units of 57.98 um x 57.98 um. The run
+takes 30 to 40 s.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 40 devices and 12 ports match |
+| LVS | 43 devices and 12 ports match |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
 | Cell area | 20121 um² |
-| Wiring capacitance, whole cell | 189.6 fF |
+| Wiring capacitance, whole cell | 191.0 fF |
 
 Wiring capacitance of the sensitive nets, as the sum of each net's extracted couplings:
 
@@ -77,7 +80,8 @@ Wiring capacitance of the sensitive nets, as the sum of each net's extracted cou
 |---|---|---|---|
 | IN | IN | 20.6 fF | 14.1 fF to VSS |
 | G | g | 6.0 fF | 2.3 fF to the source of M4 |
-| S | xfb_s | 44.4 fF | 37.4 fF to VSS |
+| S | xfb_s | 44.8 fF | 37.4 fF to VSS |
+| MID | xfb_mid | 19.4 fF | 17.8 fF to VSS |
 | RDN | RDN | 7.5 fF | 5.2 fF to VSS |
 | VDDF | xfb_vddf | 25.8 fF | 25.4 fF to VSS |
 
@@ -87,7 +91,9 @@ whose edges couple to the Metal5 plates on either side of its gap, the stack and
 bridges), and about 8 fF on the Metal3 spine with M2's gate bar, M5 and the reset switch. The
 extraction also counts TopMetal1 over Metal5 inside each MIM, so part of the 3.6 fF to S is already
 in the C1 model. The S and VDDF figures are small next to C2 (1.6 pF) and CF (10 pF), which lie
-in parallel with them.
+in parallel with them. Nearly all of the MID figure comes with the cell of M5 and was there before
+the midpoint switch was added. The switch and its two drops add 0.8 fF, which is small next to the
+200 fF of M5 gate on MID.
 
 The zt row is voided in this run, because `benches/ac.sp` prints the offset of IN from
 `v(xch.xtia.xfb.s)`. That name exists only in the schematic. In the flat extracted netlist the
@@ -97,10 +103,11 @@ netlist meets the row at every corner:
 
 | Corner | zt at 20 MHz | Offset of IN from S |
 |---|---|---|
-| tt | 182.2 kOhm | 1.24 mV |
-| ss_cold | 185.9 kOhm | 0.04 mV |
-| ss_hot | 151.6 kOhm | 2.21 mV |
-| ff_cold | 169.3 kOhm | 0.02 mV |
-| ff_hot | 199.2 kOhm | 0.42 mV |
+| tt | 182.2 kOhm | 0.42 mV |
+| ss_cold | 186.0 kOhm | 2.19 mV |
+| ss_hot | 151.7 kOhm | 0.00 mV |
+| ff_cold | 169.4 kOhm | 1.22 mV |
+| ff_hot | 199.3 kOhm | 0.04 mV |
 
-The limit is 120 kOhm.
+The limit is 120 kOhm. The schematic gives zt 0.6% to 1.6% higher and the same offsets within
+0.05 mV.
