@@ -21,9 +21,9 @@ channel: rtl
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
-CROSSING_BENCHES := ac headroom
+CROSSING_BENCHES := ac headroom bias_wake
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		for corner in $(CROSSING_CORNERS); do \

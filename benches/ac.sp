@@ -4,7 +4,6 @@ ac: transimpedance, bandwidth and peaking
 .include ../cells/buffer.spice
 .include fixture.inc
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 
 * transducer element
 CEL IN 0 90f
@@ -26,7 +25,7 @@ let vhigh = @VDD[dc]
 
 * input level held by M5, awake
 op
-let in_offset_mv = 1e3 * (v(xch.xtia.xfb.s) - v(in))
+let in_offset_mv = 1e3 * (v(xtia.xfb.s) - v(in))
 print in_offset_mv
 
 * element attached

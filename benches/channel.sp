@@ -3,7 +3,6 @@ channel: whole channel from sleep, wake, echo
 .include fixture.inc
 .include sequencer_io.inc
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 XSEQ CLK RST_N RX_EN TEST_EN EN RST INJ TM VDD 0 sequencer_io
 
 * clock
@@ -30,7 +29,7 @@ BEL EM IN i = 50n*exp(-0.5*((time-1.6u)/43.6n)^2)*sin(2*pi*20e6*(time-1.6u))
 
 * sleep operating point
 * IN, S and the dummy plate hang on gigaohms in sleep
-.nodeset v(IN)=0 v(XCH.XTIA.XFB.S)=0 v(XCH.XTIA.XFB.MID)=0 v(XCH.XTIA.XINJ.DPLATE)=0
+.nodeset v(IN)=0 v(XTIA.XFB.S)=0 v(XTIA.XFB.MID)=0 v(XTIA.XINJ.DPLATE)=0
 
 .options method=gear reltol=1e-4
 

@@ -4,7 +4,6 @@ headroom: saturation margins awake
 .include ../cells/fbnet.spice
 .include ../cells/core_amp.spice
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 
 * transducer element
 CEL IN 0 90f
@@ -25,11 +24,11 @@ RTM TMS TM 100
 * voltages, give each device's VDSsat; an extracted core has no device parameters
 ESUPPLY rep_vdd 0 VDD 0 1
 EIN rep_in 0 IN 0 1
-EG rep_g 0 XCH.XTIA.G 0 1
-ERDN rep_rdn 0 XCH.RDN 0 1
-EVBNF rep_vbnf 0 XCH.VBNF 0 1
-EVBPF rep_vbpf 0 XCH.VBPF 0 1
-EVCAS rep_vcas 0 XCH.VCAS 0 1
+EG rep_g 0 XTIA.G 0 1
+ERDN rep_rdn 0 RDN 0 1
+EVBNF rep_vbnf 0 VBNF 0 1
+EVBPF rep_vbpf 0 VBPF 0 1
+EVCAS rep_vcas 0 VCAS 0 1
 ERST rep_rst 0 RST 0 1
 EEN rep_en 0 EN 0 1
 XREPF rep_in rep_g rep_rdn rep_vbnf rep_rst rep_en rep_vdd 0 fbnet
@@ -38,26 +37,26 @@ XREPA rep_in rep_g rep_vbpf rep_vcas rep_en rep_vdd 0 core_amp
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(out) v(xch.rdn) v(xch.xtia.g) v(xch.xtia.xfb.s) v(xch.xtia.xamp.d2) v(xch.xtia.xamp.src4)
+save v(vdd) v(out) v(rdn) v(xtia.g) v(xtia.xfb.s) v(xtia.xamp.d2) v(xtia.xamp.src4)
 save @n.xrepa.xm2.nsg13_lv_nmos[vdss] @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 save @n.xrepa.xm4.nsg13_lv_pmos[vdss] @n.xrepf.xm1.nsg13_lv_nmos[vdss]
-save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xch.xbuf.xmk.nsg13_lv_nmos[vdss]
+save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xbuf.xmk.nsg13_lv_nmos[vdss]
 tran 0.5n 1u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
 let output = v(out)
-let drain_rd = v(xch.rdn)
-let gate_m1 = v(xch.xtia.g)
-let source_m1 = v(xch.xtia.xfb.s)
-let drain_m2 = v(xch.xtia.xamp.d2)
-let source_m4 = v(xch.xtia.xamp.src4)
+let drain_rd = v(rdn)
+let gate_m1 = v(xtia.g)
+let source_m1 = v(xtia.xfb.s)
+let drain_m2 = v(xtia.xamp.d2)
+let source_m4 = v(xtia.xamp.src4)
 let vdsat_m2 = @n.xrepa.xm2.nsg13_lv_nmos[vdss]
 let vdsat_m3 = @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 let vdsat_m4 = @n.xrepa.xm4.nsg13_lv_pmos[vdss]
 let vdsat_m1 = @n.xrepf.xm1.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xrepf.xmk.nsg13_lv_nmos[vdss]
-let vdsat_buffer_sink = @n.xch.xbuf.xmk.nsg13_lv_nmos[vdss]
+let vdsat_buffer_sink = @n.xbuf.xmk.nsg13_lv_nmos[vdss]
 wrdata headroom.dat supply output drain_rd gate_m1 source_m1 drain_m2 source_m4 vdsat_m2 vdsat_m3 vdsat_m4 vdsat_m1 vdsat_sink vdsat_buffer_sink
 .endc
 .end

@@ -2,20 +2,21 @@ loop: loop gain at the follower gate, three modes
 .include ../cells/fbnet.spice
 .include ../cells/core_amp.spice
 .include ../cells/injector.spice
-.include ../cells/channel.spice
 .include fixture.inc
 
 * channel opened at G
-* the blocks of tia and channel with their wire loads, the probe between the
-* core amplifier's output and M1's gate
+* The loop can't be opened inside the extracted tia, so this bench joins the
+* schematic blocks with the wiring that the extraction of tia gives IN, G and
+* RDN (RDN adds the 4 fF to the buffer); S's 44 fF is 3% of C2 and left out.
+* The probe sits between the core amplifier's output and M1's gate.
 XFB IN G RDN VBNF RST EN VDD 0 fbnet
 XAMP IN GA VBPF VCAS EN VDD 0 core_amp
 XINJ INJ TM TEST IN VDD 0 injector
 XBIAS IBIAS EN RST VBN VBNF VBPF VCAS VDD 0 bias
 XBUF RDN OUT VBN VDD 0 buffer
-XWIN IN 0 cparasitic c=4f
-XWG G 0 cparasitic c=2f
-XWRD RDN 0 cparasitic c=7f
+XWIN IN 0 cparasitic c=21f
+XWG G 0 cparasitic c=6f
+XWRD RDN 0 cparasitic c=12f
 XWBN VBN 0 cparasitic c=8f
 XWBNF VBNF 0 cparasitic c=8f
 XWBPF VBPF 0 cparasitic c=8f

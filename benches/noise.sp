@@ -2,7 +2,6 @@ noise: input-referred current noise
 .include ../cells/channel.spice
 .include fixture.inc
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 
 * transducer element
 CEL IN 0 90f

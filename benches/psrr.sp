@@ -4,7 +4,6 @@ psrr: input-referred supply sensitivity
 .include ../cells/buffer.spice
 .include fixture.inc
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 
 * transducer element
 CEL IN 0 90f

@@ -3,7 +3,6 @@ release: input level after the reset switch opens
 .include fixture.inc
 .include sequencer_io.inc
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 XSEQ CLK RST_N RX_EN TEST_EN EN RST INJ TM VDD 0 sequencer_io
 
 * clock
@@ -26,19 +25,19 @@ CEL IN 0 90f
 
 * sleep operating point
 * IN, S and the dummy plate hang on gigaohms in sleep
-.nodeset v(IN)=0 v(XCH.XTIA.XFB.S)=0 v(XCH.XTIA.XFB.MID)=0 v(XCH.XTIA.XINJ.DPLATE)=0
+.nodeset v(IN)=0 v(XTIA.XFB.S)=0 v(XTIA.XFB.MID)=0 v(XTIA.XINJ.DPLATE)=0
 
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(rst) v(tm) v(xch.xtia.xfb.s)
+save v(vdd) v(rst) v(tm) v(xtia.xfb.s)
 tran 0.1n 5.5u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
 let reset = v(rst)
 let test_mode = v(tm)
-let source_m1 = v(xch.xtia.xfb.s)
+let source_m1 = v(xtia.xfb.s)
 wrdata release.dat supply reset test_mode source_m1
 .endc
 .end

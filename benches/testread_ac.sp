@@ -4,7 +4,6 @@ testread, first run: AC transimpedance with the element
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.inc
 
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 
 * transducer element
 CEL IN 0 90f

@@ -2,12 +2,11 @@ testread, second run: element removed, test mode through the sequencer
 .include header.spice
 .include cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the channel comes first, so that its mismatch draws equal the first run's
 .include $ROOT/cells/channel.spice
 .include $ROOT/benches/fixture.inc
 .include sequencer_io.inc
 
-* the channel comes first, so that its mismatch draws equal the first run's
-XCH IN OUT IBIAS TEST EN RST INJ TM VDD 0 channel
 XSEQ CLK RST_N RX_EN TEST_EN EN RST INJ TM VDD 0 sequencer_io
 
 * clock

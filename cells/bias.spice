@@ -8,17 +8,44 @@ XenableN EN_B EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XresetP RST_B RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XresetN RST_B RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* delayed reset
-* WAKE follows RST through an inverter starved by L 1u devices, so that the
-* wake drivers let go only after the filter bypasses have opened
-XdelayP reset_delayed RST_B delay_pull_up VDD sg13_lv_pmos w=0.15u l=1u
-XdelayShortP delay_pull_up RST_B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XdelayN reset_delayed RST_B delay_pull_down VSS sg13_lv_nmos w=0.15u l=1u
-XdelayShortN delay_pull_down RST_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XwakeBarP WAKE_B reset_delayed VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XwakeBarN WAKE_B reset_delayed VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XwakeP WAKE WAKE_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XwakeN WAKE WAKE_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* wake window
+* EN charges an rppd-cap_cmim delay (tau near 50 ns, passives only, so it
+* moves with the res and cap corners alone); WAKE = EN and not READY lasts
+* about 35 ns and ends well before RST falls 60 ns after EN, so the boosts
+* drop out while the bypasses still hold the filters on the lines
+XdelayCharge delay_supply EN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XdelayResistor delay_supply delay VSS rppd w=0.5u l=200u
+XdelayCap delay VSS cap_cmim w=15u l=15u
+XdelayClear delay EN_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xsense sense delay VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XsenseN sense delay VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XreadyP READY sense VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XreadyN READY sense VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XreadyBarP READY_B READY VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XreadyBarN READY_B READY VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XwakeBarEnableP WAKE_B EN VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XwakeBarReadyP WAKE_B READY_B VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XwakeBarEnableN WAKE_B EN wake_stack VSS sg13_lv_nmos w=2.4u l=0.13u
+XwakeBarReadyN wake_stack READY_B VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+XwakeP WAKE WAKE_B VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XwakeN WAKE WAKE_B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+
+* wake driver window
+* the VBN driver runs until RST falls and the pass gate closes then: VBN has
+* no filter, and the driver's release kicks the IBIAS pin by 10 to 20 mV,
+* which must land after the filtered lines are captured
+XdriveBarEnableP DRIVE_B EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XdriveBarResetP DRIVE_B RST VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XdriveBarEnableN DRIVE_B EN drive_stack VSS sg13_lv_nmos w=1.2u l=0.13u
+XdriveBarResetN drive_stack RST VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XdriveP DRIVE DRIVE_B VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XdriveN DRIVE DRIVE_B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XpassBarEnableP PASS_B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XpassBarResetP PASS_B RST_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XpassBarEnableN PASS_B EN pass_stack VSS sg13_lv_nmos w=0.6u l=0.13u
+XpassBarResetN pass_stack RST_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XpassOnP PASS PASS_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XpassOnN PASS PASS_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * reference diode
 * the 1u/2u unit at 10 uA, gm/ID 6 (tables): strong inversion for matching;
@@ -28,17 +55,17 @@ Xreference IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 * VBN gate
 * complementary 4u/0.13u pass: a few kOhm once the wake driver lets go;
 * the clamp holds VBN at VSS in sleep
-XpassN IBIAS WAKE_B VBN VSS sg13_lv_nmos w=4u l=0.13u
-XpassP IBIAS WAKE VBN VDD sg13_lv_pmos w=4u l=0.13u
+XpassN IBIAS PASS VBN VSS sg13_lv_nmos w=8u l=0.3u ng=2
+XpassP IBIAS PASS_B VBN VDD sg13_lv_pmos w=4u l=0.13u
 XvbnClamp VBN EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * wake driver
 * VBN carries the 80 um^2 gate of the buffer sink, too much for 10 uA to charge
-* in 30 ns: while WAKE = 1 a differential pair (8u/0.3u) compares VBN with the
+* in 30 ns: while DRIVE = 1 a differential pair (8u/0.3u) compares VBN with the
 * reference and 16u/0.5u sources push VBN to it from both sides;
 * the header and the switches take every branch off VDD in sleep and after wake
 Xheader booster EN_B VDD VDD sg13_lv_pmos w=10u l=0.13u
-XtailReset tail WAKE tail_enable VSS sg13_lv_nmos w=4u l=0.13u
+XtailReset tail DRIVE tail_enable VSS sg13_lv_nmos w=4u l=0.13u
 XtailEnable tail_enable EN tail_resistor VSS sg13_lv_nmos w=4u l=0.13u
 XtailResistor tail_resistor VSS VSS rppd w=0.5u l=8u
 XplusInput plus IBIAS tail VSS sg13_lv_nmos w=8u l=0.3u
@@ -46,26 +73,18 @@ XminusInput minus VBN tail VSS sg13_lv_nmos w=8u l=0.3u
 XplusLoad plus plus booster VDD sg13_lv_pmos w=4u l=0.5u
 XminusLoad minus minus booster VDD sg13_lv_pmos w=4u l=0.5u
 XpullUp VBN plus up_source VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XupSwitch up_source WAKE_B booster VDD sg13_lv_pmos w=8u l=0.13u
+XupSwitch up_source DRIVE_B booster VDD sg13_lv_pmos w=8u l=0.13u
 XcopyDown sink minus copy_source VDD sg13_lv_pmos w=16u l=0.5u ng=4
-XcopySwitch copy_source WAKE_B booster VDD sg13_lv_pmos w=8u l=0.13u
+XcopySwitch copy_source DRIVE_B booster VDD sg13_lv_pmos w=8u l=0.13u
 XsinkDiode sink sink sink_source VSS sg13_lv_nmos w=8u l=2u ng=8
-XsinkSwitch sink_source WAKE VSS VSS sg13_lv_nmos w=4u l=0.13u
+XsinkSwitch sink_source DRIVE VSS VSS sg13_lv_nmos w=4u l=0.13u
 XpullDown VBN sink down_source VSS sg13_lv_nmos w=8u l=2u ng=8
-XdownSwitch down_source WAKE VSS VSS sg13_lv_nmos w=4u l=0.13u
+XdownSwitch down_source DRIVE VSS VSS sg13_lv_nmos w=4u l=0.13u
 XplusSleep plus EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XminusSleep minus EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XplusRelease plus WAKE booster VDD sg13_lv_pmos w=1u l=0.13u
-XminusRelease minus WAKE booster VDD sg13_lv_pmos w=1u l=0.13u
-XsinkRelease sink WAKE_B VSS VSS sg13_lv_nmos w=1u l=0.13u
-
-* VBNF filter
-* 0.15u/160u PMOS fully on (tens of Mohm) into 33u x 33u cap_cmim (1.6 pF):
-* corner far below 1 MHz; bypassed while RST = 1 so that VBNF settles at wake
-XfilterN IBIAS VSS VBNF VDD sg13_lv_pmos w=0.15u l=160u
-XcapN VBNF VSS cap_cmim w=33u l=33u
-XbypassN VBN RST VBNF VSS sg13_lv_nmos w=8u l=0.2u
-XbypassNP VBN RST_B VBNF VDD sg13_lv_pmos w=8u l=0.2u
+XplusRelease plus DRIVE booster VDD sg13_lv_pmos w=1u l=0.13u
+XminusRelease minus DRIVE booster VDD sg13_lv_pmos w=1u l=0.13u
+XsinkRelease sink DRIVE_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PMOS diode branch
 * 1.2x the unit gives 12 uA into the 3u/0.15u diode, the unit of M4 (same L);
@@ -77,21 +96,24 @@ Xpdiode pdiode pdiode pdiode_source VDD sg13_lv_pmos w=3u l=0.15u
 XpdiodeSleep pdiode EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * PMOS diode wake boost
-* three more legs and diodes in parallel while WAKE = 1 charge the VBPF
-* filter capacitor four times faster, then drop out
-XlegBoost leg_boost IBIAS leg_boost_source VSS sg13_lv_nmos w=3.6u l=2u ng=3
-XlegBoostWake leg_boost_source WAKE VSS VSS sg13_lv_nmos w=8u l=0.13u
-XlegBoostEnable pdiode EN leg_boost VSS sg13_lv_nmos w=2u l=0.13u
-XdropBoost VDD pdiode_boost_source VSS rppd w=1.5u l=2.95u
-XpdiodeBoost pdiode_boost pdiode pdiode_boost_source VDD sg13_lv_pmos w=9u l=0.15u ng=3
-XpdiodeBoostSwitch pdiode WAKE_B pdiode_boost VDD sg13_lv_pmos w=8u l=0.13u
-XpdiodeBoostSwitchN pdiode WAKE pdiode_boost VSS sg13_lv_nmos w=8u l=0.13u
+* six more legs and diodes in parallel while WAKE = 1 charge the VBPF
+* filter capacitor seven times faster. Every boost device sits on the line
+* itself and is switched at its source, so that it runs at the main device's
+* drain voltage and its switch's charge stays off the line when it drops out.
+XlegBoost leg_boost IBIAS leg_boost_source VSS sg13_lv_nmos w=7.2u l=2u ng=6
+XlegBoostWake leg_boost_source WAKE VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
+XlegBoostEnable pdiode WAKE leg_boost VSS sg13_lv_nmos w=4u l=0.13u
+XpdiodeBoostHeader pdiode_boost_source WAKE_B VDD VDD sg13_lv_pmos w=27u l=0.13u ng=6
+XpdiodeBoost pdiode pdiode pdiode_boost_source VDD sg13_lv_pmos w=18u l=0.15u ng=6
 
 * VBPF filter
-* 0.15u/120u PMOS on into 20u x 20u cap_cmim (0.6 pF) to VDD: corner below
-* 1 MHz; the diode's noise times the mirror ratio of 6.7 stays out of M4
-XfilterP pdiode VSS VBPF VDD sg13_lv_pmos w=0.15u l=120u
-XcapP VBPF VDD cap_cmim w=20u l=20u
+* 0.15u/5u PMOS on (about 1.6 Mohm) into 30u x 30u cap_cmim (1.35 pF) to VDD:
+* corner near 70 kHz, so the diode's noise times the mirror ratio of 6.7
+* stays out of M4. The filter device's gate area couples VBPF to VSS and
+* the cap to VDD must outweigh it: VBPF has to follow the supply at 20 MHz,
+* or M4 turns supply ripple into current at G.
+XfilterP pdiode VSS VBPF VDD sg13_lv_pmos w=0.15u l=5u
+XcapP VBPF VDD cap_cmim w=30u l=30u
 XbypassP pdiode RST_B VBPF VDD sg13_lv_pmos w=6u l=0.2u
 XbypassPN pdiode RST VBPF VSS sg13_lv_nmos w=6u l=0.2u
 
@@ -106,17 +128,39 @@ XcascodeClamp cascode EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VCAS wake boost
 * twice the branch while WAKE = 1
-XcascodeBoostHeader cascode_boost_supply EN_B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XcascodeBoostHeader cascode_boost_supply WAKE_B VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XcascodeBoostDrop cascode_boost_supply cascode_boost_source VSS rppd w=1u l=2.95u
-XcascodeBoostSource cascode_boost pdiode cascode_boost_source VDD sg13_lv_pmos w=6u l=0.2u ng=2
-XcascodeBoostSwitch cascode WAKE_B cascode_boost VDD sg13_lv_pmos w=8u l=0.13u
-XcascodeBoostDiode cascode_boost_diode cascode VSS VSS sg13_lv_nmos w=1u l=2u ng=2
-XcascodeBoostDiodeSwitch cascode WAKE_B cascode_boost_diode VDD sg13_lv_pmos w=2u l=0.13u
+XcascodeBoostSource cascode pdiode cascode_boost_source VDD sg13_lv_pmos w=6u l=0.2u ng=2
+XcascodeBoostDiode cascode cascode cascode_boost_diode VSS sg13_lv_nmos w=1u l=2u ng=2
+XcascodeBoostDiodeSwitch cascode_boost_diode WAKE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * VCAS filter
 * 0.15u/20u PMOS on into 14u x 14u cap_cmim (0.3 pF), bypassed while RST = 1
-XfilterC cascode VSS VCAS VDD sg13_lv_pmos w=0.15u l=20u
+XfilterC cascode VSS VCAS VDD sg13_lv_pmos w=0.15u l=5u
 XcapC VCAS VSS cap_cmim w=14u l=14u
 XbypassC cascode RST VCAS VSS sg13_lv_nmos w=2u l=0.2u
 XbypassCP cascode RST_B VCAS VDD sg13_lv_pmos w=4u l=0.2u
+
+* VBNF branch
+* a 3u/0.15u copy of the diode current (12 uA) into twelve 1u/2u units,
+* 1 uA each: gm/ID 15, VDSsat 0.15 V (tables), the M1 sink's own reference.
+* Four times the sink's current and no wake boost: a boost's diodes would add
+* their gate area to the line and slow its last millivolts before RST falls.
+XvbnfHeader vbnf_supply EN_B VDD VDD sg13_lv_pmos w=4u l=0.13u
+XvbnfDrop vbnf_supply vbnf_copy_source VSS rppd w=2u l=6u
+XvbnfCopy vbnf_diode pdiode vbnf_copy_source VDD sg13_lv_pmos w=3u l=0.15u
+XvbnfDiode vbnf_diode vbnf_diode VSS VSS sg13_lv_nmos w=12u l=2u ng=12
+XvbnfClamp vbnf_diode EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* VBNF filter
+* NMOS 0.15u/15u with its gate on VDD, about 1 Mohm at 0.3 V, into 16u x 16u
+* cap_cmim (0.4 pF): corner near 400 kHz. A longer device would keep its
+* channel charge past the 60 ns bypass and pull VBNF when RST falls.
+XfilterN vbnf_diode VDD VBNF VSS sg13_lv_nmos w=0.15u l=15u
+XcapN VBNF VSS cap_cmim w=16u l=16u
+XbypassN vbnf_diode RST VBNF VSS sg13_lv_nmos w=0.5u l=0.13u
+XbypassNP vbnf_diode RST_B VBNF VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* VBN compensation
+XcapVBN VBN VSS cap_cmim w=26u l=26u
 .ends bias

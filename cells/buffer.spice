@@ -8,6 +8,8 @@
 XMF VDD RDN OUT VSS sg13_lv_nmos w=40u l=0.3u ng=8
 
 * sink
-* 40x the 1u/2u bias unit: 400 uA at gm/ID 6, VDSsat 0.28 V (tables, tt)
-XMK OUT VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=8
+* 40x the 1u/2u bias unit: 400 uA at gm/ID 6, VDSsat 0.28 V (tables, tt);
+* drawn as forty 1 um fingers like the unit, because wider fingers have a
+* lower threshold and draw 450 uA
+XMK OUT VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=40
 .ends buffer

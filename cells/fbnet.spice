@@ -13,11 +13,12 @@ XM1 RDN G S VSS sg13_lv_nmos w=3u l=1u
 XMK S VBNF VSS VSS sg13_lv_nmos w=3u l=2u ng=3
 
 * filtered rail
-* RD hangs from VDDF: 0.5u x 20u rppd (11 kOhm) into 10 pF (two units, since
-* one plate of 82 um would exceed the kit's largest MIM) puts the corner
-* near 1.6 MHz, so supply ripple at 20 MHz reaches RDN thirteen times weaker
-* and the rail stays capacitive, well below RD, across the band
-XRF VDD VDDF VSS rppd w=0.5u l=20u
+* RD hangs from VDDF: 0.5u x 5u rppd (3 kOhm) into 10 pF (two units, since
+* one plate of 82 um would exceed the kit's largest MIM), a corner near
+* 5 MHz, so the rail stays capacitive and small against RD across the band.
+* A larger RF filters more but the rail then settles for longer than the
+* wake allows: M1's 3 uA drops I1*RF across it only once EN rises.
+XRF VDD VDDF VSS rppd w=0.5u l=5u
 XCFA VDDF VSS cap_cmim w=57.98u l=57.98u
 XCFB VDDF VSS cap_cmim w=57.98u l=57.98u
 

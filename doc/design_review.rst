@@ -73,3 +73,88 @@ signoff/channel.toml``; the README's table has the figures at every corner.
 The minor findings are also covered. The reset-closed loop is one of the three loop modes of
 the stability row. The CI time estimate includes the mismatch runs. The injected fundamental
 is named I_inj throughout.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block with its results at five corners, and its channel was run
+on its own DC operating point without the bench's hold element, at the corners and at the
+crossings of the ranges. The findings are L1 to L10. Results now are those of the CI run named
+in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - L1
+     - Awake at ss_cold without the 1 MH hold element of the benches, the PMOS pseudo-resistor
+       left IN 0.21 V below S against M2's gate current: Zt at 20 MHz 71 kOhm, bandwidth 12 MHz.
+     - serious
+     - M5 is a back-to-back NMOS pair, 10u/8u (8 Gohm at ss_cold, 11 Mohm at ff_hot), with a
+       switch that ties its midpoint to S during reset. No bench holds IN by an element of its
+       own.
+     - in_offset row (ac bench, DC point awake) at every corner; every AC-type figure on the
+       channel's own operating point. Met.
+   * - L2
+     - Sleep points at ss_cold and an awake point without the hold converged only through
+       ngspice's transient fallback, once with VBPF left 0.3 V off.
+     - serious
+     - Nodesets on the nodes that hang on gigaohms in sleep (IN, S, MID, the dummy plate).
+     - every bench at every corner: signoff prints a note for any fallback. None in the CI run.
+   * - L3
+     - The sleep figure counts no current of the sequencer, whose ungated flops draw 38 uA at
+       ff_hot.
+     - serious
+     - Not built yet: clock gating, and the sequencer as synthesised kit cells in the sleep run.
+     - pending row sleep_logic.
+   * - L4
+     - RD and M4 hung from VDD: 1 mV of ripple at 20 MHz read as a 5.2 nA echo.
+     - moderate
+     - RD on a rail filtered inside fbnet (3 kOhm, 10 pF); the VBPF filter made to follow VDD
+       at 20 MHz; a psrr bench with EN driven from VDD.
+     - psrr row at every corner. Not met (2.8 nA/mV at tt): M4's output conductance sets a floor
+       near 1.35 nA/mV under the A0 bound, and the wake time limits RF. Pending with its
+       attempts in ``doc/failures.md``.
+   * - L5
+     - The wake boosts ended 1.3 to 2.2 ns after RST, so the filters captured boosted lines;
+       VCAS relaxed through the record.
+     - moderate
+     - The boosts end on an RC delay from EN, 23 to 37 ns after it and at least 23 ns before RST
+       falls; every boost leg runs at its main leg's density; VBNF has no boost and four times
+       its sink's current.
+     - bias_wake bench (release margin, lines 1 us after wake) and the echo transimpedance
+       against the AC figure per corner (README table).
+   * - L6
+     - TEST_MODE fell on the edge that released M5_RST, so the dummy's turn-off charge moved S
+       by 13 mV and its leak drifted S by -10 mV at ff_hot.
+     - moderate
+     - The sequencer drops TEST_MODE one clock before M5_RST.
+     - release bench: drift of S over 5 us after release, and the lead of TEST_MODE, at every
+       corner.
+   * - L7
+     - Saturation was judged at DC only; 1 dB compression near 0.5 uA of echo.
+     - moderate
+     - Not built yet: margins over an echo window and the linear range in the datasheet.
+     - pending row linear_range.
+   * - L8
+     - Bandwidth and phase margin were taken at the last crossing.
+     - minor
+     - Both now take the first crossing.
+     - pytest cases with a response that dips and recovers and a loop gain that crosses unity
+       twice.
+   * - L9
+     - TEST_MODE dropped while INJ still pulsed when TEST_EN fell mid-burst.
+     - minor
+     - Not built yet.
+     - pending row test_mode_hold.
+   * - L10
+     - TEST_EN from the tester is asynchronous to CLK.
+     - moderate
+     - Not built yet: a two-flop synchroniser, and RX_EN's setup and hold from the flow.
+     - pending row test_enable_sync.
+

@@ -1,5 +1,6 @@
 """Results table for the README, from the figures of a sign-off run."""
 import csv
+import math
 import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -17,6 +18,13 @@ ROWS = [
     ("headroom_load", "M4 saturation margin", ">= 50 mV"),
     ("headroom_sink", "M1 sink saturation margin", ">= 50 mV"),
     ("headroom_buffer_sink", "Buffer sink margin at signal peak", ">= 60 mV"),
+    ("in_offset", "S minus IN, awake DC point", "+-20 mV"),
+    ("peaking_test", "Peaking in test mode", "<= 1 dB"),
+    ("psrr", "Supply sensitivity at 20 MHz", "<= 1 nA/mV"),
+    ("release_drift", "Drift of S after release", "+-3 mV"),
+    ("bias_release_margin", "Wake boosts off before RST falls", ">= 10 ns"),
+    ("bias_driver_overshoot", "VBN overshoot at wake", "<= 20 %"),
+    ("bias_startup", "Worst bias line 1 us after wake", "<= 2 mV"),
 ]
 MISMATCH = [
     ("zt_mismatch", "Transimpedance at 20 MHz, 16 mismatch samples", ">= 120 kOhm"),
@@ -31,12 +39,24 @@ def main(path):
             values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
 
     # corner table
-    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
     for row, label, limit in ROWS:
         found = values.get(row, {})
+        if not found:
+            raise SystemExit(f"no figures of {row} in {path}")
         cells = [f"{found[corner][0]:.4g}" if corner in found else "" for corner in CORNERS]
-        print(f"| {label} | {limit} | " + " | ".join(cells) + " |")
+        netlists = ", ".join(sorted({netlist for _, netlist in found.values()}))
+        print(f"| {label} | {limit} | " + " | ".join(cells) + f" | {netlists} |")
+
+    # echo transimpedance of the woken channel against the AC figure
+    print()
+    print("| Corner | Echo, channel bench (kOhm) | AC at 20 MHz (kOhm) | Difference (dB) |")
+    print("|---|---|---|---|")
+    for corner in CORNERS:
+        echo = values["function"][corner][0]
+        reference = values["zt"][corner][0]
+        print(f"| {corner} | {echo:.4g} | {reference:.4g} | {20 * math.log10(echo / reference):+.2f} |")
 
     # mismatch ranges
     print()

@@ -15,7 +15,7 @@ DEVICE_FOLDER = "build/gds/tia_devices"
 # change is an edit of one line here.
 UNIT = 9.9
 CF_SIDE = 82.0
-RF_LENGTH = 20.0
+RF_LENGTH = 5.0
 RD_LENGTH = 40.0
 RESISTOR_WIDTH = 0.5
 M5_W, M5_L = 10.0, 8.0

@@ -6,7 +6,19 @@ Each entry is a failure met while designing, with its cause and the fix that was
 The first M5 had source and gate of both PMOS on the middle node, so neither device was diode-connected. The operating point put S 0.47 V above IN, G ran into the rail and the transimpedance fell to a third. Cause: a wrong terminal order (d g s b). Fix: each PMOS is diode-connected towards the middle node with its well on its outer terminal, as in a MOS-bipolar pseudo-resistor.
 
 ## Input level set by M2's gate current
-With M5 at 0.3u/1u, about 4 pA of gate current of M2 dropped 0.29 V across M5 at typical, and 0.12 to 0.18 V at ss 0 C even with M5 at 20u/0.13u, because the pseudo-resistor's current at zero bias falls by orders of magnitude at the slow, cold corner. In the DC operating point G then sat near VDD and the gain collapsed at ss_cold (17 kOhm at 20 MHz). In operation the reset switch sets IN = S at every wake and C1 holds that level for the whole record (6 pA on 300 fF drifts 0.5 mV in 25 us). Fix: the AC, noise, loop and test-read benches hold IN at S through a DC-only path (1 MH), which stands for the reset-held charge and is open above 1 kHz; M5 stays at 2u/0.13u. The DC behaviour of M5 over milliseconds is not a requirement of this channel and is not claimed.
+With M5 at 0.3u/1u, about 4 pA of gate current of M2 dropped 0.29 V across M5 at typical, and 0.12 to 0.18 V at ss 0 C even with M5 at 20u/0.13u, because the pseudo-resistor's current at zero bias falls by orders of magnitude at the slow, cold corner. In the DC operating point G then sat near VDD and the gain collapsed at ss_cold (17 kOhm at 20 MHz). A first fix held IN at S in the AC benches through a 1 MH element, which hid the fault (ss_cold without it: offset 206 mV, 71 kOhm at 20 MHz, bandwidth 12 MHz) and was removed. The leakage that M5 must carry awake, with IN shorted to S, is 1.3 pA at ss_cold (M2's gate tunnelling), 3.5 pA at tt and 9 to 10 pA at ff. A PMOS pair changes its resistance 1600 to 8100 times between ss_cold and ff_hot, so no PMOS size holds 20 mV cold and stays above about 10 Mohm (40 fA/rtHz) hot. A back-to-back NMOS pair changes about 730 times (pseudo-resistor tables): at 10u/8u it is about 8 Gohm at ss_cold and 11 Mohm at ff_hot. Fix: M5 is that NMOS pair. The plan calls M5 a MOS-bipolar pseudo-resistor; the NMOS pair is a plain diode-connected MOS pseudo-resistor, chosen for its narrower spread over the corners.
+
+## M5 midpoint left behind at wake
+With the NMOS pair, S drifted 51 mV in the 5 us after the reset switch opened at tt (release bench, limit 3 mV). Cause: MID, the joined gates and drains of the pair, carries about 200 fF of gate capacitance and reaches IN and S only through picoamps; it stayed near VSS from sleep and charged from IN for microseconds, and the loop answered by moving S. Fix: a minimum complementary switch ties MID to S while RST = 1, so MID starts every record at its own level (S then moves by less than 1 mV over 1.8 us).
+
+## Filtered rail inside the band, and its settling at wake
+RD first hung from a 21 kOhm rppd with 2.4 pF to VSS, a corner near 3 MHz. Because RD carries the signal current, the rail's own impedance adds to RD below a few MHz: the mid-band transimpedance rose to 256 kOhm at 5 MHz while 20 MHz gave 184 kOhm, and the bandwidth against the 5 MHz level fell to 21.6 MHz at typical. With 11 kOhm into 10 pF the response was flat, but the rail only starts to drop by I1 times RF once EN rises, and it settled with its 110 ns time constant through the wake: 146 ns at typical against 150 ns. With 5.5 kOhm it took 158 ns at ss_cold. Fix: 3 kOhm into 10 pF (0.5u x 5u rppd), which wakes in 85 ns at ss_cold, at the cost of supply rejection (next entry). The two MIM units of CF each stay under the kit's largest plate (5625 um^2), which a single 82 um unit would exceed; a first drawing with two abutting units also broke the TopMetal1 spacing at their seam, because the kit draws the top plate almost to the unit's edge.
+
+## Bias lines captured low at the slow corners
+With the enlarged VBPF capacitor, the PMOS diode needed longer to come down at wake, so its copies started late: at ss_hot VBNF was 28 mV and VCAS 25 mV below their awake levels when RST fell and the filters closed, and OUT then crept 16 mV over the next microsecond (settling 486 ns against 150 ns). A longer wake window made ss_cold worse and a shorter one did not help, because the boost diodes' own gate area slowed the last millivolts once the boost dropped out. Fix: the PMOS diode boost doubled (six legs), and the VBNF diode at four times the sink's current with no boost at all; VBNF is then captured within 1 to 4 mV at every corner and ss_hot wakes in 128 ns.
+
+## Supply rejection limited by the core amplifier's load
+With RD on its filtered rail, OUT still followed VDD at +0.6 dB at 20 MHz (5.9 nA/mV input-referred at typical). Cause: M4 turns any difference between VDD and VBPF into current at G. VBPF followed VDD at only 0.85, because the 0.15u/120u filter device has about 270 fF of gate area to VSS against 0.6 pF to VDD. Fix: a 0.15u/5u filter device (still about 1.6 Mohm, a 70 kHz corner) and 1.35 pF to VDD, so VBPF follows at 0.98; with RF at 11 kOhm this gave 1.9 nA/mV at typical and 2.3 nA/mV at ss_hot, and with the 3 kOhm that the wake needs, 2.7 and 3.2 nA/mV. M4 at 40u/0.3u, which halves its output conductance, gave 1.4 nA/mV but raised A0 so far that the reset-closed loop kept only 36 degrees at ff_cold; it was rejected. The limit follows from the plan's own bound on A0: M4's output conductance is at least gm2/28, so the supply moves the amplifier's input by VDD/28 and the input-referred current by 2 pi f (CIN + C1) VDD/28, about 1.35 nA/mV at 20 MHz. The supply row therefore stays open (see signoff/pending) until a core amplifier with a supply-independent load is designed.
 
 ## Loop peaking of 1.7 dB at typical
 The first cut (M1 2u/0.3u at 4 uA, gm1 76 uS, M4 L = 0.2u) peaked 1.7 dB with the element attached, and the reset-closed loop had 41 degrees of margin. Cause: the crossover of the loop, near A0 times gm1/C2, sat close to the core amplifier's pole. Fix: M4 at L = 0.15u, which lowers A0 to about 20; since A0 enters the stability condition squared, this bought more margin than a smaller C_G could. A 14 kOhm degeneration resistor under M1 was tried too. Once the bias block replaced the ideal-current bias of the first sizing runs, the loop gain at typical fell from 20 to 18 dB and the degeneration cost bandwidth (29.5 MHz at typical); without it the least phase margin stays above 56 degrees at every corner, so it was removed.
