@@ -63,8 +63,8 @@ Every port is labelled on metal in the top cell.
 ## Results
 
 The figures come from `signoff run signoff/tia.toml` (KLayout DRC, Magic extraction, netgen LVS)
-at commit d29952b, with RF of 0.5 um x 20 um and CF as two units of 57.98 um x 57.98 um. The run
-takes 30 to 40 s.
+at commit 9d417b3, with RF of 0.5 um x 5 um and CF as two units of 57.98 um x 57.98 um. The run
+takes about 30 s with two cores.
 
 | Check | Result |
 |---|---|
@@ -72,7 +72,7 @@ takes 30 to 40 s.
 | LVS | 43 devices and 12 ports match |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
 | Cell area | 20121 um² |
-| Wiring capacitance, whole cell | 191.0 fF |
+| Wiring capacitance, whole cell | 190.5 fF |
 
 Wiring capacitance of the sensitive nets, as the sum of each net's extracted couplings:
 
@@ -86,28 +86,29 @@ Wiring capacitance of the sensitive nets, as the sum of each net's extracted cou
 | VDDF | xfb_vddf | 25.8 fF | 25.4 fF to VSS |
 
 The IN figure is 14.1 fF to VSS, 3.6 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF each
-to D2 and MID, and less than 0.3 fF to any other net. About 12 fF of it is on TopMetal1 (the exit,
-whose edges couple to the Metal5 plates on either side of its gap, the stack and the top plates'
-bridges), and about 8 fF on the Metal3 spine with M2's gate bar, M5 and the reset switch. The
-extraction also counts TopMetal1 over Metal5 inside each MIM, so part of the 3.6 fF to S is already
-in the C1 model. The S and VDDF figures are small next to C2 (1.6 pF) and CF (10 pF), which lie
-in parallel with them. Nearly all of the MID figure comes with the cell of M5 and was there before
-the midpoint switch was added. The switch and its two drops add 0.8 fF, which is small next to the
-200 fF of M5 gate on MID.
+to D2 and MID, 0.23 fF to the injector's plate, and less than 0.3 fF to any other net. About
+12 fF of it is on TopMetal1 (the exit, whose edges couple to the Metal5 plates on either side of
+its gap, the stack and the top plates' bridges), and about 8 fF on the Metal3 spine with M2's
+gate bar, M5 and the reset switch. The extraction also counts TopMetal1 over Metal5 inside each
+MIM, so part of the 3.6 fF to S is already in the C1 model. The S and VDDF figures are small next
+to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Nearly all of the MID figure comes
+with the cell of M5.
 
-The zt row is voided in this run, because `benches/ac.sp` prints the offset of IN from
-`v(xch.xtia.xfb.s)`. That name exists only in the schematic. In the flat extracted netlist the
-node is `xch.xtia.xfb_s`, and signoff renames such probes only below an instance of the extracted
-cell in the deck itself, not inside the channel. With that one probe renamed, the same extracted
-netlist meets the row at every corner:
+The 0.23 fF from IN to the injector's plate adds 4.6% to the 5.15 fF of Cinj, so the test-mode
+read on the extracted core is 0.39 dB higher than on the schematic (0.49 dB against 0.10 dB at
+tt). The read equation keeps the drawn Cinj. How much of that coupling is TopMetal1 over Metal5
+inside the MIM, which the device model already contains, has not been checked.
 
-| Corner | zt at 20 MHz | Offset of IN from S |
-|---|---|---|
-| tt | 182.2 kOhm | 0.42 mV |
-| ss_cold | 186.0 kOhm | 2.19 mV |
-| ss_hot | 151.7 kOhm | 0.00 mV |
-| ff_cold | 169.4 kOhm | 1.22 mV |
-| ff_hot | 199.3 kOhm | 0.04 mV |
+The testbenches include `cells/channel.spice`, which places tia at the top level of each deck, so
+signoff maps probes such as `v(xtia.xfb.s)` onto the flat extracted netlist (`xtia.xfb_s`). The ac
+bench of `signoff/tia.toml` is the channel's own ac bench. Its zt on the extracted core:
 
-The limit is 120 kOhm. The schematic gives zt 0.6% to 1.6% higher and the same offsets within
-0.05 mV.
+| Corner | zt at 20 MHz |
+|---|---|
+| tt | 183.5 kOhm |
+| ss_cold | 187.4 kOhm |
+| ss_hot | 152.6 kOhm |
+| ff_cold | 171.1 kOhm |
+| ff_hot | 199.7 kOhm |
+
+The limit is 120 kOhm.

@@ -1,0 +1,53 @@
+# Crossings of the ranges
+
+The five corners of `signoff/channel.toml` pair slow transistors with low supply and fast ones
+with high supply. The crossings below pair them the other way, and set the passives against the
+transistors. You run them with `make crossings`, outside CI. It runs the shortest bench of each
+block (ac for tia, bias_wake for bias, headroom for the buffer sink and the core's stack) once at
+each crossing, with no mismatch, on the extracted tia, and writes `build/crossings/crossings.log`.
+
+| Crossing | Process | VDD | Temperature | res, cap |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.32 V | 0 C | wcs, wcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs, bcs |
+| ss_passives_bcs | ss | 1.08 V | 85 C | bcs, bcs |
+| ff_passives_wcs | ff | 1.32 V | 0 C | wcs, wcs |
+
+The figures below come from `make crossings` at commit 9d417b3 (extracted tia, schematic bias
+and buffer). Every block works at every crossing and every figure meets the row that the same
+figure has at the five corners, so no crossing was added as a row.
+
+## ac
+
+| Crossing | S minus IN (mV) | Zt at 20 MHz (kOhm) | Bandwidth (MHz) | Peaking (dB) | Peaking in test mode (dB) |
+|---|---|---|---|---|---|
+| ss_cold_high | 2.72 | 205.0 | 56.6 | 0 | 0 |
+| ff_hot_low | 0.03 | 158.8 | 42.2 | 0 | 0 |
+| ss_passives_bcs | 0.00 | 153.0 | 35.5 | 0 | 0 |
+| ff_passives_wcs | 1.25 | 208.5 | 66.1 | 0 | 0 |
+
+The least bandwidth, 35.5 MHz against 30 MHz, comes with slow transistors and low-resistance
+passives at 85 C, where the core amplifier's gain and RD are both at their lowest.
+
+## headroom
+
+Saturation margins in mV (limits 50 mV, buffer sink 60 mV).
+
+| Crossing | M2 | M3 | M4 | M1 | M1 sink | Buffer sink |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 111.6 | 452.1 | 336.2 | 676.0 | 295.3 | 376.3 |
+| ff_hot_low | 88.2 | 85.1 | 367.4 | 569.7 | 101.4 | 218.3 |
+| ss_passives_bcs | 135.9 | 246.4 | 189.9 | 488.8 | 197.2 | 129.8 |
+| ff_passives_wcs | 65.1 | 292.5 | 512.2 | 754.5 | 201.1 | 461.6 |
+
+## bias_wake
+
+| Crossing | Wake window (ns) | Boosts off before RST (ns) | Worst line 1 us after wake (mV) | VBN overshoot |
+|---|---|---|---|---|
+| ss_cold_high | 33.9 | 26.1 | 1.18 | 5.3% |
+| ff_hot_low | 24.2 | 35.8 | 0.18 | 8.2% |
+| ss_passives_bcs | 25.8 | 34.2 | 0.59 | 4.3% |
+| ff_passives_wcs | 33.0 | 27.0 | 0.36 | 8.2% |
+
+The wake window is an RC delay of an rppd and a cap_cmim, so it follows the passives' corner and
+not the transistors'. No run needed ngspice's transient fallback.
