@@ -42,12 +42,14 @@ XC2J S VSS cap_cmim w=9.9u l=9.9u
 XC2K S VSS cap_cmim w=9.9u l=9.9u
 
 * pseudo-resistor M5
-* two diode-connected NMOS back to back, 10u/8u: 8 Gohm at ss 0 C holds IN
-* within 10 mV of S against M2's gate current, 11 Mohm at ff 85 C keeps its
-* noise near 40 fA/rtHz (pseudo tables). A PMOS pair spreads 1600x or more
-* between those corners and misses one bound or the other at any size.
-XM5A MID MID IN VSS sg13_lv_nmos w=10u l=8u
-XM5B MID MID S VSS sg13_lv_nmos w=10u l=8u
+* two diode-connected NMOS back to back, 5u/8u: 4.7 Gohm at ss 0 C holds IN
+* within 10 mV of S against M2's gate current, 19 Mohm at ff 85 C keeps its
+* noise near 30 fA/rtHz (pseudo tables). Hot, it must stay slow against C1
+* too: the release kick of a few mV relaxes through it, and 10u/8u let S
+* drift 3.2 mV in 5 us. A PMOS pair spreads 1600x or more between the
+* corners and misses one bound or the other at any size.
+XM5A MID MID IN VSS sg13_lv_nmos w=5u l=8u
+XM5B MID MID S VSS sg13_lv_nmos w=5u l=8u
 
 * reset switch
 * complementary, minimum size: charge injection on C1 below 1 mV
@@ -55,7 +57,7 @@ XMRN IN RST S VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRP IN RST_B S VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * M5 midpoint reset
-* MID carries 200 fF of M5 gate and leaks to IN and S through picoamps; left
+* MID carries 100 fF of M5 gate and leaks to IN and S through picoamps; left
 * behind at wake, it charges from IN for microseconds and S drifts tens of
 * mV. Tied to S while RST = 1, it starts at its own level.
 XMMN MID RST S VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -95,7 +95,7 @@ in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pendi
      - Awake at ss_cold without the 1 MH hold element of the benches, the PMOS pseudo-resistor
        left IN 0.21 V below S against M2's gate current: Zt at 20 MHz 71 kOhm, bandwidth 12 MHz.
      - serious
-     - M5 is a back-to-back NMOS pair, 10u/8u (8 Gohm at ss_cold, 11 Mohm at ff_hot), with a
+     - M5 is a back-to-back NMOS pair, 5u/8u (4.7 Gohm at ss_cold, 19 Mohm at ff_hot), with a
        switch that ties its midpoint to S during reset. No bench holds IN by an element of its
        own.
      - in_offset row (ac bench, DC point awake) at every corner; every AC-type figure on the
@@ -133,7 +133,9 @@ in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pendi
      - TEST_MODE fell on the edge that released M5_RST, so the dummy's turn-off charge moved S
        by 13 mV and its leak drifted S by -10 mV at ff_hot.
      - moderate
-     - The sequencer drops TEST_MODE one clock before M5_RST.
+     - The sequencer drops TEST_MODE one clock before M5_RST; the dummy switch at 0.5u moves
+       the floating plate a quarter as far; M5 at 5u/8u, slow enough hot that the release step
+       of S does not relax within the record.
      - release bench: drift of S over 5 us after release, and the lead of TEST_MODE, at every
        corner.
    * - L7

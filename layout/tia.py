@@ -18,7 +18,7 @@ CF_SIDE = 82.0
 RF_LENGTH = 5.0
 RD_LENGTH = 40.0
 RESISTOR_WIDTH = 0.5
-M5_W, M5_L = 10.0, 8.0
+M5_W, M5_L = 5.0, 8.0
 M1_W, M1_L = 3.0, 1.0
 MK_W, MK_L, MK_NG = 3.0, 2.0, 3
 M2_W, M2_L, M2_NG = 30.0, 0.3, 6
@@ -120,7 +120,7 @@ DEVICES = {
     "ms": ["pmos", {"w": um(MS_W), "l": um(MS_L), "ng": MS_NG}],
     "n03": ["nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}],
     "n1": ["nmos", {"w": "1u", "l": "0.13u", "ng": 1}],
-    "n2": ["nmos", {"w": "2u", "l": "0.13u", "ng": 1}],
+    "n05": ["nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}],
     "p03": ["pmos", {"w": "0.3u", "l": "0.13u", "ng": 1}],
     "p06": ["pmos", {"w": "0.6u", "l": "0.13u", "ng": 1}],
 }
@@ -533,7 +533,7 @@ def place_injector(cells, frame, rows):
     label("IN", TM1, in_x, frame["stack_y"] - 3.0)
 
     # plate switches, dummy switch and the INJ inverter; gates on top, VSS stripes down to the rail
-    md = Mos(cells["n2"], inj_x + CINJ_SIDE + 2.2, row)
+    md = Mos(cells["n05"], inj_x + CINJ_SIDE + 2.2, row)
     mt = Mos(cells["n1"], md.x + 2.5, row)
     mg = Mos(cells["n1"], mt.x + 2.0, row)
     inverter_n = Mos(cells["n03"], mg.x + 2.5, row)
@@ -556,10 +556,11 @@ def place_injector(cells, frame, rows):
     dplate_y = cap_y + CDUMMY_SIDE + 0.6
     box(M5, dummy_right - 0.5, dplate_y - 0.5, dplate_x + 0.35, dplate_y + 0.5)
     via(dplate_x, dplate_y, M3, M5)
-    via(dplate_x, row + 1.5, M2, M3)
-    vwire(M3, dplate_x, row + 1.5, dplate_y)
-    md.via(0, row + 1.5)
-    hwire(M2, dplate_x, md.stripes[0], row + 1.5)
+    md_drain_y = (md.y + md.top) / 2
+    via(dplate_x, md_drain_y, M2, M3)
+    vwire(M3, dplate_x, md_drain_y, dplate_y)
+    md.via(0, md_drain_y)
+    hwire(M2, dplate_x, md.stripes[0], md_drain_y)
 
     # test level
     mt.extend(1, plate_y + 0.8)

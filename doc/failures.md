@@ -6,10 +6,13 @@ Each entry is a failure met while designing, with its cause and the fix that was
 The first M5 had source and gate of both PMOS on the middle node, so neither device was diode-connected. The operating point put S 0.47 V above IN, G ran into the rail and the transimpedance fell to a third. Cause: a wrong terminal order (d g s b). Fix: each PMOS is diode-connected towards the middle node with its well on its outer terminal, as in a MOS-bipolar pseudo-resistor.
 
 ## Input level set by M2's gate current
-With M5 at 0.3u/1u, about 4 pA of gate current of M2 dropped 0.29 V across M5 at typical, and 0.12 to 0.18 V at ss 0 C even with M5 at 20u/0.13u, because the pseudo-resistor's current at zero bias falls by orders of magnitude at the slow, cold corner. In the DC operating point G then sat near VDD and the gain collapsed at ss_cold (17 kOhm at 20 MHz). A first fix held IN at S in the AC benches through a 1 MH element, which hid the fault (ss_cold without it: offset 206 mV, 71 kOhm at 20 MHz, bandwidth 12 MHz) and was removed. The leakage that M5 must carry awake, with IN shorted to S, is 1.3 pA at ss_cold (M2's gate tunnelling), 3.5 pA at tt and 9 to 10 pA at ff. A PMOS pair changes its resistance 1600 to 8100 times between ss_cold and ff_hot, so no PMOS size holds 20 mV cold and stays above about 10 Mohm (40 fA/rtHz) hot. A back-to-back NMOS pair changes about 730 times (pseudo-resistor tables): at 10u/8u it is about 8 Gohm at ss_cold and 11 Mohm at ff_hot. Fix: M5 is that NMOS pair. The plan calls M5 a MOS-bipolar pseudo-resistor; the NMOS pair is a plain diode-connected MOS pseudo-resistor, chosen for its narrower spread over the corners.
+With M5 at 0.3u/1u, about 4 pA of gate current of M2 dropped 0.29 V across M5 at typical, and 0.12 to 0.18 V at ss 0 C even with M5 at 20u/0.13u, because the pseudo-resistor's current at zero bias falls by orders of magnitude at the slow, cold corner. In the DC operating point G then sat near VDD and the gain collapsed at ss_cold (17 kOhm at 20 MHz). A first fix held IN at S in the AC benches through a 1 MH element, which hid the fault (ss_cold without it: offset 206 mV, 71 kOhm at 20 MHz, bandwidth 12 MHz) and was removed. The leakage that M5 must carry awake, with IN shorted to S, is 1.3 pA at ss_cold (M2's gate tunnelling), 3.5 pA at tt and 9 to 10 pA at ff. A PMOS pair changes its resistance 1600 to 8100 times between ss_cold and ff_hot, so no PMOS size holds 20 mV cold and stays above about 10 Mohm (40 fA/rtHz) hot. A back-to-back NMOS pair changes about 200 to 300 times (pseudo-resistor tables at 0.35 V): at 10u/8u it is 1.3 Gohm at ss_cold and 6.3 Mohm at ff_hot, at 5u/8u 4.7 Gohm and 19 Mohm. Fix: M5 is that NMOS pair, at 5u/8u (see the drift of S below). The plan calls M5 a MOS-bipolar pseudo-resistor; the NMOS pair is a plain diode-connected MOS pseudo-resistor, chosen for its narrower spread over the corners.
 
 ## M5 midpoint left behind at wake
 With the NMOS pair, S drifted 51 mV in the 5 us after the reset switch opened at tt (release bench, limit 3 mV). Cause: MID, the joined gates and drains of the pair, carries about 200 fF of gate capacitance and reaches IN and S only through picoamps; it stayed near VSS from sleep and charged from IN for microseconds, and the loop answered by moving S. Fix: a minimum complementary switch ties MID to S while RST = 1, so MID starts every record at its own level (S then moves by less than 1 mV over 1.8 us).
+
+## S drifting after release at the hot corners
+With TEST_MODE falling one clock before M5_RST, S still drifted 3.1 mV at ss_hot and -3.2 mV at ff_hot in the 5 us after release (release bench, limit 3 mV). Two causes showed in the node voltages. At release, IN settles a few mV away from its reset-held level (the lines are still settling), and the capacitance on IN outside C1 takes its charge through C1, so S steps by 2.5 times that, -11.7 mV at ss_hot; the 10u/8u M5 (33 Mohm at ss 85 C) then relaxed that step within the window. At ff_hot the 2u dummy switch left the floating dummy plate 18 mV below VSS when TM fell, and the plate leaked back by 15 mV in 5 us, pushing its charge into IN. Fix: M5 at 5u/8u, about three times the resistance hot (8 mV of offset at ss_cold, within 20 mV), and the dummy switch at 0.5u, which moves the plate a quarter as far.
 
 ## Filtered rail inside the band, and its settling at wake
 RD first hung from a 21 kOhm rppd with 2.4 pF to VSS, a corner near 3 MHz. Because RD carries the signal current, the rail's own impedance adds to RD below a few MHz: the mid-band transimpedance rose to 256 kOhm at 5 MHz while 20 MHz gave 184 kOhm, and the bandwidth against the 5 MHz level fell to 21.6 MHz at typical. With 11 kOhm into 10 pF the response was flat, but the rail only starts to drop by I1 times RF once EN rises, and it settled with its 110 ns time constant through the wake: 146 ns at typical against 150 ns. With 5.5 kOhm it took 158 ns at ss_cold. Fix: 3 kOhm into 10 pF (0.5u x 5u rppd), which wakes in 85 ns at ss_cold, at the cost of supply rejection (next entry). The two MIM units of CF each stay under the kit's largest plate (5625 um^2), which a single 82 um unit would exceed; a first drawing with two abutting units also broke the TopMetal1 spacing at their seam, because the kit draws the top plate almost to the unit's edge.
