@@ -11,12 +11,12 @@ injector so that a production tester can read its gain with no transducer attach
 ## Block diagram
 
 ```
-  TEST  INJ  TM                                            VDD
-    |    |    |                                             |
-  [injector: Cinj 5 fF, 90 fF dummy element]                RD 29 kOhm
-    |                                                       |
- IN -+---- C1 150 fF ----+---- S ---- M1 source     RDN ----+---[buffer]--- OUT (2 pF)
-     |   M5, reset       |            M1 drain = RDN              NMOS follower
+  TEST  INJ  TM                                  VDD --RF 3k--+-- VDDF
+    |    |    |                                               |   CF 10 pF
+  [injector: Cinj 5 fF, 90 fF dummy element]                 RD 21 kOhm
+    |                                                         |
+ IN -+---- C1 150 fF ----+---- S ---- M1 source     RDN ------+---[buffer]--- OUT (2 pF)
+     |   M5, reset       |            M1 drain = RDN                NMOS follower
      |   switch          C2 1.65 pF
      +--[core amplifier: M2, M3 cascode, M4 load]--- G ---> M1 gate
  IBIAS --[bias: gated mirror, filtered lines]-- VBN VBNF VBPF VCAS
@@ -25,7 +25,9 @@ injector so that a production tester can read its gain with no transducer attach
 
 The element current flows through C1 into S while the loop holds IN at virtual ground, so M1
 carries (1 + C2/C1) = 12 times the input current into RD. The reset switch ties IN to S at every
-wake; the pseudo-resistor M5 holds that level through a record.
+wake. The pseudo-resistor M5, two diode-connected NMOS back to back, then holds IN within a few
+millivolts of S for as long as the channel stays awake, against M2's gate current. RD hangs from a
+local rail that a 3 kOhm rppd and 10 pF filter from VDD.
 
 | Block | File | Ports |
 |---|---|---|
@@ -35,7 +37,7 @@ wake; the pseudo-resistor M5 holds that level through a record.
 | transimpedance core | `cells/tia.spice` | IN RDN VBNF VBPF VCAS RST EN INJ TM TEST VDD VSS |
 | gated bias mirror | `cells/bias.spice` | IBIAS EN RST VBN VBNF VBPF VCAS VDD VSS |
 | source-follower buffer | `cells/buffer.spice` | RDN OUT VBN VDD VSS |
-| channel | `cells/channel.spice` | IN OUT IBIAS TEST EN RST INJ TM VDD VSS |
+| channel, top level for the testbenches | `cells/channel.spice` | IN OUT IBIAS TEST EN RST INJ TM VDD, VSS on node 0 |
 | sequencer | `rtl/sequencer.sv` | CLK RST_N RX_EN TEST_EN, BIAS_EN M5_RST INJ TEST_MODE |
 
 ## Operation
@@ -46,16 +48,17 @@ The sequencer runs on a 100 MHz clock and drives the channel through kit buffers
 | State | BIAS_EN | M5_RST | TEST_MODE | INJ | Leaves when |
 |---|---|---|---|---|---|
 | SLEEP | 0 | 1 | 0 | 0 | RX_EN is high at a clock edge |
-| WAKE | 1 | 1 | 1 | 0 | RESET_CYCLES (6) clocks have passed |
+| WAKE | 1 | 1 | 1, 0 in the last clock | 0 | RESET_CYCLES (6) clocks have passed |
 | RUN, receive | 1 | 0 | TEST_EN | 0 | TEST_EN rises (to settle) |
 | RUN, settle | 1 | 0 | 1 | 0 | SETTLE_CYCLES (20) clocks have passed |
 | RUN, burst | 1 | 0 | 1 | 3 clocks high, 2 low | BURST_PERIODS (16) periods have passed |
 
 RX_EN low returns every state to SLEEP at the next edge. TEST_EN low ends a burst at the end of
 its current period. In sleep, G and S are clamped to VSS, the bias lines are pulled to their off
-rails, and IBIAS keeps flowing in its reference diode. TEST_MODE is high through WAKE so that the
-90 fF dummy element's plate starts every record at VSS; a later rise of TEST_EN then moves no
-charge into IN.
+rails, and IBIAS keeps flowing in its reference diode. TEST_MODE is high through WAKE but for its
+last clock, so that the 90 fF dummy element's plate starts every record at VSS and the dummy
+switch's turn-off charge lands while the reset switch still ties IN to S; a later rise of TEST_EN
+then moves no charge into IN.
 
 For the production read you leave the element off, apply 0.1 V to TEST, raise RX_EN and then
 TEST_EN, and take the 20 MHz bin of OUT over ten burst periods after the first two. The injected
@@ -66,52 +69,74 @@ the kit's models into `build/sizing/`; each device carries its reason beside it.
 
 ## Results
 
-Figures of `signoff run signoff/channel.toml` (run by `make check`) at commit 0586eed, on the
-schematic netlists of every block, with estimated wire loads and no layout. The table is written by
+Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit e433b92. Every
+bench of `signoff/channel.toml` simulates tia as extracted from its layout (capacitance only), with
+the schematic bias and buffer; the loop bench alone joins the schematic blocks with tia's extracted
+wire loads, because the loop can't be opened inside the extracted cell. The table is written by
 `python3 doc/results_table.py` from `build/signoff/channel/spec/values.csv`. Power is judged at
 typical and sleep current at ff_hot only, as the specification gives them.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Transimpedance at 20 MHz | >= 120 kOhm | 247.8 | 255.5 | 207.7 | 229.6 | 266.4 |
-| -3 dB bandwidth | >= 30 MHz | 53.49 | 41.14 | 38.21 | 69.52 | 47.74 |
-| Peaking | <= 1 dB | 0 | 0 | 0 | 0 | 0 |
-| Input noise at 20 MHz | <= 350 fA/rtHz | 227.2 | 230.4 | 287 | 199.9 | 247.2 |
-| Least loop phase margin | >= 45 deg | 60.49 | 76.63 | 67.26 | 56.31 | 61.72 |
-| Active power | <= 2.3 mW | 0.6859 |  |  |  |  |
-| Sleep current | <= 2 uA |  |  |  |  | 0.6353 |
-| Wake to 5 mV | <= 150 ns | 78.7 | 78.24 | 73.07 | 76.54 | 80.42 |
-| Echo transimpedance | >= 120 kOhm | 246.1 | 231.4 | 205.4 | 229 | 266.6 |
-| Test-mode read error | +-1.5 dB | -0.005611 | 0.2082 | 0.5465 | -0.7746 | -0.8105 |
-| M4 saturation margin | >= 50 mV | 323.6 | 95.74 | 175.5 | 505.7 | 583 |
-| M1 sink saturation margin | >= 50 mV | 66.84 | 154.5 | 21.11 | 57.77 | -69.88 |
-| Buffer sink margin at signal peak | >= 60 mV | 274.8 | 126.7 | 90.81 | 452.6 | 395.2 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 20 MHz | >= 120 kOhm | 183.7 | 187.1 | 153.3 | 171.1 | 200.8 | extracted tia |
+| -3 dB bandwidth | >= 30 MHz | 53.55 | 38.64 | 34.66 | 72.59 | 50.69 | extracted tia |
+| Peaking | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
+| Input noise at 20 MHz | <= 350 fA/rtHz | 249.6 | 250.5 | 311.2 | 224 | 281.6 | extracted tia |
+| Least loop phase margin | >= 45 deg | 59.65 | 75.7 | 67.28 | 55.02 | 60.46 | schematic blocks |
+| Active power | <= 2.3 mW | 0.6264 |  |  |  |  | extracted tia |
+| Sleep current | <= 2 uA |  |  |  |  | 0.517 | extracted tia |
+| Wake to 5 mV | <= 150 ns | 79.17 | 88.31 | 88.12 | 71.84 | 73.5 | extracted tia |
+| Echo transimpedance | >= 120 kOhm | 183.6 | 186 | 154 | 171.1 | 200.7 | extracted tia |
+| Test-mode read error | +-1.5 dB | 0.4719 | 1.241 | 1.192 | -0.3332 | -0.3122 | extracted tia |
+| M4 saturation margin | >= 50 mV | 336.2 | 113.6 | 190.7 | 513.1 | 590.5 | extracted tia, VDSsat of schematic replicas |
+| M1 sink saturation margin | >= 50 mV | 216.4 | 288.6 | 196.5 | 199.9 | 107.8 | extracted tia, VDSsat of schematic replicas |
+| Buffer sink margin at signal peak | >= 60 mV | 307 | 169 | 129.8 | 474.6 | 415.1 | extracted tia |
+| S minus IN, awake DC point | +-20 mV | 1.418 | 8.385 | -0.02452 | 4.197 | 0.1079 | extracted tia |
+| Peaking in test mode | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
+| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.758 | 3.171 | 3.235 | 2.918 | 2.445 | extracted tia |
+| Drift of S after release | +-3 mV | -0.09581 | -0.789 | 1.707 | -0.4061 | -2.369 | extracted tia |
+| Wake boosts off before RST falls | >= 10 ns | 31.24 | 23.37 | 29.29 | 37.3 | 31.97 | extracted tia |
+| VBN overshoot at wake | <= 20 % | 7.593 | 3.04 | 3.27 | 10.23 | 10.39 | extracted tia |
+| Worst bias line 1 us after wake | <= 2 mV | 0.07109 | 1.671 | 0.6993 | 0.09933 | 0.262 | extracted tia |
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
-| Transimpedance at 20 MHz, 16 mismatch samples | >= 120 kOhm | 243.6 | 251.5 |
-| Test-mode read error, 16 mismatch samples | +-1.5 dB | -0.08446 | 0.1017 |
+| Transimpedance at 20 MHz, 16 mismatch samples | >= 120 kOhm | 181.1 | 185 |
+| Test-mode read error, 16 mismatch samples | +-1.5 dB | 0.3868 | 0.5161 |
 
-Every locked row of the transistors is met at every corner. The M1 sink leaves saturation at ss_hot
-and ff_hot, a margin of the project's own that stays on the pending list with its reason. The
-model, the sequencer's own bench and flow, the layout and the planted faults are not built yet
-(`signoff/pending`), so the verdict is SIGNOFF OPEN.
+Every locked row of the transistors is met at every corner and under mismatch, and so is every
+row of the project's own but one. The supply sensitivity misses its 1 nA/mV by about three times
+at every corner: the core amplifier's load conducts the supply into G, and the rail filter of RD
+is held small by the wake time (`doc/failures.md`). It stays on the pending list, as do the model,
+the sequencer's own bench and flow, the sequencer's current in the sleep figure and the datasheet,
+so the verdict is SIGNOFF OPEN. `signoff/tia.toml`, the drawn core alone, ends SIGNOFF PASS: no DRC
+error, an LVS match of 43 devices and 12 ports, and its ac row met at every corner
+(`doc/layout.md`).
 
-The AC, noise, loop and test-read benches hold IN at S through a 1 MH inductor, a DC-only path
-that stands for the level the reset switch sets at every wake and C1 holds through a record; it is
-an ideal element across the feedback capacitor, open above 1 kHz, and `doc/failures.md` gives the
-reason. The loop bench joins fbnet, core_amp and injector itself, so that it can open the loop at G.
+After a wake the bias filters hold the levels of their own lines, so the woken channel has the
+gain that the AC bench finds on the DC operating point. The echo of the whole-channel transient
+against the AC figure at 20 MHz, in the same run:
 
-At ss_cold the sleep operating point of the two transients with the sequencer (channel,
-testread) converges only through ngspice's transient fallback, after gmin and source stepping
-fail, and signoff prints a note for it. The nodes that hang on gigaohms in sleep (IN, the
-dummy plate, switched branches of the bias block) are the likely cause; the sleep window of the
-channel bench starts 50 ns into the run and the wake 400 ns into it.
+| Corner | Echo, channel bench (kOhm) | AC at 20 MHz (kOhm) | Difference (dB) |
+|---|---|---|---|
+| tt | 183.6 | 183.7 | -0.00 |
+| ss_cold | 186 | 187.1 | -0.05 |
+| ss_hot | 154 | 153.3 | +0.04 |
+| ff_cold | 171.1 | 171.1 | -0.00 |
+| ff_hot | 200.7 | 200.8 | -0.00 |
+
+The test-mode read is about 0.39 dB higher on the extracted core than on the schematic, because
+the extraction adds 0.23 fF between IN and the injector's plate to the 5.15 fF of Cinj; the read
+equation keeps the drawn Cinj. With the slow corners' larger MIM capacitance this puts the read at
++1.24 dB at ss_cold against 1.5 dB.
+
+No operating point of any bench at any corner needed ngspice's transient fallback; the sleep
+points rest on nodesets of the nodes that hang on gigaohms in sleep.
 
 ![Whole channel from sleep at typical](doc/channel_tt.png)
 
-`doc/channel_tt.png` is written by `make channel` (the channel bench at tt, schematic): supply
-current and OUT from sleep through the wake at 400 ns to the 20 MHz echo at 1.6 us.
+`doc/channel_tt.png` is written by `make channel` (the channel bench at tt, on the extracted tia):
+supply current and OUT from sleep through the wake at 400 ns to the 20 MHz echo at 1.6 us.
 
 ## Commands
 
@@ -124,19 +149,24 @@ Run the whole channel from sleep at typical, print its figures and write `doc/ch
 
     make channel
 
-Build everything from source, run `signoff run` on every configuration in `signoff/`, and pass the
-tests (this is what CI runs):
+Build everything from source, the layout of tia included, run `signoff run` on every
+configuration in `signoff/` (`channel.toml` for the channel, `tia.toml` for the drawn core), and
+pass the tests (this is what CI runs):
 
     make check
+
+The crossings of the ranges run outside CI, with `make crossings` (`doc/crossings.md`).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks (ac, noise, loop, headroom, channel, testread) and the figure extraction |
+| `benches/` | ngspice decks (ac, noise, loop, headroom, psrr, bias_wake, channel, release, testread) and the figure extraction |
+| `layout/` | the gdstk script that draws tia from the kit's PCells |
+| `crossings/` | the configuration of the crossing corners |
 | `rtl/` | the sequencer and its build for ngspice's d_cosim |
 | `sizing/` | gm/ID, switch and cell-delay sweeps of the kit |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
-| `tests/` | pytest tests of the measurements and the tables |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, layout, crossings, plots |
+| `tests/` | pytest tests of the measurements and the tables; planted faults in `tests/faults/` |

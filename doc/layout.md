@@ -63,8 +63,8 @@ Every port is labelled on metal in the top cell.
 ## Results
 
 The figures come from `signoff run signoff/tia.toml` (KLayout DRC, Magic extraction, netgen LVS)
-at commit 9d417b3, with RF of 0.5 um x 5 um and CF as two units of 57.98 um x 57.98 um. The run
-takes about 30 s with two cores.
+in the clean-clone CI run at commit e433b92, with M5 at 5 um x 8 um, the dummy switch at 0.5 um,
+RF of 0.5 um x 5 um and CF as two units of 57.98 um x 57.98 um. The run takes about 30 s.
 
 | Check | Result |
 |---|---|
@@ -72,20 +72,20 @@ takes about 30 s with two cores.
 | LVS | 43 devices and 12 ports match |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
 | Cell area | 20121 um² |
-| Wiring capacitance, whole cell | 190.5 fF |
+| Wiring capacitance, whole cell | 179.3 fF |
 
 Wiring capacitance of the sensitive nets, as the sum of each net's extracted couplings:
 
 | Net | Extracted name | Wiring capacitance | Largest part |
 |---|---|---|---|
-| IN | IN | 20.6 fF | 14.1 fF to VSS |
+| IN | IN | 19.7 fF | 13.4 fF to VSS |
 | G | g | 6.0 fF | 2.3 fF to the source of M4 |
-| S | xfb_s | 44.8 fF | 37.4 fF to VSS |
-| MID | xfb_mid | 19.4 fF | 17.8 fF to VSS |
+| S | xfb_s | 43.7 fF | 36.4 fF to VSS |
+| MID | xfb_mid | 11.8 fF | 10.5 fF to VSS |
 | RDN | RDN | 7.5 fF | 5.2 fF to VSS |
 | VDDF | xfb_vddf | 25.8 fF | 25.4 fF to VSS |
 
-The IN figure is 14.1 fF to VSS, 3.6 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF each
+The IN figure is 13.4 fF to VSS, 3.6 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF each
 to D2 and MID, 0.23 fF to the injector's plate, and less than 0.3 fF to any other net. About
 12 fF of it is on TopMetal1 (the exit, whose edges couple to the Metal5 plates on either side of
 its gap, the stack and the top plates' bridges), and about 8 fF on the Metal3 spine with M2's
@@ -95,8 +95,8 @@ to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Nearly all of th
 with the cell of M5.
 
 The 0.23 fF from IN to the injector's plate adds 4.6% to the 5.15 fF of Cinj, so the test-mode
-read on the extracted core is 0.39 dB higher than on the schematic (0.49 dB against 0.10 dB at
-tt). The read equation keeps the drawn Cinj. How much of that coupling is TopMetal1 over Metal5
+read on the extracted core is about 0.39 dB higher than on the schematic (0.47 dB at tt in the CI
+run; the schematic gave 0.10 dB at tt, with the earlier 2u dummy switch). The read equation keeps the drawn Cinj. How much of that coupling is TopMetal1 over Metal5
 inside the MIM, which the device model already contains, has not been checked.
 
 The testbenches include `cells/channel.spice`, which places tia at the top level of each deck, so
@@ -105,10 +105,10 @@ bench of `signoff/tia.toml` is the channel's own ac bench. Its zt on the extract
 
 | Corner | zt at 20 MHz |
 |---|---|
-| tt | 183.5 kOhm |
-| ss_cold | 187.4 kOhm |
-| ss_hot | 152.6 kOhm |
+| tt | 183.7 kOhm |
+| ss_cold | 187.1 kOhm |
+| ss_hot | 153.3 kOhm |
 | ff_cold | 171.1 kOhm |
-| ff_hot | 199.7 kOhm |
+| ff_hot | 200.8 kOhm |
 
 The limit is 120 kOhm.
