@@ -13,7 +13,7 @@ each crossing, with no mismatch, on the extracted tia, and writes `build/crossin
 | ss_passives_bcs | ss | 1.08 V | 85 C | bcs, bcs |
 | ff_passives_wcs | ff | 1.32 V | 0 C | wcs, wcs |
 
-The figures below come from `make crossings` at commit 9d417b3 (extracted tia, schematic bias
+The figures below come from `make crossings` at commit 3f34cc1 (extracted tia, schematic bias
 and buffer). Every block works at every crossing and every figure meets the row that the same
 figure has at the five corners, so no crossing was added as a row.
 
@@ -21,13 +21,15 @@ figure has at the five corners, so no crossing was added as a row.
 
 | Crossing | S minus IN (mV) | Zt at 20 MHz (kOhm) | Bandwidth (MHz) | Peaking (dB) | Peaking in test mode (dB) |
 |---|---|---|---|---|---|
-| ss_cold_high | 2.72 | 205.0 | 56.6 | 0 | 0 |
-| ff_hot_low | 0.03 | 158.8 | 42.2 | 0 | 0 |
-| ss_passives_bcs | 0.00 | 153.0 | 35.5 | 0 | 0 |
-| ff_passives_wcs | 1.25 | 208.5 | 66.1 | 0 | 0 |
+| ss_cold_high | 10.48 | 205.0 | 57.4 | 0 | 0 |
+| ff_hot_low | 0.10 | 159.9 | 43.9 | 0 | 0 |
+| ss_passives_bcs | -0.02 | 153.7 | 36.3 | 0 | 0 |
+| ff_passives_wcs | 4.30 | 208.6 | 67.2 | 0 | 0 |
 
-The least bandwidth, 35.5 MHz against 30 MHz, comes with slow transistors and low-resistance
-passives at 85 C, where the core amplifier's gain and RD are both at their lowest.
+The least bandwidth, 36.3 MHz against 30 MHz, comes with slow transistors and low-resistance
+passives at 85 C, where the core amplifier's gain and RD are both at their lowest. The largest
+offset of IN from S, 10.5 mV against 20 mV, comes with slow transistors at 0 C and high supply,
+where M5 is slowest.
 
 ## headroom
 
@@ -36,18 +38,18 @@ Saturation margins in mV (limits 50 mV, buffer sink 60 mV).
 | Crossing | M2 | M3 | M4 | M1 | M1 sink | Buffer sink |
 |---|---|---|---|---|---|---|
 | ss_cold_high | 111.6 | 452.1 | 336.2 | 676.0 | 295.3 | 376.3 |
-| ff_hot_low | 88.2 | 85.1 | 367.4 | 569.7 | 101.4 | 218.3 |
-| ss_passives_bcs | 135.9 | 246.4 | 189.9 | 488.8 | 197.2 | 129.8 |
+| ff_hot_low | 88.3 | 86.4 | 366.2 | 568.6 | 102.5 | 218.2 |
+| ss_passives_bcs | 135.8 | 246.4 | 190.0 | 488.8 | 197.1 | 129.8 |
 | ff_passives_wcs | 65.1 | 292.5 | 512.2 | 754.5 | 201.1 | 461.6 |
 
 ## bias_wake
 
 | Crossing | Wake window (ns) | Boosts off before RST (ns) | Worst line 1 us after wake (mV) | VBN overshoot |
 |---|---|---|---|---|
-| ss_cold_high | 33.9 | 26.1 | 1.18 | 5.3% |
-| ff_hot_low | 24.2 | 35.8 | 0.18 | 8.2% |
-| ss_passives_bcs | 25.8 | 34.2 | 0.59 | 4.3% |
-| ff_passives_wcs | 33.0 | 27.0 | 0.36 | 8.2% |
+| ss_cold_high | 33.9 | 26.1 | 1.21 | 5.3% |
+| ff_hot_low | 24.2 | 35.8 | 0.16 | 8.1% |
+| ss_passives_bcs | 25.8 | 34.2 | 0.79 | 4.3% |
+| ff_passives_wcs | 33.0 | 27.0 | 0.37 | 8.2% |
 
 The wake window is an RC delay of an rppd and a cap_cmim, so it follows the passives' corner and
 not the transistors'. No run needed ngspice's transient fallback.
