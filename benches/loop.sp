@@ -14,7 +14,7 @@ XAMP IN GA VBPF VCAS EN VDD 0 core_amp
 XINJ INJ TM TEST IN VDD 0 injector
 XBIAS IBIAS EN RST VBN VBNF VBPF VCAS VDD 0 bias
 XBUF RDN OUT VBN VDD 0 buffer
-XWIN IN 0 cparasitic c=21f
+XWIN IN 0 cparasitic c=20f
 XWG G 0 cparasitic c=6f
 XWRD RDN 0 cparasitic c=12f
 XWBN VBN 0 cparasitic c=8f

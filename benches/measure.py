@@ -114,6 +114,32 @@ def least(named):
     return name, named[name]
 
 
+def largest_magnitude(named):
+    """Largest absolute value of a dict of figures, with its name."""
+    if not named:
+        raise MeasureError("nothing to compare")
+    name = max(named, key=lambda key: abs(named[key]))
+    return name, abs(named[name])
+
+
+def at_time(time, values, instant):
+    """Waveform value at one instant inside the record."""
+    time = np.asarray(time, float)
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"{instant:g} s outside the record")
+    return float(np.interp(instant, time, np.asarray(values, float)))
+
+
+def window_max(time, values, start, stop):
+    """Largest value of a waveform over [start, stop]."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g}..{stop:g} s outside the record")
+    inside = (time >= start) & (time <= stop)
+    return float(max(values[inside].max(), at_time(time, values, start), at_time(time, values, stop)))
+
+
 def window_mean(time, values, start, stop):
     """Time average of a waveform over [start, stop]."""
     time = np.asarray(time, float)

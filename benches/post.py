@@ -17,6 +17,10 @@ SIGNAL_PEAK = 0.02
 # drift of S is read from 0.2 us after the reset switch opens, over 5 us
 RELEASE_SETTLED = 0.2e-6
 RELEASE_WINDOW = 5e-6
+# bias lines judged 1 us after EN rises; the wake driver's step over its first 100 ns
+BIAS_LINES = ("vbn", "vbnf", "vbpf", "vcas")
+BIAS_RUN = 1e-6
+DRIVER_WINDOW = 100e-9
 
 
 def report(name, value):
@@ -138,6 +142,32 @@ def post_release(folder):
     report("s_drift_mv", measure.drift(time, data["source_m1"], start, start + RELEASE_WINDOW) * 1e3)
 
 
+def post_bias_wake(folder):
+    columns = ["time", "enable", "reset", "wake"] + [name for line in BIAS_LINES for name in (line, line + "_awake")]
+    data = measure.read_table(os.path.join(folder, "bias_wake.dat"), columns)
+    time = data["time"]
+    half = float(data["enable"].max()) / 2
+    enable = measure.edge(time, data["enable"], half, rising=True)
+    reset = measure.edge(time, data["reset"], half, rising=False, after=enable)
+    wake_end = measure.edge(time, data["wake"], half, rising=False, after=enable)
+    report("wake_window_ns", (wake_end - enable) * 1e9)
+    report("release_margin_ns", (reset - wake_end) * 1e9)
+
+    # each line against its awake DC level, when the filters close and 1 us after EN
+    settled = {}
+    for line in BIAS_LINES:
+        awake = float(np.median(data[line + "_awake"]))
+        report(f"{line}_release_mv", (measure.at_time(time, data[line], reset) - awake) * 1e3)
+        settled[line] = (measure.at_time(time, data[line], enable + BIAS_RUN) - awake) * 1e3
+        report(f"{line}_run_mv", settled[line])
+    report("lines_settled_mv", measure.largest_magnitude(settled)[1])
+
+    # overshoot of VBN while the wake driver pulls it up
+    awake = float(np.median(data["vbn_awake"]))
+    peak = measure.window_max(time, data["vbn"], enable, enable + DRIVER_WINDOW)
+    report("vbn_overshoot_pct", 100 * (peak - awake) / awake)
+
+
 def post_testread(folder):
     freq, zmag = ac_transimpedance(folder)
     reference = measure.value_at(freq, zmag, ECHO_FREQUENCY)
@@ -162,6 +192,7 @@ BENCHES = {
     "testread": post_testread,
     "psrr": post_psrr,
     "release": post_release,
+    "bias_wake": post_bias_wake,
 }
 
 

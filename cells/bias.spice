@@ -9,10 +9,13 @@ XresetP RST_B RST VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XresetN RST_B RST VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * wake window
-* EN charges an rppd-cap_cmim delay (tau near 50 ns, passives only, so it
-* moves with the res and cap corners alone); WAKE = EN and not READY lasts
-* about 35 ns and ends well before RST falls 60 ns after EN, so the boosts
-* drop out while the bypasses still hold the filters on the lines
+* EN charges a 104 kOhm rppd into 0.35 pF of cap_cmim (tau near 36 ns,
+* passives only, so it moves with the res and cap corners alone); WAKE = EN
+* and not READY lasts 23 to 37 ns over the corners and ends at least 23 ns
+* before RST falls 60 ns after EN, so the boosts drop out while the bypasses
+* still hold the filters on the lines. Minimum switches charge and clear the
+* delay node; the sense inverter is 2:1, and each stage after it doubles
+* towards WAKE and WAKE_B, which drive about 60 um of boost switch gates.
 XdelayCharge delay_supply EN_B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XdelayResistor delay_supply delay VSS rppd w=0.5u l=200u
 XdelayCap delay VSS cap_cmim w=15u l=15u
@@ -33,7 +36,9 @@ XwakeN WAKE WAKE_B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 * wake driver window
 * the VBN driver runs until RST falls and the pass gate closes then: VBN has
 * no filter, and the driver's release kicks the IBIAS pin by 10 to 20 mV,
-* which must land after the filtered lines are captured
+* which must land after the filtered lines are captured. DRIVE and DRIVE_B
+* drive about 30 um of driver switch gates (2.4u/1.2u output stage), PASS
+* and PASS_B the 16 um pass gate (1.2u/0.6u).
 XdriveBarEnableP DRIVE_B EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XdriveBarResetP DRIVE_B RST VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XdriveBarEnableN DRIVE_B EN drive_stack VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -53,8 +58,9 @@ XpassOnN PASS PASS_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 Xreference IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 
 * VBN gate
-* complementary 4u/0.13u pass: a few kOhm once the wake driver lets go;
-* the clamp holds VBN at VSS in sleep
+* complementary pass, a few kOhm once the wake driver lets go: the NMOS at
+* 8u/0.3u, whose lower threshold still conducts with IBIAS at 0.6 V and
+* 1.08 V on its gate, the PMOS at 4u/0.13u; the clamp holds VBN at VSS in sleep
 XpassN IBIAS PASS VBN VSS sg13_lv_nmos w=8u l=0.3u ng=2
 XpassP IBIAS PASS_B VBN VDD sg13_lv_pmos w=4u l=0.13u
 XvbnClamp VBN EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -135,7 +141,8 @@ XcascodeBoostDiode cascode cascode cascode_boost_diode VSS sg13_lv_nmos w=1u l=2
 XcascodeBoostDiodeSwitch cascode_boost_diode WAKE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * VCAS filter
-* 0.15u/20u PMOS on into 14u x 14u cap_cmim (0.3 pF), bypassed while RST = 1
+* 0.15u/5u PMOS on (about 1.6 Mohm) into 14u x 14u cap_cmim (0.3 pF), a
+* corner near 330 kHz, bypassed while RST = 1
 XfilterC cascode VSS VCAS VDD sg13_lv_pmos w=0.15u l=5u
 XcapC VCAS VSS cap_cmim w=14u l=14u
 XbypassC cascode RST VCAS VSS sg13_lv_nmos w=2u l=0.2u
@@ -146,6 +153,9 @@ XbypassCP cascode RST_B VCAS VDD sg13_lv_pmos w=4u l=0.2u
 * 1 uA each: gm/ID 15, VDSsat 0.15 V (tables), the M1 sink's own reference.
 * Four times the sink's current and no wake boost: a boost's diodes would add
 * their gate area to the line and slow its last millivolts before RST falls.
+* The 4u header and the 2u x 6u rppd drop 16 mV at typical, 10 mV more than
+* the diode's own source resistor, so the copy carries about 10% less than
+* 12 uA; the sink follows the diode's density, not its current.
 XvbnfHeader vbnf_supply EN_B VDD VDD sg13_lv_pmos w=4u l=0.13u
 XvbnfDrop vbnf_supply vbnf_copy_source VSS rppd w=2u l=6u
 XvbnfCopy vbnf_diode pdiode vbnf_copy_source VDD sg13_lv_pmos w=3u l=0.15u
@@ -162,5 +172,21 @@ XbypassN vbnf_diode RST VBNF VSS sg13_lv_nmos w=0.5u l=0.13u
 XbypassNP vbnf_diode RST_B VBNF VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * VBN compensation
+* 26u x 26u cap_cmim (1 pF) sets the wake driver loop's dominant pole: VBN
+* overshoots 3 to 10% of its level at wake (bias_wake bench)
 XcapVBN VBN VSS cap_cmim w=26u l=26u
+
+* wire loads
+* estimated for a block of about 120 um x 80 um: the diode line to its five
+* copies 10 fF, the wake and driver controls across the block 10 fF each,
+* the other internal lines 5 fF
+XWPD pdiode VSS cparasitic c=10f
+XWCASC cascode VSS cparasitic c=5f
+XWVBNFD vbnf_diode VSS cparasitic c=5f
+XWWAKE WAKE VSS cparasitic c=10f
+XWWAKEB WAKE_B VSS cparasitic c=10f
+XWDRIVE DRIVE VSS cparasitic c=10f
+XWDRIVEB DRIVE_B VSS cparasitic c=10f
+XWPASS PASS VSS cparasitic c=5f
+XWPASSB PASS_B VSS cparasitic c=5f
 .ends bias

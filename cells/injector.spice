@@ -16,10 +16,10 @@ XMG PLATE INJ_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 XCD IN DPLATE cap_cmim w=7.7u l=7.7u
 
 * dummy switch
-* 0.5u/0.13u: about 6 kOhm on, pole near 300 MHz with 90 fF. Its channel
-* charge leaves the floating plate below VSS when TM falls, and the plate
-* then leaks back and pushes charge into IN; at 2u the plate moved 18 mV
-* and S drifted 4 mV in 5 us at ff 85 C.
+* 0.5u/0.13u: about 1.7 kOhm on (switch tables, tt), pole near 1 GHz with
+* 90 fF. Its channel charge leaves the floating plate below VSS when TM
+* falls, and the plate then leaks back and pushes charge into IN; at 2u the
+* plate moved 18 mV and S drifted 4 mV in 5 us at ff 85 C.
 XMD DPLATE TM VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * inverter

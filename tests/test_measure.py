@@ -228,6 +228,81 @@ def test_post_release_lead_and_drift(tmp_path):
     assert run_post("release", tmp_path)["mode_lead_ns"] == pytest.approx(-10, abs=0.3)
 
 
+def test_largest_magnitude_in_both_orders():
+    assert measure.largest_magnitude({"a": 1.0, "b": -3.0, "c": 2.0}) == ("b", 3.0)
+    assert measure.largest_magnitude({"c": 2.0, "b": -3.0, "a": 1.0}) == ("b", 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_magnitude({})
+
+
+def test_at_time_and_window_max():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = 2 * time / 1e-6
+    assert measure.at_time(time, ramp, 0.255e-6) == pytest.approx(0.51)
+    with pytest.raises(measure.MeasureError):
+        measure.at_time(time, ramp, 2e-6)
+    # a peak inside the window, and the window's end when the ramp only rises
+    bump = np.exp(-((time - 0.3e-6) / 0.05e-6) ** 2)
+    assert measure.window_max(time, bump, 0.1e-6, 0.5e-6) == pytest.approx(1.0)
+    assert measure.window_max(time, ramp, 0.2e-6, 0.405e-6) == pytest.approx(0.81)
+    with pytest.raises(measure.MeasureError):
+        measure.window_max(time, ramp, 0.5e-6, 0.4e-6)
+
+
+def bias_record(time, wake_end=230e-9, vcas_run=0.7):
+    """EN at 200 ns, RST falling at 260 ns, lines settling onto known levels."""
+    enable = np.where(time > 200e-9, 1.2, 0.0)
+    reset = np.where(time < 260e-9, 1.2, 0.0)
+    wake = np.where((time > 200e-9) & (time < wake_end), 1.2, 0.0)
+    after = np.clip(time - 200e-9, 0, None)
+    # VBN overshoots 10% of 0.6 V at 230 ns, then rings down
+    vbn = 0.6 * (time > 200e-9) + 0.06 * np.exp(-((time - 230e-9) / 5e-9) ** 2)
+    vbnf = 0.3 - 0.004 * np.exp(-after / 100e-9) * (time > 200e-9)
+    vbpf = np.full_like(time, 0.7)
+    vcas = np.where(time < 1.1e-6, 0.7, vcas_run)
+    columns = {"time": time, "enable": enable, "reset": reset, "wake": wake,
+               "vbn": vbn, "vbn_awake": np.full_like(time, 0.6),
+               "vbnf": vbnf, "vbnf_awake": np.full_like(time, 0.3),
+               "vbpf": vbpf, "vbpf_awake": np.full_like(time, 0.7),
+               "vcas": vcas, "vcas_awake": np.full_like(time, 0.7)}
+    return columns
+
+
+def write_record(folder, columns):
+    names = list(columns)
+    np.savetxt(folder / "bias_wake.dat", np.column_stack([columns[name] for name in names]),
+               header=" ".join(names), comments=" ")
+
+
+def test_post_bias_wake_known_record(tmp_path):
+    time = np.linspace(0, 1.3e-6, 13001)
+    write_record(tmp_path, bias_record(time))
+    lines = run_post("bias_wake", tmp_path)
+    assert lines["wake_window_ns"] == pytest.approx(30, abs=0.2)
+    assert lines["release_margin_ns"] == pytest.approx(30, abs=0.2)
+    # VBNF 60 ns after EN: 4 mV low, decaying with 100 ns
+    assert lines["vbnf_release_mv"] == pytest.approx(-4 * math.exp(-0.6), rel=0.01)
+    assert lines["vbn_overshoot_pct"] == pytest.approx(10, rel=0.01)
+    assert lines["lines_settled_mv"] == pytest.approx(4 * math.exp(-10), abs=1e-3)
+    # a line that steps 3 mV low before 1 us after EN is the worst, whatever its sign
+    write_record(tmp_path, bias_record(time, vcas_run=0.697))
+    lines = run_post("bias_wake", tmp_path)
+    assert lines["lines_settled_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert lines["vcas_run_mv"] == pytest.approx(-3.0, rel=1e-3)
+    # a wake window that ends after RST reads as a negative margin
+    write_record(tmp_path, bias_record(time, wake_end=270e-9))
+    assert run_post("bias_wake", tmp_path)["release_margin_ns"] == pytest.approx(-10, abs=0.2)
+
+
+def test_post_bias_wake_refuses_a_record_without_awake_levels(tmp_path):
+    time = np.linspace(0, 1.3e-6, 1301)
+    columns = bias_record(time)
+    del columns["vcas_awake"]
+    write_record(tmp_path, columns)
+    with pytest.raises(SystemExit):
+        run_post("bias_wake", tmp_path)
+
+
 def run_post(bench, folder):
     """Run a bench's figure extraction on a folder; return its printed figures."""
     import contextlib

@@ -65,7 +65,10 @@ TEST_EN, and take the 20 MHz bin of OUT over ten burst periods after the first t
 fundamental is 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi), 39 nA for the nominal 5.15 fF.
 
 Device sizes come from the gm/ID, switch and delay tables that `python3 -m sizing` sweeps from
-the kit's models into `build/sizing/`; each device carries its reason beside it.
+the kit's models into `build/sizing/`; each device carries its reason beside it. The schematics
+leave as, ad, ps and pd to the kit's own formula of w and ng, which counts the diffusion that
+fingers share; the drawn tia takes them from its extraction. Every schematic block carries
+estimated wire loads (`cparasitic`), and tia, once drawn, its extracted wiring.
 
 ## Results
 

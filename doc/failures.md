@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that was kept. The figures come from schematic runs (`signoff sim` at one corner, or the whole `signoff run`) of the intermediate design that each entry names, not of the committed one; the README has the committed figures.
+Each entry is a failure met while designing, with its cause and the fix that was kept. The figures come from single-bench runs (`signoff sim` at one corner, or the whole `signoff run`) of the intermediate design that each entry names, not of the committed one; they are schematic runs unless the entry says that tia was extracted. The README has the committed figures.
 
 ## Pseudo-resistor wired as two off devices
 The first M5 had source and gate of both PMOS on the middle node, so neither device was diode-connected. The operating point put S 0.47 V above IN, G ran into the rail and the transimpedance fell to a third. Cause: a wrong terminal order (d g s b). Fix: each PMOS is diode-connected towards the middle node with its well on its outer terminal, as in a MOS-bipolar pseudo-resistor.
@@ -12,7 +12,7 @@ With M5 at 0.3u/1u, about 4 pA of gate current of M2 dropped 0.29 V across M5 at
 With the NMOS pair, S drifted 51 mV in the 5 us after the reset switch opened at tt (release bench, limit 3 mV). Cause: MID, the joined gates and drains of the pair, carries about 200 fF of gate capacitance and reaches IN and S only through picoamps; it stayed near VSS from sleep and charged from IN for microseconds, and the loop answered by moving S. Fix: a minimum complementary switch ties MID to S while RST = 1, so MID starts every record at its own level (S then moves by less than 1 mV over 1.8 us).
 
 ## S drifting after release at the hot corners
-With TEST_MODE falling one clock before M5_RST, S still drifted 3.1 mV at ss_hot and -3.2 mV at ff_hot in the 5 us after release (release bench, limit 3 mV). Two causes showed in the node voltages. At release, IN settles a few mV away from its reset-held level (the lines are still settling), and the capacitance on IN outside C1 takes its charge through C1, so S steps by 2.5 times that, -11.7 mV at ss_hot; the 10u/8u M5 (33 Mohm at ss 85 C) then relaxed that step within the window. At ff_hot the 2u dummy switch left the floating dummy plate 18 mV below VSS when TM fell, and the plate leaked back by 15 mV in 5 us, pushing its charge into IN. Fix: M5 at 5u/8u, about three times the resistance hot (8 mV of offset at ss_cold, within 20 mV), and the dummy switch at 0.5u, which moves the plate a quarter as far.
+With TEST_MODE falling one clock before M5_RST, S still drifted 3.1 mV at ss_hot and -3.2 mV at ff_hot in the 5 us after release (release bench on the extracted tia, limit 3 mV). Two causes showed in the node voltages. At release, IN settles a few mV away from its reset-held level (the lines are still settling), and the capacitance on IN outside C1 takes its charge through C1, so S steps by 2.5 times that, -11.7 mV at ss_hot; the 10u/8u M5 (33 Mohm at ss 85 C) then relaxed that step within the window. At ff_hot the 2u dummy switch left the floating dummy plate 18 mV below VSS when TM fell, and the plate leaked back by 15 mV in 5 us, pushing its charge into IN. Fix: M5 at 5u/8u, about three times the resistance hot (8 mV of offset at ss_cold, within 20 mV), and the dummy switch at 0.5u, which moves the plate a quarter as far (schematic at ff_hot: -4.6 mV with 2u, -1.6 mV with 0.5u; a half-size dummy device on the plate driven by TM's complement gave -1.5 mV and was left out).
 
 ## Filtered rail inside the band, and its settling at wake
 RD first hung from a 21 kOhm rppd with 2.4 pF to VSS, a corner near 3 MHz. Because RD carries the signal current, the rail's own impedance adds to RD below a few MHz: the mid-band transimpedance rose to 256 kOhm at 5 MHz while 20 MHz gave 184 kOhm, and the bandwidth against the 5 MHz level fell to 21.6 MHz at typical. With 11 kOhm into 10 pF the response was flat, but the rail only starts to drop by I1 times RF once EN rises, and it settled with its 110 ns time constant through the wake: 146 ns at typical against 150 ns. With 5.5 kOhm it took 158 ns at ss_cold. Fix: 3 kOhm into 10 pF (0.5u x 5u rppd), which wakes in 85 ns at ss_cold, at the cost of supply rejection (next entry). The two MIM units of CF each stay under the kit's largest plate (5625 um^2), which a single 82 um unit would exceed; a first drawing with two abutting units also broke the TopMetal1 spacing at their seam, because the kit draws the top plate almost to the unit's edge.
@@ -22,6 +22,12 @@ With the enlarged VBPF capacitor, the PMOS diode needed longer to come down at w
 
 ## Supply rejection limited by the core amplifier's load
 With RD on its filtered rail, OUT still followed VDD at +0.6 dB at 20 MHz (5.9 nA/mV input-referred at typical). Cause: M4 turns any difference between VDD and VBPF into current at G. VBPF followed VDD at only 0.85, because the 0.15u/120u filter device has about 270 fF of gate area to VSS against 0.6 pF to VDD. Fix: a 0.15u/5u filter device (still about 1.6 Mohm, a 70 kHz corner) and 1.35 pF to VDD, so VBPF follows at 0.98; with RF at 11 kOhm this gave 1.9 nA/mV at typical and 2.3 nA/mV at ss_hot, and with the 3 kOhm that the wake needs, 2.7 and 3.2 nA/mV. M4 at 40u/0.3u, which halves its output conductance, gave 1.4 nA/mV but raised A0 so far that the reset-closed loop kept only 36 degrees at ff_cold; it was rejected. The limit follows from the plan's own bound on A0: M4's output conductance is at least gm2/28, so the supply moves the amplifier's input by VDD/28 and the input-referred current by 2 pi f (CIN + C1) VDD/28, about 1.35 nA/mV at 20 MHz. The supply row therefore stays open (see signoff/pending) until a core amplifier with a supply-independent load is designed.
+
+## Probes lost on the extracted core
+With tia drawn and the benches instantiating the channel as a subcircuit, the ac bench's probe of S (`v(xch.xtia.xfb.s)`) named no node of the flat extracted netlist, where the net is `xfb_s`; ngspice stopped on it and signoff voided the transimpedance row at every corner. signoff maps probes onto the extracted netlist only below an instance of the drawn cell in the deck itself. Fix: `cells/channel.spice` is a top-level netlist that the benches include, so tia sits at the top level of every deck and `v(xtia.xfb.s)` reaches `xtia.xfb_s`.
+
+## Dummy switch narrowed without its wiring
+Drawing the dummy switch at 0.5 um instead of 2 um left the via to the dummy plate 1 um above the narrower device's drain: LVS found the plate and the switch's drain on separate nets, DRC a Metal1 piece under the minimum area, and the open plate made the ac operating point fail. Fix: the plate's via and its Metal2 drop now land at the middle of the drain stripe, wherever the device's width puts it.
 
 ## Loop peaking of 1.7 dB at typical
 The first cut (M1 2u/0.3u at 4 uA, gm1 76 uS, M4 L = 0.2u) peaked 1.7 dB with the element attached, and the reset-closed loop had 41 degrees of margin. Cause: the crossover of the loop, near A0 times gm1/C2, sat close to the core amplifier's pole. Fix: M4 at L = 0.15u, which lowers A0 to about 20; since A0 enters the stability condition squared, this bought more margin than a smaller C_G could. A 14 kOhm degeneration resistor under M1 was tried too. Once the bias block replaced the ideal-current bias of the first sizing runs, the loop gain at typical fell from 20 to 18 dB and the degeneration cost bandwidth (29.5 MHz at typical); without it the least phase margin stays above 56 degrees at every corner, so it was removed.
