@@ -72,7 +72,7 @@ estimated wire loads (`cparasitic`), and tia, once drawn, its extracted wiring.
 
 ## Results
 
-Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit e433b92. Every
+Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit b8d10d3. Every
 bench of `signoff/channel.toml` simulates tia as extracted from its layout (capacitance only), with
 the schematic bias and buffer; the loop bench alone joins the schematic blocks with tia's extracted
 wire loads, because the loop can't be opened inside the extracted cell. The table is written by
@@ -82,30 +82,30 @@ typical and sleep current at ff_hot only, as the specification gives them.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 20 MHz | >= 120 kOhm | 183.7 | 187.1 | 153.3 | 171.1 | 200.8 | extracted tia |
-| -3 dB bandwidth | >= 30 MHz | 53.55 | 38.64 | 34.66 | 72.59 | 50.69 | extracted tia |
+| -3 dB bandwidth | >= 30 MHz | 53.55 | 38.64 | 34.66 | 72.59 | 50.68 | extracted tia |
 | Peaking | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
 | Input noise at 20 MHz | <= 350 fA/rtHz | 249.6 | 250.5 | 311.2 | 224 | 281.6 | extracted tia |
-| Least loop phase margin | >= 45 deg | 59.65 | 75.7 | 67.28 | 55.02 | 60.46 | schematic blocks |
-| Active power | <= 2.3 mW | 0.6264 |  |  |  |  | extracted tia |
+| Least loop phase margin | >= 45 deg | 59.71 | 75.75 | 67.36 | 55.06 | 60.49 | schematic blocks |
+| Active power | <= 2.3 mW | 0.6263 |  |  |  |  | extracted tia |
 | Sleep current | <= 2 uA |  |  |  |  | 0.517 | extracted tia |
-| Wake to 5 mV | <= 150 ns | 79.17 | 88.31 | 88.12 | 71.84 | 73.5 | extracted tia |
-| Echo transimpedance | >= 120 kOhm | 183.6 | 186 | 154 | 171.1 | 200.7 | extracted tia |
-| Test-mode read error | +-1.5 dB | 0.4719 | 1.241 | 1.192 | -0.3332 | -0.3122 | extracted tia |
-| M4 saturation margin | >= 50 mV | 336.2 | 113.6 | 190.7 | 513.1 | 590.5 | extracted tia, VDSsat of schematic replicas |
-| M1 sink saturation margin | >= 50 mV | 216.4 | 288.6 | 196.5 | 199.9 | 107.8 | extracted tia, VDSsat of schematic replicas |
+| Wake to 5 mV | <= 150 ns | 79.09 | 88.41 | 89.68 | 71.84 | 73.47 | extracted tia |
+| Echo transimpedance | >= 120 kOhm | 183.6 | 185.9 | 154 | 171.1 | 200.7 | extracted tia |
+| Test-mode read error | +-1.5 dB | 0.4713 | 1.24 | 1.195 | -0.3351 | -0.3114 | extracted tia |
+| M4 saturation margin | >= 50 mV | 336.3 | 113.6 | 190.8 | 513.1 | 590.5 | extracted tia, VDSsat of schematic replicas |
+| M1 sink saturation margin | >= 50 mV | 216.3 | 288.6 | 196.5 | 199.9 | 107.8 | extracted tia, VDSsat of schematic replicas |
 | Buffer sink margin at signal peak | >= 60 mV | 307 | 169 | 129.8 | 474.6 | 415.1 | extracted tia |
-| S minus IN, awake DC point | +-20 mV | 1.418 | 8.385 | -0.02452 | 4.197 | 0.1079 | extracted tia |
+| S minus IN, awake DC point | +-20 mV | 1.417 | 8.382 | -0.02453 | 4.197 | 0.108 | extracted tia |
 | Peaking in test mode | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
-| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.758 | 3.171 | 3.235 | 2.918 | 2.445 | extracted tia |
-| Drift of S after release | +-3 mV | -0.09581 | -0.789 | 1.707 | -0.4061 | -2.369 | extracted tia |
-| Wake boosts off before RST falls | >= 10 ns | 31.24 | 23.37 | 29.29 | 37.3 | 31.97 | extracted tia |
-| VBN overshoot at wake | <= 20 % | 7.593 | 3.04 | 3.27 | 10.23 | 10.39 | extracted tia |
-| Worst bias line 1 us after wake | <= 2 mV | 0.07109 | 1.671 | 0.6993 | 0.09933 | 0.262 | extracted tia |
+| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.757 | 3.17 | 3.234 | 2.918 | 2.446 | extracted tia |
+| Drift of S after release | +-3 mV | 0.2145 | -0.806 | 1.738 | -0.2942 | -2.327 | extracted tia |
+| Wake boosts off before RST falls | >= 10 ns | 31.21 | 23.3 | 29.23 | 37.28 | 31.94 | extracted tia |
+| VBN overshoot at wake | <= 20 % | 7.543 | 3.06 | 3.21 | 10.16 | 10.35 | extracted tia |
+| Worst bias line 1 us after wake | <= 2 mV | 0.05451 | 1.58 | 0.6603 | 0.08415 | 0.2373 | extracted tia |
 
 | Row | Limit | Least | Greatest |
 |---|---|---|---|
 | Transimpedance at 20 MHz, 16 mismatch samples | >= 120 kOhm | 181.1 | 185 |
-| Test-mode read error, 16 mismatch samples | +-1.5 dB | 0.3868 | 0.5161 |
+| Test-mode read error, 16 mismatch samples | +-1.5 dB | 0.3841 | 0.5159 |
 
 Every locked row of the transistors is met at every corner and under mismatch, and so is every
 row of the project's own but one. The supply sensitivity misses its 1 nA/mV by about three times
@@ -123,7 +123,7 @@ against the AC figure at 20 MHz, in the same run:
 | Corner | Echo, channel bench (kOhm) | AC at 20 MHz (kOhm) | Difference (dB) |
 |---|---|---|---|
 | tt | 183.6 | 183.7 | -0.00 |
-| ss_cold | 186 | 187.1 | -0.05 |
+| ss_cold | 185.9 | 187.1 | -0.06 |
 | ss_hot | 154 | 153.3 | +0.04 |
 | ff_cold | 171.1 | 171.1 | -0.00 |
 | ff_hot | 200.7 | 200.8 | -0.00 |
@@ -138,7 +138,8 @@ points rest on nodesets of the nodes that hang on gigaohms in sleep.
 
 ![Whole channel from sleep at typical](doc/channel_tt.png)
 
-`doc/channel_tt.png` is written by `make channel` (the channel bench at tt, on the extracted tia):
+`doc/channel_tt.png` is written by `make channel` (the channel bench at tt, on the extracted tia, at
+commit b8d10d3):
 supply current and OUT from sleep through the wake at 400 ns to the 20 MHz echo at 1.6 us.
 
 ## Commands

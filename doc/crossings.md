@@ -13,7 +13,7 @@ each crossing, with no mismatch, on the extracted tia, and writes `build/crossin
 | ss_passives_bcs | ss | 1.08 V | 85 C | bcs, bcs |
 | ff_passives_wcs | ff | 1.32 V | 0 C | wcs, wcs |
 
-The figures below come from `make crossings` at commit 3f34cc1 (extracted tia, schematic bias
+The figures below come from `make crossings` at commit b8d10d3 (extracted tia, schematic bias
 and buffer). Every block works at every crossing and every figure meets the row that the same
 figure has at the five corners, so no crossing was added as a row.
 
@@ -37,19 +37,19 @@ Saturation margins in mV (limits 50 mV, buffer sink 60 mV).
 
 | Crossing | M2 | M3 | M4 | M1 | M1 sink | Buffer sink |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 111.6 | 452.1 | 336.2 | 676.0 | 295.3 | 376.3 |
-| ff_hot_low | 88.3 | 86.4 | 366.2 | 568.6 | 102.5 | 218.2 |
-| ss_passives_bcs | 135.8 | 246.4 | 190.0 | 488.8 | 197.1 | 129.8 |
-| ff_passives_wcs | 65.1 | 292.5 | 512.2 | 754.5 | 201.1 | 461.6 |
+| ss_cold_high | 111.6 | 451.9 | 336.4 | 676.1 | 295.2 | 376.3 |
+| ff_hot_low | 88.4 | 86.3 | 366.3 | 568.6 | 102.4 | 218.2 |
+| ss_passives_bcs | 135.9 | 246.3 | 190.1 | 488.9 | 197.1 | 129.8 |
+| ff_passives_wcs | 65.1 | 292.4 | 512.2 | 754.5 | 201.0 | 461.6 |
 
 ## bias_wake
 
 | Crossing | Wake window (ns) | Boosts off before RST (ns) | Worst line 1 us after wake (mV) | VBN overshoot |
 |---|---|---|---|---|
-| ss_cold_high | 33.9 | 26.1 | 1.21 | 5.3% |
-| ff_hot_low | 24.2 | 35.8 | 0.16 | 8.1% |
-| ss_passives_bcs | 25.8 | 34.2 | 0.79 | 4.3% |
-| ff_passives_wcs | 33.0 | 27.0 | 0.37 | 8.2% |
+| ss_cold_high | 33.9 | 26.1 | 1.23 | 5.3% |
+| ff_hot_low | 24.2 | 35.8 | 0.11 | 8.1% |
+| ss_passives_bcs | 25.8 | 34.2 | 0.78 | 4.3% |
+| ff_passives_wcs | 33.0 | 27.0 | 0.34 | 8.2% |
 
 The wake window is an RC delay of an rppd and a cap_cmim, so it follows the passives' corner and
 not the transistors'. No run needed ngspice's transient fallback.

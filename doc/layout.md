@@ -63,7 +63,7 @@ Every port is labelled on metal in the top cell.
 ## Results
 
 The figures come from `signoff run signoff/tia.toml` (KLayout DRC, Magic extraction, netgen LVS)
-in the clean-clone CI run at commit e433b92, with M5 at 5 um x 8 um, the dummy switch at 0.5 um,
+in the clean-clone CI run at commit b8d10d3, with M5 at 5 um x 8 um, the dummy switch at 0.5 um,
 RF of 0.5 um x 5 um and CF as two units of 57.98 um x 57.98 um. The run takes about 30 s.
 
 | Check | Result |
