@@ -1,6 +1,7 @@
 """Figure extraction from bench data."""
 import math
 import os
+import re
 
 import numpy as np
 
@@ -211,3 +212,53 @@ def drift(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     departure = np.append(values[inside], np.interp(stop, time, values)) - reference
     return float(departure[np.argmax(np.abs(departure))])
+
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number with an optional SPICE scale suffix (25n, 1.4u, 2meg)."""
+    match = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def window_min(time, values, start, stop):
+    """Least value of a waveform over [start, stop]."""
+    return -window_max(time, -np.asarray(values, float), start, stop)
+
+
+def gain_change_point(amplitudes, gains, limit_db):
+    """Amplitude at which the gain first departs limit_db from the gain at the smallest amplitude.
+
+    Interpolated in dB against log amplitude between the last point inside and the first outside.
+    """
+    amplitudes = np.asarray(amplitudes, float)
+    change = 20 * np.log10(np.asarray(gains, float) / gains[0])
+    if len(amplitudes) < 2 or np.any(np.diff(amplitudes) <= 0):
+        raise MeasureError("amplitudes must rise")
+    outside = np.nonzero(np.abs(change) >= limit_db)[0]
+    if len(outside) == 0:
+        raise MeasureError(f"gain stays within {limit_db:g} dB up to the largest amplitude")
+    k = outside[0]
+    low, high = abs(change[k - 1]), abs(change[k])
+    fraction = (limit_db - low) / (high - low)
+    return float(math.exp(math.log(amplitudes[k - 1]) + fraction * (math.log(amplitudes[k]) - math.log(amplitudes[k - 1]))))
+
+
+def amplitude_at_floor(amplitudes, margins, floor):
+    """Largest amplitude at which the margin still holds the floor, interpolated linearly."""
+    amplitudes = np.asarray(amplitudes, float)
+    margins = np.asarray(margins, float)
+    if len(amplitudes) < 2 or np.any(np.diff(amplitudes) <= 0):
+        raise MeasureError("amplitudes must rise")
+    below = np.nonzero(margins < floor)[0]
+    if len(below) == 0:
+        raise MeasureError(f"margin stays above {floor:g} up to the largest amplitude")
+    k = below[0]
+    if k == 0:
+        raise MeasureError(f"margin below {floor:g} already at the smallest amplitude")
+    fraction = (margins[k - 1] - floor) / (margins[k - 1] - margins[k])
+    return float(amplitudes[k - 1] + fraction * (amplitudes[k] - amplitudes[k - 1]))

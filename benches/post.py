@@ -1,6 +1,7 @@
 """Bench figures from the data a deck wrote in its run folder."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -21,6 +22,11 @@ RELEASE_WINDOW = 5e-6
 BIAS_LINES = ("vbn", "vbnf", "vbpf", "vcas")
 BIAS_RUN = 1e-6
 DRIVER_WINDOW = 100e-9
+# echoes of the linear bench: 43% fractional bandwidth at 20 MHz, the design
+# echo of the channel bench, and the margin every device keeps
+ECHO_SIGMA = 43.6e-9
+DESIGN_ECHO = 50e-9
+LINEAR_MARGIN = 0.05
 
 
 def report(name, value):
@@ -76,22 +82,71 @@ def post_loop(folder):
     report("pm_deg", measure.least(margins)[1])
 
 
-def post_headroom(folder):
-    columns = ["supply", "output", "drain_rd", "gate_m1", "source_m1", "drain_m2", "source_m4",
-               "vdsat_m2", "vdsat_m3", "vdsat_m4", "vdsat_m1", "vdsat_sink", "vdsat_buffer_sink"]
-    data = measure.read_table(os.path.join(folder, "headroom.dat"), columns)
-    last = {name: float(values[-1]) for name, values in data.items()}
-    margins = {
-        "input_mv": last["drain_m2"] - last["vdsat_m2"],
-        "cascode_mv": last["gate_m1"] - last["drain_m2"] - last["vdsat_m3"],
-        "load_mv": last["source_m4"] - last["gate_m1"] - last["vdsat_m4"],
-        "follower_mv": last["drain_rd"] - last["source_m1"] - last["vdsat_m1"] - SIGNAL_PEAK,
-        "sink_mv": last["source_m1"] - last["vdsat_sink"],
-        "buffer_sink_mv": last["output"] - last["vdsat_buffer_sink"] - SIGNAL_PEAK,
+HEADROOM_COLUMNS = ["supply", "output", "drain_rd", "gate_m1", "source_m1", "drain_m2", "source_m4",
+                    "vdsat_m2", "vdsat_m3", "vdsat_m4", "vdsat_m1", "vdsat_sink", "vdsat_buffer_sink"]
+
+
+def saturation_margins(data):
+    """Each device's drain-source voltage above its VDSsat, sample by sample."""
+    return {
+        "input_mv": data["drain_m2"] - data["vdsat_m2"],
+        "cascode_mv": data["gate_m1"] - data["drain_m2"] - data["vdsat_m3"],
+        "load_mv": data["source_m4"] - data["gate_m1"] - data["vdsat_m4"],
+        "follower_mv": data["drain_rd"] - data["source_m1"] - data["vdsat_m1"],
+        "sink_mv": data["source_m1"] - data["vdsat_sink"],
+        "buffer_sink_mv": data["output"] - data["vdsat_buffer_sink"],
     }
+
+
+def post_headroom(folder):
+    data = measure.read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS)
+    margins = {name: float(values[-1]) for name, values in saturation_margins(data).items()}
+
+    # the DC point must leave room for a signal peak at the follower and the buffer
+    margins["follower_mv"] -= SIGNAL_PEAK
+    margins["buffer_sink_mv"] -= SIGNAL_PEAK
     for name, value in margins.items():
         report(name, value * 1e3)
     report("headroom_mv", measure.least(margins)[1] * 1e3)
+
+
+def echo_schedule(deck):
+    """Peak current and centre of each echo(peak, centre) term of the deck's element source."""
+    with open(deck) as handle:
+        text = handle.read()
+    found = re.findall(r"echo\(\s*([0-9.eE+-]+[a-zA-Z]*)\s*,\s*([0-9.eE+-]+[a-zA-Z]*)\s*\)", text)
+    if not found:
+        raise measure.MeasureError(f"no echo terms in {deck}")
+    return [(measure.spice_number(peak), measure.spice_number(centre)) for peak, centre in found]
+
+
+def post_linear(folder):
+    data = measure.read_table(os.path.join(folder, "linear.dat"), ["time"] + HEADROOM_COLUMNS + ["element_current"])
+    time = data["time"]
+    margins = saturation_margins(data)
+    schedule = echo_schedule(os.path.join(folder, "run.sp"))
+    peaks = [peak for peak, _ in schedule]
+    if peaks != sorted(peaks):
+        raise measure.MeasureError("echo peaks must rise through the record")
+
+    # per echo: gain at 20 MHz and the least margin over +-3 sigma
+    gains, least_margins = [], []
+    for peak, centre in schedule:
+        start, stop = centre - 3 * ECHO_SIGMA, centre + 3 * ECHO_SIGMA
+        out = measure.tone(time, data["output"], ECHO_FREQUENCY, start, stop)
+        current = measure.tone(time, data["element_current"], ECHO_FREQUENCY, start, stop)
+        gains.append(abs(out) / abs(current))
+        window = {name: measure.window_min(time, values, start, stop) for name, values in margins.items()}
+        least_margins.append(measure.least(window)[1])
+        if math.isclose(peak, DESIGN_ECHO, rel_tol=1e-6):
+            for name, value in window.items():
+                report(f"echo_{name}", value * 1e3)
+            report("echo_margin_mv", measure.least(window)[1] * 1e3)
+
+    if not any(math.isclose(peak, DESIGN_ECHO, rel_tol=1e-6) for peak in peaks):
+        raise measure.MeasureError(f"no echo of {DESIGN_ECHO:g} A in the record")
+    report("compression_na", measure.gain_change_point(peaks, gains, 1.0) * 1e9)
+    report("largest_echo_na", measure.amplitude_at_floor(peaks, least_margins, LINEAR_MARGIN) * 1e9)
 
 
 def post_channel(folder):
@@ -193,6 +248,7 @@ BENCHES = {
     "psrr": post_psrr,
     "release": post_release,
     "bias_wake": post_bias_wake,
+    "linear": post_linear,
 }
 
 

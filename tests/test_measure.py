@@ -303,6 +303,92 @@ def test_post_bias_wake_refuses_a_record_without_awake_levels(tmp_path):
         run_post("bias_wake", tmp_path)
 
 
+def test_spice_number():
+    assert measure.spice_number("25n") == pytest.approx(25e-9)
+    assert measure.spice_number("1.4u") == pytest.approx(1.4e-6)
+    assert measure.spice_number("2meg") == pytest.approx(2e6)
+    assert measure.spice_number("3e-9") == pytest.approx(3e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number("1.4x")
+
+
+def test_gain_change_point_compression_and_expansion():
+    amplitudes = [25e-9, 50e-9, 100e-9, 200e-9, 400e-9]
+    # -0.5 dB at 200 nA, -1.5 dB at 400 nA: -1 dB halfway in log amplitude
+    drops = [0, 0, 0, -0.5, -1.5]
+    gains = [10 ** (drop / 20) for drop in drops]
+    assert measure.gain_change_point(amplitudes, gains, 1.0) == pytest.approx(200e-9 * math.sqrt(2), rel=1e-6)
+    # a gain that rises by the same steps departs at the same point
+    gains = [10 ** (-drop / 20) for drop in drops]
+    assert measure.gain_change_point(amplitudes, gains, 1.0) == pytest.approx(200e-9 * math.sqrt(2), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_point(amplitudes, [1.0] * 5, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_point(amplitudes[::-1], gains, 1.0)
+
+
+def test_amplitude_at_floor():
+    amplitudes = [25e-9, 50e-9, 100e-9, 200e-9, 400e-9]
+    margins = [0.19, 0.18, 0.16, 0.12, 0.04]
+    assert measure.amplitude_at_floor(amplitudes, margins, 0.05) == pytest.approx(375e-9, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude_at_floor(amplitudes, [0.04] + margins[1:], 0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.amplitude_at_floor(amplitudes, [0.2] * 5, 0.05)
+
+
+LINEAR_PEAKS = [25e-9, 50e-9, 100e-9, 200e-9, 400e-9, 800e-9]
+LINEAR_DROPS = [0, 0, 0, -0.5, -1.5, -3.0]
+
+
+def linear_record(folder, peaks=LINEAR_PEAKS):
+    """Echoes 400 ns apart through 200 kOhm with known gain drops; M2's margin shrinks with the peak."""
+    time = np.arange(0, 0.6e-6 + 0.4e-6 * len(peaks), 0.2e-9)
+    current = np.zeros_like(time)
+    output = np.full_like(time, 0.6)
+    drain_m2 = np.full_like(time, 0.3)
+    terms = []
+    for index, (peak, drop) in enumerate(zip(peaks, LINEAR_DROPS)):
+        centre = 0.6e-6 + 0.4e-6 * index
+        envelope = np.exp(-0.5 * ((time - centre) / 43.6e-9) ** 2)
+        echo = peak * envelope * np.sin(2 * np.pi * 20e6 * (time - centre))
+        current += echo
+        output += 200e3 * 10 ** (drop / 20) * echo
+        drain_m2 -= 400e3 * peak * envelope
+        terms.append(f"echo({peak * 1e9:g}n, {centre * 1e6:g}u)")
+    (folder / "run.sp").write_text("linear\nBEL EM IN i = " + " + ".join(terms) + "\n.end\n")
+    columns = {"time": time, "supply": np.full_like(time, 1.2), "output": output,
+               "drain_rd": np.full_like(time, 1.0), "gate_m1": np.full_like(time, 0.8),
+               "source_m1": np.full_like(time, 0.4), "drain_m2": drain_m2,
+               "source_m4": np.full_like(time, 1.2), "element_current": current,
+               "vdsat_m2": np.full_like(time, 0.1), "vdsat_m3": np.full_like(time, 0.1),
+               "vdsat_m4": np.full_like(time, 0.1), "vdsat_m1": np.full_like(time, 0.1),
+               "vdsat_sink": np.full_like(time, 0.1), "vdsat_buffer_sink": np.full_like(time, 0.1)}
+    names = list(columns)
+    np.savetxt(folder / "linear.dat", np.column_stack([columns[name] for name in names]),
+               header=" ".join(names), comments=" ")
+
+
+def test_post_linear_known_record(tmp_path):
+    linear_record(tmp_path)
+    lines = run_post("linear", tmp_path)
+    assert lines["compression_na"] == pytest.approx(200 * math.sqrt(2), rel=0.01)
+    # M2's margin 0.2 V - 400 kOhm x peak meets 50 mV at 375 nA
+    assert lines["largest_echo_na"] == pytest.approx(375, rel=0.01)
+    assert lines["echo_input_mv"] == pytest.approx(180, abs=0.5)
+    assert lines["echo_margin_mv"] == pytest.approx(180, abs=0.5)
+    assert lines["echo_cascode_mv"] == pytest.approx(400, abs=0.5)
+
+
+def test_post_linear_refuses_a_record_without_the_design_echo(tmp_path):
+    linear_record(tmp_path, peaks=[25e-9, 60e-9, 100e-9, 200e-9, 400e-9, 800e-9])
+    with pytest.raises(SystemExit):
+        run_post("linear", tmp_path)
+    (tmp_path / "run.sp").write_text("linear\nBEL EM IN i = 0\n.end\n")
+    with pytest.raises(SystemExit):
+        run_post("linear", tmp_path)
+
+
 def run_post(bench, folder):
     """Run a bench's figure extraction on a folder; return its printed figures."""
     import contextlib
