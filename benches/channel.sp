@@ -1,9 +1,17 @@
 channel: whole channel from sleep, wake, echo
 .include ../cells/channel.spice
 .include fixture.inc
-.include sequencer_io.inc
+.include ../build/rtl/sequencer_cells.spice
 
-XSEQ CLK RST_N RX_EN TEST_EN EN RST INJ TM VDD 0 sequencer_io
+* sequencer
+* The synthesised netlist on the kit's transistor cells, so that its own
+* supply current counts in sleep; kit buffers drive the channel as placed
+* logic would.
+XSEQ CLK RST_N RX_EN TEST_EN EN_Q RST_Q INJ_Q TM_Q VDD 0 sequencer_cells
+XDEN EN EN_Q VDD 0 sg13g2_buf_2
+XDRST RST RST_Q VDD 0 sg13g2_buf_2
+XDINJ INJ INJ_Q VDD 0 sg13g2_buf_2
+XDTM TM TM_Q VDD 0 sg13g2_buf_2
 
 * clock
 * 100 MHz, 100 ps edges, 50 ohm source, 20 fF of pin
@@ -12,17 +20,18 @@ RCLK CLKS CLK 50
 CCLK CLK 0 20f
 
 * reset and enables
-* RX_EN rises at 400 ns, between clock edges; TEST_EN stays low
+* RX_EN rises at 402 ns, while CLK is low as the clock gate requires;
+* TEST_EN stays low
 VRSTN RSTNS 0 pwl(0 0 20n 0 20.1n {vdd})
 RRSTN RSTNS RST_N 1k
-VRX RXS 0 pwl(0 0 400n 0 400.1n {vdd})
+VRX RXS 0 pwl(0 0 402n 0 402.1n {vdd})
 RRX RXS RX_EN 1k
 VTE TES 0 0
 RTE TES TEST_EN 1k
 
 * transducer element
 * 90 fF with a 20 MHz echo of 43% fractional bandwidth (sigma 43.6 ns), 50 nA peak,
-* centred 1.2 us after enable
+* centred at 1.6 us, 1.2 us after enable
 CEL IN 0 90f
 VEM 0 EM 0
 BEL EM IN i = 50n*exp(-0.5*((time-1.6u)/43.6n)^2)*sin(2*pi*20e6*(time-1.6u))

@@ -12,10 +12,10 @@ RCLK CLKS CLK 50
 CCLK CLK 0 20f
 
 * reset and enables
-* RX_EN rises at 100 ns; TEST_EN stays low, so test mode ends inside the wake
+* RX_EN rises at 102 ns, while CLK is low; TEST_EN stays low, so test mode ends inside the wake
 VRSTN RSTNS 0 pwl(0 0 20n 0 20.1n {vdd})
 RRSTN RSTNS RST_N 1k
-VRX RXS 0 pwl(0 0 100n 0 100.1n {vdd})
+VRX RXS 0 pwl(0 0 102n 0 102.1n {vdd})
 RRX RXS RX_EN 1k
 VTE TES 0 0
 RTE TES TEST_EN 1k
