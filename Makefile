@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 
-.PHONY: all sizing channel test signoff check crossings clean
+.PHONY: all sizing channel test signoff check crossings datasheet datasheet-runs datasheet-doc clean
 all: rtl sizing
 
 include rtl/build.mk
@@ -30,6 +30,37 @@ crossings: rtl layout
 			$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done | tee build/crossings/crossings.log
+
+# datasheet: every bench it quotes at the five corners, one ngspice at a time,
+# then its table and curves; mismatch samples at tt only
+DATASHEET_DIR     := build/datasheet
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_BENCHES := ac noise loop psrr channel testread
+DATASHEET_SAMPLED := ac testread
+DATASHEET_SAMPLES ?= 16
+
+datasheet: datasheet-runs datasheet-doc
+
+datasheet-runs: rtl layout
+	mkdir -p $(DATASHEET_DIR)
+	git describe --always --dirty --abbrev=7 > $(DATASHEET_DIR)/commit
+	for bench in $(DATASHEET_BENCHES); do \
+		for corner in $(DATASHEET_CORNERS); do \
+			samples=0; \
+			case " $(DATASHEET_SAMPLED) " in *" $$bench "*) [ $$corner = tt ] && samples=$(DATASHEET_SAMPLES);; esac; \
+			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 1 \
+				--out $(DATASHEET_DIR)/$$bench/$$corner || exit 1; \
+		done; \
+	done
+	for corner in $(DATASHEET_CORNERS); do \
+		$(SIGNOFF) sim doc/datasheet.toml ibias --corner $$corner --samples 0 -j 1 \
+			--out $(DATASHEET_DIR)/ibias/$$corner || exit 1; \
+	done
+
+# table and curves from the runs above
+datasheet-doc:
+	$(PYTHON) doc/datasheet_table.py --run "make datasheet at commit $$(cat $(DATASHEET_DIR)/commit)" --update doc/datasheet.md $(DATASHEET_DIR)/*/*/spec
+	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_DIR) doc
 
 test: all
 	$(PYTHON) -m pytest tests -q
