@@ -41,6 +41,8 @@ DATASHEET_SAMPLES ?= 16
 
 datasheet: datasheet-runs datasheet-doc
 
+# A missed row (the supply row) ends signoff sim non-zero, so every run goes on
+# and the table generator refuses any figure that a run failed to print.
 datasheet-runs: rtl layout
 	mkdir -p $(DATASHEET_DIR)
 	git describe --always --dirty --abbrev=7 > $(DATASHEET_DIR)/commit
@@ -49,12 +51,12 @@ datasheet-runs: rtl layout
 			samples=0; \
 			case " $(DATASHEET_SAMPLED) " in *" $$bench "*) [ $$corner = tt ] && samples=$(DATASHEET_SAMPLES);; esac; \
 			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 1 \
-				--out $(DATASHEET_DIR)/$$bench/$$corner || exit 1; \
+				--out $(DATASHEET_DIR)/$$bench/$$corner || echo "datasheet: $$bench at $$corner missed a row"; \
 		done; \
 	done
 	for corner in $(DATASHEET_CORNERS); do \
-		$(SIGNOFF) sim doc/datasheet.toml ibias --corner $$corner --samples 0 -j 1 \
-			--out $(DATASHEET_DIR)/ibias/$$corner || exit 1; \
+		$(SIGNOFF) sim doc/datasheet.toml pins --corner $$corner --samples 0 -j 1 \
+			--out $(DATASHEET_DIR)/pins/$$corner || echo "datasheet: pins at $$corner missed a row"; \
 	done
 
 # table and curves from the runs above

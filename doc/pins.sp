@@ -1,4 +1,4 @@
-ibias: IBIAS pin current and voltage, sleep and awake
+pins: IBIAS current and pin levels, sleep and awake
 .include ../cells/channel.spice
 .include ../benches/fixture.inc
 .include ../benches/sequencer_io.inc
@@ -30,15 +30,17 @@ CEL IN 0 90f
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(rx_en) v(ibias) i(vbench)
+save v(vdd) v(rx_en) v(ibias) i(vbench) v(in) v(out)
 tran 0.1n 1.45u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
 let rx_enable = v(rx_en)
-let pin_voltage = v(ibias)
+let ibias_voltage = v(ibias)
 * VBENCH feeds both the bench current and its 10 Mohm source resistance
-let pin_current = -i(vbench)
-wrdata ibias.dat supply rx_enable pin_voltage pin_current
+let ibias_current = -i(vbench)
+let input = v(in)
+let output = v(out)
+wrdata pins.dat supply rx_enable ibias_voltage ibias_current input output
 .endc
 .end

@@ -1,0 +1,246 @@
+"""Datasheet tables from the figures of sign-off runs."""
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+LIMIT_FILES = ["signoff/channel.limits.toml", "signoff/channel.toml"]
+
+# What each bench simulates: signoff/channel.toml gives tia its layout key
+EXTRACTED = "extracted tia"
+BLOCKS = "schematic blocks, extracted wire loads"
+
+# Rows of the characteristics table: spec row, label, netlist
+ROWS = [
+    ("zt", "Transimpedance at 20 MHz", EXTRACTED),
+    ("bw", "-3 dB bandwidth", EXTRACTED),
+    ("peaking", "Peaking", EXTRACTED),
+    ("noise", "Input noise at 20 MHz", EXTRACTED),
+    ("stability", "Least loop phase margin", BLOCKS),
+    ("power", "Active supply power", EXTRACTED),
+    ("sleep", "Sleep supply current", EXTRACTED),
+    ("wake", "Wake, RX_EN to OUT within 5 mV", EXTRACTED),
+    ("function", "Echo transimpedance, whole channel", EXTRACTED),
+    ("testread", "Test-mode read error", EXTRACTED),
+    ("psrr", "Supply sensitivity at 20 MHz", EXTRACTED),
+]
+MISMATCH = [
+    ("zt_mismatch", "Transimpedance at 20 MHz"),
+    ("testread_mismatch", "Test-mode read error"),
+]
+# Printed figures that no row judges: bench, figure, label, unit
+FIGURES = [
+    ("ac", "zt_mid_kohm", "Transimpedance at 5 MHz", "kOhm"),
+    ("ac", "bw_test_mhz", "-3 dB bandwidth in test mode", "MHz"),
+    ("psrr", "supply_out_db", "Supply to OUT at 20 MHz", "dB"),
+]
+PIN_FIGURES = [
+    ("ibias_sleep_ua", "IBIAS current, sleep", "uA"),
+    ("ibias_awake_ua", "IBIAS current, awake", "uA"),
+    ("ibias_sleep_mv", "IBIAS voltage, sleep", "mV"),
+    ("ibias_shift_mv", "IBIAS voltage, awake minus sleep", "mV"),
+    ("in_awake_mv", "IN level, awake", "mV"),
+    ("out_sleep_mv", "OUT level, sleep", "mV"),
+    ("out_awake_mv", "OUT level, awake", "mV"),
+]
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class TableError(Exception):
+    pass
+
+
+def spec_file(path):
+    return os.path.join(path, "values.csv") if os.path.isdir(path) else path
+
+
+def read_values(paths):
+    """Row figures of one or more spec/values.csv files, as values[row][where] = (value, unit)."""
+    values = {}
+    for path in paths:
+        name = spec_file(path)
+        if not os.path.isfile(name):
+            raise TableError(f"missing {name}")
+        with open(name, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise TableError(f"{name}: not a values.csv of signoff")
+            for number, record in enumerate(reader, start=2):
+                try:
+                    value = float(record["value"])
+                except (TypeError, ValueError):
+                    raise TableError(f"{name}:{number}: not a number: {record['value']}") from None
+                if not math.isfinite(value):
+                    raise TableError(f"{name}:{number}: non-finite value")
+                found = values.setdefault(record["row"], {})
+                where = record["where"]
+                if where in found and found[where][0] != value:
+                    raise TableError(f"{name}:{number}: {record['row']} at {where} differs from an earlier run")
+                found[where] = (value, record["unit"])
+    return values
+
+
+def read_figures(paths):
+    """Printed figures of each bench and corner, from post.log below each spec folder."""
+    figures = {}
+    for path in paths:
+        folder = os.path.dirname(path) if path.endswith(".csv") else path
+        if not os.path.isdir(folder):
+            continue
+        for bench in sorted(os.listdir(folder)):
+            for corner in CORNERS:
+                log = os.path.join(folder, bench, corner, "post.log")
+                if not os.path.isfile(log):
+                    continue
+                with open(log) as handle:
+                    for line in handle:
+                        match = FIGURE_LINE.match(line.strip())
+                        if match:
+                            figures.setdefault(bench, {}).setdefault(corner, {})[match[1]] = float(match[2])
+    return figures
+
+
+def read_limits(paths=None):
+    """Bounds, units and corners of every [[spec]] row in the configuration and the locked limits."""
+    limits = {}
+    for path in paths or [os.path.join(ROOT, name) for name in LIMIT_FILES]:
+        with open(path, "rb") as handle:
+            for spec in tomllib.load(handle).get("spec", []):
+                limits[spec["name"]] = spec
+    return limits
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec and spec["min"] == -spec["max"]:
+        text = f"+-{number(spec['max'])} {unit}"
+    elif "min" in spec and "max" in spec:
+        text = f"{number(spec['min'])} to {number(spec['max'])} {unit}"
+    elif "min" in spec:
+        text = f">= {number(spec['min'])} {unit}"
+    else:
+        text = f"<= {number(spec['max'])} {unit}"
+    if spec.get("corners"):
+        text += " at " + ", ".join(spec["corners"])
+    return text.strip()
+
+
+def meets(spec, value):
+    return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+def verdict(spec, found):
+    """Whether the row is met at every corner that it judges."""
+    judged = spec.get("corners") or CORNERS
+    missing = [corner for corner in judged if corner not in found]
+    if missing:
+        raise TableError(f"no figure of row {spec['name']} at {', '.join(missing)}")
+    failed = [corner for corner in judged if not meets(spec, found[corner][0])]
+    if failed:
+        return "no, at " + ", ".join(failed) if len(failed) < len(judged) else "no"
+    return "yes"
+
+
+def characteristics(values, limits, figures, run):
+    lines = [f"Generated by `python3 doc/datasheet_table.py` from spec/values.csv and the benches' printed figures of {run}.", ""]
+    lines.append("| Parameter | Limit | " + " | ".join(CORNERS) + " | Met | Netlist |")
+    lines.append("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    for row, label, netlist in ROWS:
+        found = values.get(row, {})
+        if not found:
+            raise TableError(f"no figures of row {row}")
+        spec = limits[row]
+        cells = [number(found[corner][0]) if corner in found else "" for corner in CORNERS]
+        lines.append(f"| {label} ({spec.get('unit', '')}) | {limit_text(spec)} | " + " | ".join(cells)
+                     + f" | {verdict(spec, found)} | {netlist} |")
+    for bench, name, label, unit in FIGURES:
+        found = figures.get(bench, {})
+        if not found:
+            continue
+        cells = [number(found[corner][name]) if name in found.get(corner, {}) else "" for corner in CORNERS]
+        lines.append(f"| {label} ({unit}) |  | " + " | ".join(cells) + f" |  | {EXTRACTED} |")
+
+    # mismatch at typical
+    sampled = [(row, label) for row, label in MISMATCH if any("sample" in where for where in values.get(row, {}))]
+    if sampled:
+        lines += ["", "| Parameter, mismatch at tt | Limit | Samples | Least | Greatest | Met |", "|---|---|---|---|---|---|"]
+        for row, label in sampled:
+            spec = limits[row]
+            samples = [value for where, (value, _) in values[row].items() if "sample" in where]
+            met = "yes" if all(meets(spec, value) for value in samples) else "no"
+            lines.append(f"| {label} ({spec.get('unit', '')}) | {limit_text(spec)} | {len(samples)} | "
+                         f"{number(min(samples))} | {number(max(samples))} | {met} |")
+    return "\n".join(lines)
+
+
+def pin_table(figures, run):
+    found = figures.get("pins", {})
+    if not found:
+        return None
+    lines = [f"Generated by `python3 doc/datasheet_table.py` from the pins bench of {run}.", ""]
+    lines.append("| Parameter | " + " | ".join(CORNERS) + " |")
+    lines.append("|---|" + "---|" * len(CORNERS))
+    for name, label, unit in PIN_FIGURES:
+        cells = [number(found[corner][name]) if name in found.get(corner, {}) else "" for corner in CORNERS]
+        lines.append(f"| {label} ({unit}) | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def replace_block(text, name, block):
+    """Replace the text between a named pair of generated-block markers."""
+    begin = f"<!-- generated {name}: doc/datasheet_table.py -->"
+    end = f"<!-- end of generated {name} -->"
+    first = text.find(begin)
+    last = text.find(end)
+    if first < 0 or last < first or text.count(begin) != 1 or text.count(end) != 1:
+        raise TableError(f"no single pair of markers for {name}")
+    return text[:first + len(begin)] + "\n" + block + "\n" + text[last:]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", nargs="+", help="spec folders or values.csv files of signoff runs")
+    parser.add_argument("--run", required=True, help="the run that made the figures, as the document names it")
+    parser.add_argument("--update", help="document whose generated blocks are replaced")
+    arguments = parser.parse_args(argv)
+
+    try:
+        values = read_values(arguments.spec)
+        figures = read_figures(arguments.spec)
+        print(f"datasheet_table: {len(values)} rows, {sum(len(c) for c in figures.values())} bench runs",
+              file=sys.stderr)
+        blocks = {"characteristics": characteristics(values, read_limits(), figures, arguments.run)}
+        pins = pin_table(figures, arguments.run)
+        if pins is None:
+            print("datasheet_table: no figures of the pins bench, its table is kept", file=sys.stderr)
+        else:
+            blocks["pins"] = pins
+
+        if not arguments.update:
+            print("\n\n".join(blocks.values()))
+            return 0
+        with open(arguments.update) as handle:
+            text = handle.read()
+        for name, block in blocks.items():
+            text = replace_block(text, name, block)
+            print(f"datasheet_table: replaced {name} in {arguments.update}", file=sys.stderr)
+        with open(arguments.update, "w") as handle:
+            handle.write(text)
+    except TableError as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
