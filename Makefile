@@ -61,7 +61,7 @@ datasheet-runs: rtl layout
 
 # table and curves from the runs above
 datasheet-doc:
-	$(PYTHON) doc/datasheet_table.py --run "make datasheet at commit $$(cat $(DATASHEET_DIR)/commit)" --update doc/datasheet.md $(DATASHEET_DIR)/*/*/spec
+	$(PYTHON) doc/datasheet_table.py --run '`make datasheet` at commit '"$$(cat $(DATASHEET_DIR)/commit)" --update doc/datasheet.md $(DATASHEET_DIR)/*/*/spec
 	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_DIR) doc
 
 test: all

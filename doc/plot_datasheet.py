@@ -49,7 +49,7 @@ def wake_record(folder, corner="tt"):
     return data, enable, settle, level
 
 
-def plot_transimpedance(folder, target):
+def plot_transimpedance(folder, target, run):
     figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=90)
     for corner in CORNERS:
         freq, zmag = transimpedance(folder, corner)
@@ -62,10 +62,10 @@ def plot_transimpedance(folder, target):
     axis.set_title(f"Transimpedance into 2 pF, 90 fF element ({SOURCE})", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
-    save(figure, target)
+    save(figure, target, run)
 
 
-def plot_noise(folder, target):
+def plot_noise(folder, target, run):
     figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=90)
     for corner in CORNERS:
         freq, density = input_noise(folder, corner)
@@ -80,10 +80,10 @@ def plot_noise(folder, target):
     axis.set_title(f"Input noise, 90 fF element ({SOURCE})", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
-    save(figure, target)
+    save(figure, target, run)
 
 
-def plot_wake(folder, target):
+def plot_wake(folder, target, run):
     data, enable, settle, level = wake_record(folder)
     time = (data["time"] - enable) * 1e9
     shown = (time >= -100) & (time <= 400)
@@ -105,11 +105,21 @@ def plot_wake(folder, target):
     bottom.set_ylabel("OUT (mV)")
     bottom.set_xlabel("time from RX_EN (ns)")
     top.set_title(f"Wake from sleep, tt 1.2 V 27 C ({SOURCE})", fontsize=9)
-    save(figure, target)
+    save(figure, target, run)
 
 
-def save(figure, target):
-    figure.tight_layout()
+def run_name(folder):
+    """The run that made the data, as make datasheet recorded it."""
+    path = os.path.join(folder, "commit")
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"missing {path}")
+    with open(path) as handle:
+        return f"make datasheet at commit {handle.read().strip()}"
+
+
+def save(figure, target, run):
+    figure.text(0.99, 0.01, run, fontsize=7, color="gray", ha="right", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(target)
     plt.close(figure)
     print(f"plot_datasheet: wrote {target} ({os.path.getsize(target) // 1024} kB)")
@@ -121,9 +131,10 @@ def main(argv):
         return 2
     folder, target = argv[1], argv[2]
     try:
-        plot_transimpedance(folder, os.path.join(target, "datasheet_zt.png"))
-        plot_noise(folder, os.path.join(target, "datasheet_noise.png"))
-        plot_wake(folder, os.path.join(target, "datasheet_wake.png"))
+        run = run_name(folder)
+        plot_transimpedance(folder, os.path.join(target, "datasheet_zt.png"), run)
+        plot_noise(folder, os.path.join(target, "datasheet_noise.png"), run)
+        plot_wake(folder, os.path.join(target, "datasheet_wake.png"), run)
     except measure.MeasureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

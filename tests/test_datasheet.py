@@ -112,6 +112,24 @@ def test_characteristics_refuses_a_corner_not_run(tmp_path):
         datasheet_table.characteristics(values, datasheet_table.read_limits(), {}, "run")
 
 
+def test_characteristics_fills_unjudged_corners_from_printed_figures(tmp_path):
+    # sleep is judged at ff_hot only; at ss_cold signoff kept no value, the bench printed one
+    path = full_values(tmp_path)
+    lines = [line for line in open(path) if not line.startswith("sleep,ss_cold")]
+    values = datasheet_table.read_values([write(tmp_path / "cut.csv", "".join(lines))])
+    figures = {"channel": {"ss_cold": {"idd_sleep_ua": 0.000925}}}
+    limits = datasheet_table.read_limits()
+    sleep = table_line(datasheet_table.characteristics(values, limits, figures, "run"), "Sleep supply current")
+    assert sleep[3] == "0.000925"
+    assert sleep[7] == "yes"
+    # a judged corner is never filled from a printed figure
+    lines = [line for line in open(path) if not line.startswith("sleep,ff_hot")]
+    values = datasheet_table.read_values([write(tmp_path / "cut2.csv", "".join(lines))])
+    figures = {"channel": {"ff_hot": {"idd_sleep_ua": 0.5}}}
+    with pytest.raises(datasheet_table.TableError, match="ff_hot"):
+        datasheet_table.characteristics(values, limits, figures, "run")
+
+
 def test_characteristics_refuses_a_missing_row(tmp_path):
     values = datasheet_table.read_values([write(tmp_path / "a.csv", HEADER + "zt,tt,183.7,kOhm,schematic\n")])
     with pytest.raises(datasheet_table.TableError):
@@ -133,8 +151,10 @@ def test_mismatch_range(tmp_path):
 def test_read_figures_from_post_logs(tmp_path):
     write(tmp_path / "spec" / "ac" / "tt" / "post.log", "zt_mid_kohm = 204.59\nnot a figure\nbw_mhz = 53.5\n")
     write(tmp_path / "spec" / "ac" / "tt_sample_1" / "post.log", "zt_mid_kohm = 1\n")
+    write(tmp_path / "spec" / "testread" / "ss_cold" / "command.log", "testread: running\nzt_read_kohm = 215.81\n")
     figures = datasheet_table.read_figures([str(tmp_path / "spec")])
-    assert figures == {"ac": {"tt": {"zt_mid_kohm": 204.59, "bw_mhz": 53.5}}}
+    assert figures == {"ac": {"tt": {"zt_mid_kohm": 204.59, "bw_mhz": 53.5}},
+                       "testread": {"ss_cold": {"zt_read_kohm": 215.81}}}
 
 
 def test_replace_block_and_markers():
@@ -219,3 +239,8 @@ def test_wake_record_settling(tmp_path):
     assert edge == pytest.approx(enable, abs=0.2e-9)
     assert settle == pytest.approx(tau * math.log(0.43 / 5e-3), rel=0.01)
     assert level == pytest.approx(0.62, abs=1e-6)
+
+
+def test_plots_refuse_a_missing_run(tmp_path):
+    assert plot_datasheet.main(["plot_datasheet.py", str(tmp_path), str(tmp_path)]) == 1
+    assert not list(tmp_path.glob("*.png"))
