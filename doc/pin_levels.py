@@ -1,4 +1,4 @@
-"""Pin figures of the pins bench: IBIAS current and the pins' levels, sleep and awake."""
+"""Pin levels and IBIAS current of the pins bench."""
 import os
 import sys
 

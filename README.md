@@ -161,6 +161,11 @@ pass the tests (this is what CI runs):
 
 The crossings of the ranges run outside CI, with `make crossings` (`doc/crossings.md`).
 
+Run the benches that the datasheet quotes at the five corners, one ngspice at a time, and write its
+tables and curves into `doc/datasheet.md` (about an hour on one core):
+
+    make datasheet
+
 ## Repository
 
 | Folder | Contents |
@@ -172,5 +177,5 @@ The crossings of the ranges run outside CI, with `make crossings` (`doc/crossing
 | `rtl/` | the sequencer and its build for ngspice's d_cosim |
 | `sizing/` | gm/ID, switch and cell-delay sweeps of the kit |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, layout, crossings, plots |
+| `doc/` | datasheet with the tester procedure, design review, design failures, layout, crossings, plots |
 | `tests/` | pytest tests of the measurements and the tables; planted faults in `tests/faults/` |
