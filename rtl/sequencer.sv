@@ -1,4 +1,31 @@
 // Receive channel sequencer
+//
+// Clock: the flops run on CLK through one kit AND gate, open while RX_EN is
+// high or the channel is awake, so that no flop toggles in SLEEP (the sleep
+// current budget). RX_EN must change only while CLK is low; the awake flag
+// changes on the falling edge of the gated clock. Neither can cut a clock
+// pulse short.
+// Reset: RST_N asserts asynchronously and is released through two flops on
+// the gated clock, which runs while reset is held so that the release needs
+// no RX_EN.
+// TEST_EN: asynchronous from the tester, through two flops; it is used only
+// while awake, when the clock runs.
+//
+// State: each flop leaks about 20 to 30 nA at ff_hot, so the state is held in
+// the output flops themselves, a three-flop injection ring and one counter
+// (16 flops in all):
+//
+//   state    BIAS_EN M5_RST TEST_MODE ring  count
+//   SLEEP    0       1      0         000   0
+//   WAKE     1       1      1 (0 last)000   clocks since the wake, 0 up
+//   IDLE     1       0      0         000   0
+//   SETTLE   1       0      1         000   clocks since TEST_EN, 0 up
+//   BURST    1       0      1         ring  period, 0 up
+//   ENDING   1       0      1         ring  MARK: TEST_EN fell, end at the period's end
+//   DONE     1       0      1         000   MARK: all periods sent
+//
+// The ring runs 100 110 111 011 001 and again, one code per clock, so that
+// its first flop is INJ itself: three clocks high, two low.
 
 `timescale 1ns / 1ps
 
@@ -17,159 +44,170 @@ module sequencer #(
     output logic TEST_MODE
 );
 
-    // Injection period
+    // Injection period, as the ring below draws it
     localparam int PERIOD_CYCLES = 5;
     localparam int HIGH_CYCLES   = 3;
 
-    // Counter widths
+    // Synchroniser depths
+    localparam int RESET_STAGES = 2;
+    localparam int TEST_STAGES  = 2;
+
+    // Counter: every count below MARK, so that MARK (all ones) is free
     localparam int COUNT_SPAN  = (RESET_CYCLES > SETTLE_CYCLES)
                                ? ((RESET_CYCLES > BURST_PERIODS) ? RESET_CYCLES : BURST_PERIODS)
                                : ((SETTLE_CYCLES > BURST_PERIODS) ? SETTLE_CYCLES : BURST_PERIODS);
-    localparam int COUNT_WIDTH = (COUNT_SPAN > 1) ? $clog2(COUNT_SPAN) : 1;
-    localparam int PHASE_WIDTH = $clog2(PERIOD_CYCLES);
+    localparam int COUNT_WIDTH = $clog2(COUNT_SPAN + 1);
 
-    // Counter end values
     localparam logic [COUNT_WIDTH-1:0] WAKE_LAST   = COUNT_WIDTH'(RESET_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
     localparam logic [COUNT_WIDTH-1:0] BURST_LAST  = COUNT_WIDTH'(BURST_PERIODS - 1);
-    localparam logic [PHASE_WIDTH-1:0] PHASE_LAST  = PHASE_WIDTH'(PERIOD_CYCLES - 1);
-    localparam logic [PHASE_WIDTH-1:0] PHASE_HIGH  = PHASE_WIDTH'(HIGH_CYCLES);
+    localparam logic [COUNT_WIDTH-1:0] MARK        = '1;
 
-    // States
-    typedef enum logic [2:0] {
-        SLEEP  = 3'd0,
-        WAKE   = 3'd1,
-        IDLE   = 3'd2,
-        SETTLE = 3'd3,
-        BURST  = 3'd4,
-        FINISH = 3'd5,
-        DONE   = 3'd6
-    } state_t;
+    // Ring codes
+    localparam logic [2:0] RING_OFF   = 3'b000;
+    localparam logic [2:0] RING_FIRST = 3'b100;
+    localparam logic [2:0] RING_LAST  = 3'b001;
 
-    state_t                 state, state_next;
-    logic [COUNT_WIDTH-1:0] count, count_next;
-    logic [PHASE_WIDTH-1:0] phase, phase_next;
+    // Clock gate
+    // A kit cell rather than an expression, so that synthesis keeps one gate
+    // with CLK on a single input. The kit's latch gate (lgcp_1) draws 1.47 uA
+    // from its clock alone; this and2_1, closed, 9 nA at ff_hot with CLK on A
+    // (the NMOS at the top of the NAND stack) and 19 nA with CLK on B.
+    logic awake;
+    logic clock_enable;
+    logic clock_gated;
 
-    // Next state
-    always_comb begin
-        state_next = state;
-        count_next = count;
-        phase_next = phase;
+    assign clock_enable = RX_EN | awake;
 
-        case (state)
-            SLEEP: begin
-                count_next = '0;
-                phase_next = '0;
-                if (RX_EN) begin
-                    state_next = WAKE;
-                    count_next = WAKE_LAST;
-                end
-            end
+    sg13g2_and2_1 clock_gate (
+        .A(CLK),
+        .B(clock_enable),
+        .X(clock_gated)
+    );
 
-            WAKE: begin
-                if (count != '0) begin
-                    count_next = count - 1'b1;
-                end else if (TEST_EN) begin
-                    // First RUN clock with TEST_EN already high: TEST_MODE
-                    // stays high from WAKE with no gap, and the settle count
-                    // starts here, on the edge that releases M5_RST.
-                    state_next = SETTLE;
-                    count_next = SETTLE_LAST;
-                end else begin
-                    state_next = IDLE;
-                end
-            end
+    // Reset synchroniser
+    logic [RESET_STAGES-1:0] reset_sync;
+    logic                    reset_n;
 
-            IDLE: begin
-                if (TEST_EN) begin
-                    state_next = SETTLE;
-                    count_next = SETTLE_LAST;
-                end
-            end
-
-            SETTLE: begin
-                if (!TEST_EN) begin
-                    state_next = IDLE;
-                end else if (count != '0) begin
-                    count_next = count - 1'b1;
-                end else begin
-                    state_next = BURST;
-                    count_next = BURST_LAST;
-                    phase_next = '0;
-                end
-            end
-
-            BURST: begin
-                if (phase != PHASE_LAST) begin
-                    phase_next = phase + 1'b1;
-                    // TEST_EN low mid-period: finish the period first
-                    if (!TEST_EN) begin
-                        state_next = FINISH;
-                    end
-                end else begin
-                    phase_next = '0;
-                    if (!TEST_EN) begin
-                        state_next = IDLE;
-                    end else if (count != '0) begin
-                        count_next = count - 1'b1;
-                    end else begin
-                        state_next = DONE;
-                    end
-                end
-            end
-
-            FINISH: begin
-                if (phase != PHASE_LAST) begin
-                    phase_next = phase + 1'b1;
-                end else begin
-                    phase_next = '0;
-                    state_next = IDLE;
-                end
-            end
-
-            DONE: begin
-                if (!TEST_EN) begin
-                    state_next = IDLE;
-                end
-            end
-
-            default: begin
-                state_next = SLEEP;
-                count_next = '0;
-                phase_next = '0;
-            end
-        endcase
-
-        // Sleep from any state
-        if (!RX_EN) begin
-            state_next = SLEEP;
-            count_next = '0;
-            phase_next = '0;
+    always_ff @(posedge clock_gated or negedge RST_N) begin
+        if (!RST_N) begin
+            reset_sync <= '0;
+        end else begin
+            reset_sync <= {reset_sync[RESET_STAGES-2:0], 1'b1};
         end
     end
 
+    assign reset_n = reset_sync[RESET_STAGES-1];
+
+    // TEST_EN synchroniser
+    logic [TEST_STAGES-1:0] test_sync;
+    logic                   test_enable;
+
+    always_ff @(posedge clock_gated or negedge reset_n) begin
+        if (!reset_n) begin
+            test_sync <= '0;
+        end else begin
+            test_sync <= {test_sync[TEST_STAGES-2:0], TEST_EN};
+        end
+    end
+
+    assign test_enable = test_sync[TEST_STAGES-1];
+
+    // Awake flag
+    // On the falling edge, so that the gate's enable moves only while CLK is
+    // low. Set in reset, so that the clock runs until the release has passed
+    // the synchroniser; it then stops unless RX_EN opens it.
+    always_ff @(negedge clock_gated or negedge reset_n) begin
+        if (!reset_n) begin
+            awake <= 1'b1;
+        end else begin
+            awake <= BIAS_EN;
+        end
+    end
+
+    // Next state
+    // Decode, then one control line for each action on the counter and the
+    // ring: a tree of small gates, which leaks less than a case statement's.
+    logic [2:0]             ring, ring_next, ring_step;
+    logic [COUNT_WIDTH-1:0] count, count_next, count_step;
+    logic                   bias_next, reset_next, mode_next;
+
+    assign INJ        = ring[2];
+    assign ring_step  = {~(ring[1] & ring[0]), ring[2], ring[1]};
+    assign count_step = count + 1'b1;
+
+    // States
+    logic in_sleep, in_wake, in_idle, in_held, in_burst;
+    assign in_sleep = !BIAS_EN;
+    assign in_wake  = BIAS_EN & M5_RST;
+    assign in_idle  = BIAS_EN & !M5_RST & !TEST_MODE;
+    assign in_held  = BIAS_EN & !M5_RST & TEST_MODE & !in_burst;  // SETTLE or DONE
+    assign in_burst = |ring;                                       // BURST or ENDING
+
+    // Counts
+    logic wake_last, wake_lead, settle_last, burst_last, marked, boundary;
+    assign wake_last   = (count == WAKE_LAST);
+    assign wake_lead   = (count_step == WAKE_LAST);
+    assign settle_last = (count == SETTLE_LAST);
+    assign burst_last  = (count == BURST_LAST);
+    assign marked      = (count == MARK);           // ENDING in a burst, else DONE
+    assign boundary    = (ring == RING_LAST);       // last clock of a period
+
+    // Actions
+    logic count_clear, count_mark, count_inc, ring_start, ring_stop;
+    always_comb begin
+        // SLEEP from any state in one clock; SLEEP, IDLE and each new
+        // count start from zero
+        count_clear = !RX_EN | in_sleep | in_idle
+                    | (in_wake & wake_last)
+                    | (in_burst & boundary & (!test_enable | marked))
+                    | (in_held & (!test_enable | settle_last));
+        // TEST_EN low mid-period: ENDING; all periods sent: DONE
+        count_mark  = (in_burst & !boundary & !test_enable)
+                    | (in_burst & boundary & burst_last);
+        // wake and settle clocks, and burst periods
+        count_inc   = (in_wake & !wake_last)
+                    | (in_burst & boundary)
+                    | (in_held & !marked);
+        ring_start  = in_held & test_enable & settle_last;
+        ring_stop   = !RX_EN | (boundary & (!test_enable | marked | burst_last));
+
+        bias_next   = RX_EN;
+        // M5_RST held through the wake, released after its last clock
+        reset_next  = !RX_EN | (M5_RST & !(in_wake & wake_last));
+        // TEST_MODE: high through the wake but for its last clock, so that
+        // the dummy switch's turn-off charge lands while IN is still tied to
+        // S; then TEST_EN, held to the end of an ENDING period so that its
+        // last pulse is a test charge like the rest
+        mode_next   = RX_EN & (test_enable
+                    | (in_sleep & (WAKE_LAST != '0))
+                    | (in_wake & !wake_last & !wake_lead)
+                    | (in_burst & !boundary));
+    end
+
+    assign count_next = count_clear ? '0
+                      : count_mark  ? MARK
+                      : count_inc   ? count_step
+                      : count;
+    assign ring_next  = ring_stop   ? RING_OFF
+                      : in_burst    ? ring_step
+                      : ring_start  ? RING_FIRST
+                      : RING_OFF;
+
     // State and output registers
-    always_ff @(posedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            state     <= SLEEP;
-            count     <= '0;
-            phase     <= '0;
+    always_ff @(posedge clock_gated or negedge reset_n) begin
+        if (!reset_n) begin
             BIAS_EN   <= 1'b0;
             M5_RST    <= 1'b1;
-            INJ       <= 1'b0;
             TEST_MODE <= 1'b0;
+            ring      <= RING_OFF;
+            count     <= '0;
         end else begin
-            state     <= state_next;
+            BIAS_EN   <= bias_next;
+            M5_RST    <= reset_next;
+            TEST_MODE <= mode_next;
+            ring      <= ring_next;
             count     <= count_next;
-            phase     <= phase_next;
-            BIAS_EN   <= (state_next != SLEEP);
-            M5_RST    <= (state_next == SLEEP) || (state_next == WAKE);
-            INJ       <= ((state_next == BURST) || (state_next == FINISH))
-                         && (phase_next < PHASE_HIGH);
-            // Drop TEST_MODE one clock before M5_RST, so that the dummy
-            // switch's turn-off charge lands while IN is still tied to S
-            TEST_MODE <= ((state_next == WAKE) && (count_next != '0))
-                         || ((state_next != SLEEP) && TEST_EN);
         end
     end
 
