@@ -5,9 +5,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 
 .PHONY: all sizing channel test signoff check crossings clean
-all: rtl sizing
+all: rtl netlist sizing
 
 include rtl/build.mk
+include flow/build.mk
 include layout/build.mk
 
 # gm/ID, switch and delay tables
