@@ -1,11 +1,12 @@
 """Structural Verilog of kit cells to a SPICE subcircuit on the kit's transistor netlists.
 
-    python3 flow/verilog2spice.py NETLIST.v CELLS.spice OUT.spice [--name SUBCKT]
+    python3 flow/verilog2spice.py NETLIST.v CELLS.spice OUT.spice [--name SUBCKT] [--ports "A B ..."]
 
 NETLIST.v is a flat gate-level netlist as Yosys writes it (ORFS 1_2_yosys.v): one module,
 instances of sg13g2_* cells with named pin connections, and assign statements. CELLS.spice
 is the kit's sg13g2_stdcell.spice, which gives each cell's pin order. The subcircuit has
-the module's ports in their declared order, then VDD VSS, and each cell takes VDD and VSS
+the module's ports in their declared order, or in the order that --ports gives (the same
+set: OpenROAD writes them sorted by name), then VDD VSS, and each cell takes VDD and VSS
 from them. Constants go to the tie cells that Yosys placed; a literal constant left on a
 pin goes to VDD or VSS. An unknown cell, an unknown or missing pin, or anything that is not
 a plain gate-level netlist stops the conversion.
@@ -134,11 +135,15 @@ def spice_name(net):
     return "n" + name if name[0].isdigit() else name
 
 
-def convert(verilog, kit_spice, subckt=None, source="", tool="flow/verilog2spice.py"):
-    """SPICE text of the netlist's subcircuit."""
+def convert(verilog, kit_spice, subckt=None, source="", tool="flow/verilog2spice.py", order=None):
+    """SPICE text of the netlist's subcircuit; order, if given, lists the ports in the subcircuit's order."""
     module, ports, instances, aliases = parse(verilog)
     pins_of = kit_pins(kit_spice)
     port_names = [port for port, _ in ports]
+    if order is not None:
+        if sorted(order) != sorted(port_names):
+            raise NetlistError(f"the ports {' '.join(order)} are not the module's {' '.join(port_names)}")
+        port_names = list(order)
     for supply in SUPPLIES:
         if supply in port_names:
             raise NetlistError(f"port {supply} clashes with the supply of the same name")
@@ -228,13 +233,15 @@ def main(argv=None):
     parser.add_argument("kit_spice")
     parser.add_argument("output")
     parser.add_argument("--name", help="subcircuit name (default: the module's)")
+    parser.add_argument("--ports", help="the subcircuit's ports, in order, as one string")
     args = parser.parse_args(argv)
     with open(args.verilog) as file:
         verilog = file.read()
     with open(args.kit_spice) as file:
         kit = file.read()
     try:
-        text = convert(verilog, kit, args.name, source=args.verilog)
+        text = convert(verilog, kit, args.name, source=args.verilog,
+                       order=args.ports.split() if args.ports else None)
     except NetlistError as error:
         print(f"verilog2spice: {args.verilog}: {error}", file=sys.stderr)
         return 1

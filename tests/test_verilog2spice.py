@@ -73,6 +73,16 @@ def test_known_netlist():
     assert lines[-1] == ".ends seq_cells"
 
 
+def test_port_order_given():
+    text = v2s.convert(NETLIST, KIT, "seq_cells", order=["Q", "Y", "A", "RST_N", "CLK"])
+    assert ".subckt seq_cells Q Y A RST_N CLK VDD VSS" in text.splitlines()
+
+
+def test_port_order_of_other_ports_fails():
+    with pytest.raises(v2s.NetlistError, match="not the module's"):
+        v2s.convert(NETLIST, KIT, order=["Q", "Y", "A", "RST_N"])
+
+
 def test_kit_pin_orders_with_continuation():
     pins = v2s.kit_pins(KIT)
     assert pins["sg13g2_dfrbpq_1"] == ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"]

@@ -64,3 +64,21 @@ A five-transistor wake amplifier on VBN had 7 to 30 mV of offset at ss and ff, b
 
 ## Bias variant with a staged wake release
 A 100-device bias variant, with a symmetric wake driver, wake boosts switched at the gate and a staged release of RST, woke the channel in 69 to 76 ns but set VCAS at 0.75 V at ff_hot, where G sits at 0.52 V: the cascode M3 fell 17 mV below VDSsat (limit 50 mV above) and the test-mode read error grew to -0.96 dB. Cause: its VCAS diode tracks the threshold of a long strong-inversion device, while G follows two weak-inversion VGS that fall faster at the fast, hot corner. Fix: the simpler block, whose VCAS keeps 59 mV of cascode margin at ff_hot, stays in; a VCAS that tracks G is a task for the next bias revision.
+
+## Sequencer sleep current of the first gated netlist
+The first clock-gated sequencer kept the old state machine (three state flops, a five-bit down-counter, a three-bit phase counter and four output flops) and added the awake flag and the two synchronisers. The flow's synthesis recoded the states one-hot and mapped for speed: 24 flops and about 140 other cells, two buf_16 and a buf_8 among them on state bits. With the recoding off and the flow's area script (20 flops, 160 other cells) it drew 1.07 uA at ff_hot with its clock gated (mean VDD current of the kit's transistor netlists, 150 to 400 ns after the gate closed), against a target well under 1 uA. Holding the state in the output flops, a three-flop ring whose first flop is INJ, and one counter whose mark (all ones) stands for the ending period and for DONE brought it to 16 flops and 111 other cells, and 0.84 uA. A supply source on each cell of that netlist showed where it went: about 22 nA in each dfrbpq_1, 350 nA in all, and 485 nA in the gates, 207 nA of it in 48 nand2_1. Fix: the next state is written as a decode and one control line for each counter action, and synthesis keeps the RTL's state code (-nofsm) and maps with the speed script and no drive above 2, which gave 73 gates beside the 16 flops and 0.647 uA.
+
+## Clock gate's clock on the foot of the NAND stack
+With CLK on input B of the gating and2_1 (the NMOS next to VSS), the closed gate drew 19.4 nA at ff_hot with the clock running, against 5.3 to 6.2 nA standing still; on input A (the NMOS at the stage's output) it drew 8.8 nA. Fix: CLK on A.
+
+## A clock gating check hidden by a generated clock
+A combinational generated clock on the gate's output made OpenSTA infer no clock gating check on the enable input, so RX_EN and the awake flag were timed against no clock edge at the gate, and the figures looked clean. Fix: no generated clock on the gate (clk is traced through its clock input), and the flow's timing turns the inferred checks on (sta_gated_clock_checks_enabled); RX_EN's hold and setup at the gate are then its tightest checks after the synchronisers'.
+
+## Transistor transient of the sequencer at a 10 ps step
+The sleep deck of the synthesised sequencer, 2,000 PSP devices, ran a 500 ns transient with a 10 ps print step for more than 19 minutes (ngspice takes the print step as its largest step). Fix: a 0.5 ns step, which the time-step control refines at the clock edges: 2 min 48 s, and the mean current of the window moves by less than 0.1% between 100 to 200 ns, 300 to 400 ns and 0.5 to 1 us.
+
+## Reference model counted an edge from before a reset
+The sequencer bench resolves each rising edge of CLK at the following falling edge, where it may read the first synchroniser stage. An edge taken just before RST_N fell and rose again within one high phase was then counted into the new reset release, and the model woke one clock early (ten false failures in the random part). Fix: asserting RST_N drops the edge that the model has not yet taken, as the design's reset does.
+
+## Delay cells as port buffers
+With the drives above 2 on the flow's don't-use list, the flow's port buffering took sg13g2_dlygate4sd3_1 for all seven ports: 0.6 ns on RX_EN at the slow corner, 0.64 ns of setup slack left in RX_EN's window, and seven cells more to leak in sleep. Fix: the port buffers named as sg13g2_buf_1 (BUFFER_PORTS_ARGS); the slow corner's setup slack rose to 1.0 ns.
