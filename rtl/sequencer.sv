@@ -17,7 +17,7 @@
 //
 //   state    BIAS_EN M5_RST TEST_MODE ring  count
 //   SLEEP    0       1      0         000   0
-//   WAKE     1       1      1 (0 last)000   clocks since the wake, 0 up
+//   WAKE     1       1      1, 0 last 000   clocks since the wake, 0 up
 //   IDLE     1       0      0         000   0
 //   SETTLE   1       0      1         000   clocks since TEST_EN, 0 up
 //   BURST    1       0      1         ring  period, 0 up
@@ -25,7 +25,9 @@
 //   DONE     1       0      1         000   MARK: all periods sent
 //
 // The ring runs 100 110 111 011 001 and again, one code per clock, so that
-// its first flop is INJ itself: three clocks high, two low.
+// its first flop is INJ itself: three clocks high, two low. A burst that
+// TEST_EN ends finishes its period with TEST_MODE high; with TEST_EN high
+// again at the period's end, a new SETTLE starts there.
 
 `timescale 1ns / 1ps
 
