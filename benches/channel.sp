@@ -7,11 +7,14 @@ channel: whole channel from sleep, wake, echo
 * The synthesised netlist on the kit's transistor cells, so that its own
 * supply current counts in sleep; kit buffers drive the channel as placed
 * logic would.
-XSEQ CLK RST_N RX_EN TEST_EN EN_Q RST_Q INJ_Q TM_Q VDD 0 sequencer_cells
-XDEN EN EN_Q VDD 0 sg13g2_buf_2
-XDRST RST RST_Q VDD 0 sg13g2_buf_2
-XDINJ INJ INJ_Q VDD 0 sg13g2_buf_2
-XDTM TM TM_Q VDD 0 sg13g2_buf_2
+XSEQ CLK RST_N RX_EN TEST_EN EN_Q RST_Q INJ_Q TM_Q VDDL 0 sequencer_cells
+XDEN EN EN_Q VDDL 0 sg13g2_buf_2
+XDRST RST RST_Q VDDL 0 sg13g2_buf_2
+XDINJ INJ INJ_Q VDDL 0 sg13g2_buf_2
+XDTM TM TM_Q VDDL 0 sg13g2_buf_2
+
+* logic supply current
+VLOGIC VDD VDDL 0
 
 * clock
 * 100 MHz, 100 ps edges, 50 ohm source, 20 fF of pin
@@ -43,15 +46,16 @@ BEL EM IN i = 50n*exp(-0.5*((time-1.6u)/43.6n)^2)*sin(2*pi*20e6*(time-1.6u))
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) i(vdd) v(out) v(rx_en) i(vem)
+save v(vdd) i(vdd) i(vlogic) v(out) v(rx_en) i(vem)
 tran 0.1n 1.85u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
 let supply_current = -i(vdd)
+let logic_current = i(vlogic)
 let output = v(out)
 let rx_enable = v(rx_en)
 let element_current = i(vem)
-wrdata channel.dat supply supply_current output rx_enable element_current
+wrdata channel.dat supply supply_current logic_current output rx_enable element_current
 .endc
 .end

@@ -151,7 +151,8 @@ def post_linear(folder):
 
 def post_channel(folder):
     data = measure.read_table(os.path.join(folder, "channel.dat"),
-                              ["time", "supply", "supply_current", "output", "rx_enable", "element_current"])
+                              ["time", "supply", "supply_current", "logic_current", "output", "rx_enable",
+                               "element_current"])
     time = data["time"]
     supply = float(np.median(data["supply"]))
     enable = rising_edge(time, data["rx_enable"], supply / 2)
@@ -159,6 +160,8 @@ def post_channel(folder):
     # sleep: mean current before enable
     sleep = measure.window_mean(time, data["supply_current"], enable - 300e-9, enable - 50e-9)
     report("idd_sleep_ua", sleep * 1e6)
+    logic = measure.window_mean(time, data["logic_current"], enable - 300e-9, enable - 50e-9)
+    report("idd_sleep_logic_ua", logic * 1e6)
 
     # wake: settling to the level 1 us after enable
     report("settle_ns", measure.settle_time(time, data["output"], enable) * 1e9)
@@ -166,6 +169,8 @@ def post_channel(folder):
     # active power, awake, before the echo
     active = measure.window_mean(time, data["supply_current"], enable + 0.8e-6, enable + 1.0e-6)
     report("power_mw", active * supply * 1e3)
+    logic = measure.window_mean(time, data["logic_current"], enable + 0.8e-6, enable + 1.0e-6)
+    report("power_logic_mw", logic * supply * 1e3)
 
     # echo transimpedance at 20 MHz
     current = data["element_current"]

@@ -1,16 +1,4 @@
-"""Sequencer logic bench: the self-checking bench and the reset test, in Icarus.
-
-    python3 benches/sequencer.py [WORK_DIR]
-
-Builds the sequencer's RTL (make rtl), compiles rtl/tb/sequencer_tb.sv and
-rtl/tb/sequencer_reset_tb.sv with it, runs both and prints
-
-    failures = N
-    unknowns_after_reset = N
-
-It works in WORK_DIR, else $SIGNOFF_DIR, else build/rtl/bench. If a bench fails to
-compile, stops early or prints no figure, it exits non-zero and prints no figure.
-"""
+"""Sequencer logic bench and reset test in Icarus."""
 
 import os
 import re

@@ -1,21 +1,4 @@
-"""Sequencer through the kit's stock ORFS flow, and its sign-off figures.
-
-    python3 flow/flow.py
-
-Runs ORFS on ihp-sg13g2 (flow/config.mk, flow/sequencer.sdc) from a clean
-build/flow/run to the routed, filled GDS, then prints
-
-    violations = N               detailed-route DRC, antenna and KLayout DRC errors
-    setup_slack_slow_ns = S      OpenSTA, one corner loaded at a time, 5% derate,
-    hold_slack_slow_ns = S       extracted parasitics, every check (setup, recovery,
-    setup_slack_fast_ns = S      clock gating; hold, removal)
-    hold_slack_fast_ns = S
-    rx_en_setup_ns = T           RX_EN's setup before the rising edge of CLK and its
-    rx_en_hold_ns = T            hold after the falling edge, worst of both corners
-
-Any step that fails, stops early or leaves a report unread exits non-zero and
-prints no figure.
-"""
+"""Sequencer through the stock ORFS flow."""
 
 import os
 import re

@@ -1,16 +1,4 @@
-"""Structural Verilog of kit cells to a SPICE subcircuit on the kit's transistor netlists.
-
-    python3 flow/verilog2spice.py NETLIST.v CELLS.spice OUT.spice [--name SUBCKT] [--ports "A B ..."]
-
-NETLIST.v is a flat gate-level netlist as Yosys writes it (ORFS 1_2_yosys.v): one module,
-instances of sg13g2_* cells with named pin connections, and assign statements. CELLS.spice
-is the kit's sg13g2_stdcell.spice, which gives each cell's pin order. The subcircuit has
-the module's ports in their declared order, or in the order that --ports gives (the same
-set: OpenROAD writes them sorted by name), then VDD VSS, and each cell takes VDD and VSS
-from them. Constants go to the tie cells that Yosys placed; a literal constant left on a
-pin goes to VDD or VSS. An unknown cell, an unknown or missing pin, or anything that is not
-a plain gate-level netlist stops the conversion.
-"""
+"""Gate-level Verilog to a SPICE subcircuit of kit cells."""
 
 import argparse
 import re

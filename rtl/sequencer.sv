@@ -1,33 +1,4 @@
 // Receive channel sequencer
-//
-// Clock: the flops run on CLK through one kit AND gate, open while RX_EN is
-// high or the channel is awake, so that no flop toggles in SLEEP (the sleep
-// current budget). RX_EN must change only while CLK is low; the awake flag
-// changes on the falling edge of the gated clock. Neither can cut a clock
-// pulse short.
-// Reset: RST_N asserts asynchronously and is released through two flops on
-// the gated clock, which runs while reset is held so that the release needs
-// no RX_EN.
-// TEST_EN: asynchronous from the tester, through two flops; it is used only
-// while awake, when the clock runs.
-//
-// State: each flop leaks about 20 to 30 nA at ff_hot, so the state is held in
-// the output flops themselves, a three-flop injection ring and one counter
-// (16 flops in all):
-//
-//   state    BIAS_EN M5_RST TEST_MODE ring  count
-//   SLEEP    0       1      0         000   0
-//   WAKE     1       1      1, 0 last 000   clocks since the wake, 0 up
-//   IDLE     1       0      0         000   0
-//   SETTLE   1       0      1         000   clocks since TEST_EN, 0 up
-//   BURST    1       0      1         ring  period, 0 up
-//   ENDING   1       0      1         ring  MARK: TEST_EN fell, end at the period's end
-//   DONE     1       0      1         000   MARK: all periods sent
-//
-// The ring runs 100 110 111 011 001 and again, one code per clock, so that
-// its first flop is INJ itself: three clocks high, two low. A burst that
-// TEST_EN ends finishes its period with TEST_MODE high; with TEST_EN high
-// again at the period's end, a new SETTLE starts there.
 
 `timescale 1ns / 1ps
 
@@ -139,6 +110,20 @@ module sequencer #(
     assign count_step = count + 1'b1;
 
     // States
+    // Each flop leaks 20 to 30 nA at ff_hot, so the state is held in the
+    // output flops, the injection ring and the counter:
+    //
+    //   state    BIAS_EN  M5_RST  TEST_MODE    ring  count
+    //   SLEEP    0        1       0            000   0
+    //   WAKE     1        1       1, 0 last    000   clocks since the wake
+    //   IDLE     1        0       0            000   0
+    //   SETTLE   1        0       1            000   clocks since TEST_EN
+    //   BURST    1        0       1            ring  periods
+    //   ENDING   1        0       1            ring  MARK
+    //   DONE     1        0       1            000   MARK
+    //
+    // The ring runs 100 110 111 011 001, so that its first flop is INJ,
+    // three clocks high and two low.
     logic in_sleep, in_wake, in_idle, in_held, in_burst;
     assign in_sleep = !BIAS_EN;
     assign in_wake  = BIAS_EN & M5_RST;

@@ -389,6 +389,47 @@ def test_post_linear_refuses_a_record_without_the_design_echo(tmp_path):
         run_post("linear", tmp_path)
 
 
+def channel_record(folder, swap=False):
+    """RX_EN at 400 ns, OUT settling from 1.0 V to 0.6 V with 20 ns, a 50 nA echo through 180 kOhm at 1.6 us."""
+    time = np.arange(0, 1.85e-6, 0.1e-9)
+    enable = np.where(time > 400e-9, 1.2, 0.0)
+    awake = time > 400e-9
+    logic = np.where(awake, 30e-6, 0.6e-6)
+    supply_current = np.where(awake, 500e-6, 1.0e-6) + logic
+    if swap:
+        supply_current, logic = logic, supply_current
+    element = 50e-9 * np.exp(-0.5 * ((time - 1.6e-6) / 43.6e-9) ** 2) * np.sin(2 * np.pi * 20e6 * (time - 1.6e-6))
+    settle = np.where(awake, 0.6 + 0.4 * np.exp(-np.clip(time - 400e-9, 0, None) / 20e-9), 1.0)
+    output = settle + 180e3 * element
+    table = np.column_stack([time, np.full_like(time, 1.2), supply_current, logic, output, enable, element])
+    np.savetxt(folder / "channel.dat", table,
+               header="time supply supply_current logic_current output rx_enable element_current", comments=" ")
+
+
+def test_post_channel_known_record(tmp_path):
+    channel_record(tmp_path)
+    lines = run_post("channel", tmp_path)
+    assert lines["idd_sleep_ua"] == pytest.approx(1.6, rel=1e-3)
+    assert lines["idd_sleep_logic_ua"] == pytest.approx(0.6, rel=1e-3)
+    assert lines["power_mw"] == pytest.approx(530e-6 * 1.2 * 1e3, rel=1e-3)
+    assert lines["power_logic_mw"] == pytest.approx(30e-6 * 1.2 * 1e3, rel=1e-3)
+    # 0.4 V decaying with 20 ns is inside 5 mV after 20 ns x ln(80)
+    assert lines["settle_ns"] == pytest.approx(20 * math.log(80), abs=0.2)
+    assert lines["zt_echo_kohm"] == pytest.approx(180, rel=0.01)
+    # the logic's column and the total's, swapped, read as such
+    channel_record(tmp_path, swap=True)
+    lines = run_post("channel", tmp_path)
+    assert lines["idd_sleep_logic_ua"] == pytest.approx(1.6, rel=1e-3)
+
+
+def test_post_channel_refuses_a_record_without_the_logic_current(tmp_path):
+    channel_record(tmp_path)
+    text = (tmp_path / "channel.dat").read_text().replace("logic_current", "logic", 1)
+    (tmp_path / "channel.dat").write_text(text)
+    with pytest.raises(SystemExit):
+        run_post("channel", tmp_path)
+
+
 def run_post(bench, folder):
     """Run a bench's figure extraction on a folder; return its printed figures."""
     import contextlib

@@ -1,16 +1,4 @@
 // Reset test of the sequencer
-//
-// Every flop starts unknown, as at power-up. Each case asserts RST_N and
-// counts the outputs that are unknown (X or Z) at any later sample, both
-// edges of CLK and just after each input change, through the release, a
-// wake with a burst and the return to sleep. The bench prints
-// `unknowns_after_reset = N`.
-//
-//   case 0: RST_N low from power-up with CLK running, RX_EN and TEST_EN low
-//   case 1: CLK stopped low through the reset (the clock gate's flag is
-//           unknown until RST_N acts), started after the release
-//   case 2: RX_EN and TEST_EN unknown while RST_N is low, RX_EN high at the
-//           release, so that the reset must not wait for a wake
 
 `timescale 1ns / 1ps
 

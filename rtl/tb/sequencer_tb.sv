@@ -1,21 +1,13 @@
 // Self-checking bench of the sequencer
-//
-// A cycle model of the sequencer, written from its specification and not from
-// the RTL, runs beside the design. Directed sequences and a fixed-seed random
-// one raise and drop RX_EN and TEST_EN in every state, mid-burst and
-// mid-period, wake back to back, assert RST_N in mid-sequence and move TEST_EN
-// at every phase of the clock. RX_EN moves only while CLK is low, as the
-// datasheet requires. Every output is compared with the model at every clock,
-// and the bench prints `failures = N`.
-//
-// The model keeps its own clock gate: an edge of CLK reaches the sequencer
-// only while RX_EN is high or the model is awake, and the awake flag follows
-// BIAS_EN at the falling edge after each edge that passed. While RST_N is low
-// the gate is open, so that the release can pass the reset synchroniser.
 
 `timescale 1ns / 1ps
 
 module sequencer_tb;
+
+    // The cycle model keeps its own clock gate: an edge of CLK passes while
+    // RX_EN is high or the model is awake, and the awake flag follows BIAS_EN
+    // at the falling edge. While RST_N is low the gate is open, so that the
+    // release can pass the reset synchroniser.
 
     // ------------------------------------------------------------------
     // Bench constants

@@ -1,6 +1,4 @@
 // Timing constants of the sequencer for the ngspice benches
-// Prints .param lines from the parameters of an instance of the RTL, so that
-// no bench keeps a second copy of them.
 
 `timescale 1ns / 1ps
 
