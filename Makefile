@@ -9,6 +9,7 @@ all: rtl sizing
 
 include rtl/build.mk
 include layout/build.mk
+include model/build.mk
 
 # gm/ID, switch and delay tables
 sizing:
