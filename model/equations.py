@@ -124,7 +124,7 @@ def buffer(p, s):
 
 
 def transimpedance(p, frequency):
-    """Zt = (RD + rail) * G*L/(1 + L) * A_buf, complex, in ohms."""
+    """Zt = ZD * H * A_buf, complex, in ohms; H tends to G*L/(1 + L) for a large loop gain."""
     s = laplace(frequency)
     return load(p, s) * current_gain(p, s) * buffer(p, s)
 
@@ -138,18 +138,18 @@ def input_noise_terms(p, frequency):
 
     # RD and its rail: the thermal noise of the load's real part
     impedance = p.rd + p.rf / (1 + s * p.rf * p.cf)
-    drain = thermal * np.real(impedance) / np.abs(impedance) ** 2
+    load_noise = thermal * np.real(impedance) / np.abs(impedance) ** 2
 
     # M1 sink and VBNF at S, core amplifier and VBPF at IN
     source = np.abs(source_gain(p, s)) ** 2
     voltage = np.abs(voltage_gain(p, s)) ** 2
-    sink = p.sink_white + p.sink_flicker / frequency
-    amp = p.vn_white + p.vn_flicker / frequency
+    sink_noise = p.sink_white + p.sink_flicker / frequency
+    amplifier_noise = p.vn_white + p.vn_flicker / frequency
     return {
-        "load": drain / gain ** 2,
-        "sink": sink * source / gain ** 2,
+        "load": load_noise / gain ** 2,
+        "sink": sink_noise * source / gain ** 2,
         "bias_sink": p.bias_sink(frequency) * source / gain ** 2,
-        "amplifier": amp * voltage / gain ** 2,
+        "amplifier": amplifier_noise * voltage / gain ** 2,
         "bias_amplifier": p.bias_amp(frequency) * voltage / gain ** 2,
     }
 

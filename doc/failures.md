@@ -64,3 +64,6 @@ A five-transistor wake amplifier on VBN had 7 to 30 mV of offset at ss and ff, b
 
 ## Bias variant with a staged wake release
 A 100-device bias variant, with a symmetric wake driver, wake boosts switched at the gate and a staged release of RST, woke the channel in 69 to 76 ns but set VCAS at 0.75 V at ff_hot, where G sits at 0.52 V: the cascode M3 fell 17 mV below VDSsat (limit 50 mV above) and the test-mode read error grew to -0.96 dB. Cause: its VCAS diode tracks the threshold of a long strong-inversion device, while G follows two weak-inversion VGS that fall faster at the fast, hot corner. Fix: the simpler block, whose VCAS keeps 59 mV of cascode margin at ff_hot, stays in; a VCAS that tracks G is a task for the next bias revision.
+
+## Model values printed under their plot's name
+The model's passives deck prints the resistances of its first AC run after a second run, and ngspice then names each value after its plot (`ac1.ac1.rd = 2.0452500000e+04`), so a reader that matches whole names found no `rd`. Fix: the model's reader takes the last part of a dotted name, and its test reads such a line.
