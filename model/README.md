@@ -109,25 +109,32 @@ the noise power that the model's equation gives at OUT over the same band.
 
 ![A-scan at typical](../doc/ascan_tt.png)
 
-`doc/ascan_tt.png` comes from the model at tt, run by `make ascan` (the `model` bench of
-`signoff/channel.toml` on the extracted tia, then `model/plot_ascan.py` on its run folder). The top
+`doc/ascan_tt.png` comes from the model at tt, run by `make ascan` at commit b34da92 (the `model`
+bench of `signoff/channel.toml` on the extracted tia, then `model/plot_ascan.py` on its run folder). The top
 panel is the wake transient of the transistors, the middle one a whole record with the echo window
 (orange) and the empty window (grey), and the bottom one the echo of one firing with the mean of
 all 200.
 
 ## Results
 
-`signoff sim signoff/channel.toml model --corner CORNER` on the extracted tia. The gain error is the
-model's transimpedance at 5 MHz against the transistors' AC, and the SNR error is the record's SNR
-against the prediction of the noise equation.
+Figures of `signoff sim signoff/channel.toml model --corner CORNER` at commit b34da92, one run
+for each corner, on the extracted tia. The gain error is the model's transimpedance at 5 MHz
+against the transistors' AC, and the SNR error is the record's SNR against the prediction of the
+noise equation. Both rows are met at every corner with wide margin.
 
 | Corner | Zt model (kOhm) | Zt transistors (kOhm) | Gain error (dB) | In model, 20 MHz (fA/rtHz) | In transistors (fA/rtHz) | SNR (dB) | SNR error (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | | | | | | | |
-| ss_cold | | | | | | | |
-| ss_hot | | | | | | | |
-| ff_cold | | | | | | | |
-| ff_hot | | | | | | | |
+| tt | 204.6 | 204.6 | +0.002 | 254 | 250 | 12.19 | +0.14 |
+| ss_cold | 216.3 | 216.0 | +0.015 | 251 | 251 | 13.75 | +0.04 |
+| ss_hot | 181.6 | 181.2 | +0.022 | 312 | 311 | 12.50 | -0.10 |
+| ff_cold | 187.8 | 188.1 | -0.015 | 230 | 224 | 11.43 | +0.22 |
+| ff_hot | 224.8 | 224.8 | -0.002 | 281 | 282 | 11.88 | +0.11 |
+
+The planted fault `tests/faults/sink_line_vbn.patch` joins tia's VBNF port to VBN in
+`cells/channel.spice`, so the M1 sink runs at ten times its current. The model's blocks stay joined
+as designed, and in the fault check of `signoff run` the gain error became +4.4 dB at tt, +41.5 dB at
+ss_cold and +12.4 dB at ss_hot (+0.3 and +0.4 dB at ff_cold and ff_hot), so the model_gain row
+fails.
 
 ## Running it
 
