@@ -1,4 +1,4 @@
-model blocks: schematic core with the extracted wiring, loop opened at G
+model blocks: schematic core with the extracted wiring, driven at IN and at G
 .include header.spice
 .include cells.spice
 .include $ROOT/cells/fbnet.spice
@@ -7,9 +7,9 @@ model blocks: schematic core with the extracted wiring, loop opened at G
 .include $ROOT/benches/fixture.inc
 .include wiring.inc
 
-* channel opened at G
-* tia's blocks as drawn in its schematic, so that their devices can be probed
-* and the loop opened; the extraction's wiring of IN, G and RDN comes from
+* channel from tia's schematic blocks
+* The blocks are joined as in tia so that their devices can be probed and
+* M1's gate driven; the extraction's wiring of IN, G and RDN comes from
 * wiring.inc. The buffer hangs from RDN through VSENSE, which reads its input
 * current.
 XFB IN G RDN VBNF RST EN VDD 0 fbnet
@@ -19,7 +19,8 @@ XBIAS IBIAS EN RST VBN VBNF VBPF VCAS VDD 0 bias
 XBUF RDB OUT VBN VDD 0 buffer
 VSENSE RDN RDB dc 0
 
-* inter-block wire loads of the channel
+* inter-block wire loads
+* a copy of those in cells/channel.spice: change both together
 XWBN VBN 0 cparasitic c=8f
 XWBNF VBNF 0 cparasitic c=8f
 XWBPF VBPF 0 cparasitic c=8f
@@ -27,7 +28,7 @@ XWCAS VCAS 0 cparasitic c=8f
 XWRDN RDB 0 cparasitic c=4f
 XWOUT OUT 0 cparasitic c=10f
 
-* probe between the core amplifier and M1's gate
+* drive in series between the core amplifier and M1's gate
 VPROBE GA G dc 0 ac 0
 
 * transducer element

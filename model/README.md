@@ -131,7 +131,7 @@ noise equation. Both rows are met at every corner with wide margin.
 | ff_hot | 224.8 | 224.8 | -0.002 | 281 | 282 | 11.88 | +0.11 |
 
 The planted fault `tests/faults/sink_line_vbn.patch` joins tia's VBNF port to VBN in
-`cells/channel.spice`, so the M1 sink runs at ten times its current. The model's blocks stay joined
+`cells/channel.spice`, so the M1 sink runs at about ten times its current. The model's blocks stay joined
 as designed, and in the fault check of `signoff run` the gain error became +4.4 dB at tt, +41.5 dB at
 ss_cold and +12.4 dB at ss_hot (+0.3 and +0.4 dB at ff_cold and ff_hot), so the model_gain row
 fails.
