@@ -10,6 +10,7 @@ all: rtl netlist sizing
 include rtl/build.mk
 include flow/build.mk
 include layout/build.mk
+include model/build.mk
 
 # gm/ID, switch and delay tables
 sizing:

@@ -82,3 +82,6 @@ The sequencer bench resolves each rising edge of CLK at the following falling ed
 
 ## Delay cells as port buffers
 With the drives above 2 on the flow's don't-use list, the flow's port buffering took sg13g2_dlygate4sd3_1 for all seven ports: 0.6 ns on RX_EN at the slow corner, 0.64 ns of setup slack left in RX_EN's window, and seven cells more to leak in sleep. Fix: the port buffers named as sg13g2_buf_1 (BUFFER_PORTS_ARGS); the slow corner's setup slack rose to 1.0 ns.
+
+## Model values printed under their plot's name
+The model's passives deck prints the resistances of its first AC run after a second run, and ngspice then names each value after its plot (`ac1.ac1.rd = 2.0452500000e+04`), so a reader that matches whole names found no `rd`. Fix: the model's reader takes the last part of a dotted name, and its test reads such a line.
