@@ -17,7 +17,7 @@ sizing:
 	$(PYTHON) -m sizing build
 
 # whole channel at typical, with its plot
-channel: rtl
+channel: rtl netlist
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) doc/plot_channel.py build/signoff/channel.sim.channel/spec/channel/tt/channel.dat doc/channel_tt.png
 
@@ -55,10 +55,6 @@ datasheet-runs: rtl layout
 			$(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples $$samples -j 1 \
 				--out $(DATASHEET_DIR)/$$bench/$$corner || echo "datasheet: $$bench at $$corner missed a row"; \
 		done; \
-	done
-	for corner in $(DATASHEET_CORNERS); do \
-		$(SIGNOFF) sim doc/datasheet.toml pins --corner $$corner --samples 0 -j 1 \
-			--out $(DATASHEET_DIR)/pins/$$corner || echo "datasheet: pins at $$corner missed a row"; \
 	done
 
 # table and curves from the runs above

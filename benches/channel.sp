@@ -46,8 +46,13 @@ BEL EM IN i = 50n*exp(-0.5*((time-1.6u)/43.6n)^2)*sin(2*pi*20e6*(time-1.6u))
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) i(vdd) i(vlogic) v(out) v(rx_en) i(vem)
-tran 0.1n 1.85u
+save v(vdd) i(vdd) i(vlogic) v(out) v(rx_en) i(vem) v(ibias) i(vbench) v(in)
+* Relax reltol to 1e-3 and the largest step to 1 ns for the sequencer's
+* 1,400 transistors: against 1e-4 and 0.1 ns over the first 700 ns at
+* ff_hot, the sleep current moved by 0.4%, OUT by 0.1 mV and the wake by
+* 0.5 ns, at a third of the run time.
+option reltol=1e-3
+tran 1n 1.85u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
@@ -56,6 +61,10 @@ let logic_current = i(vlogic)
 let output = v(out)
 let rx_enable = v(rx_en)
 let element_current = i(vem)
-wrdata channel.dat supply supply_current logic_current output rx_enable element_current
+let ibias_voltage = v(ibias)
+* VBENCH feeds both the bench current and its 10 Mohm source resistance
+let ibias_current = -i(vbench)
+let input = v(in)
+wrdata channel.dat supply supply_current logic_current output rx_enable element_current ibias_voltage ibias_current input
 .endc
 .end

@@ -22,6 +22,15 @@ RELEASE_WINDOW = 5e-6
 BIAS_LINES = ("vbn", "vbnf", "vbpf", "vcas")
 BIAS_RUN = 1e-6
 DRIVER_WINDOW = 100e-9
+# pin levels: the windows of the sleep and active figures, relative to RX_EN;
+# waveform, figure name and scale to the printed unit
+PIN_WINDOWS = {"sleep": (-300e-9, -50e-9), "awake": (0.8e-6, 1.0e-6)}
+PIN_SIGNALS = [
+    ("ibias_current", "ibias_{}_ua", 1e6),
+    ("ibias_voltage", "ibias_{}_mv", 1e3),
+    ("input", "in_{}_mv", 1e3),
+    ("output", "out_{}_mv", 1e3),
+]
 # echoes of the linear bench: 43% fractional bandwidth at 20 MHz, the design
 # echo of the channel bench, and the margin every device keeps
 ECHO_SIGMA = 43.6e-9
@@ -172,6 +181,10 @@ def post_channel(folder):
     logic = measure.window_mean(time, data["logic_current"], enable + 0.8e-6, enable + 1.0e-6)
     report("power_logic_mw", logic * supply * 1e3)
 
+    # IBIAS and the pin levels, asleep and awake
+    for name, value in pin_figures(os.path.join(folder, "channel.dat")).items():
+        report(name, value)
+
     # echo transimpedance at 20 MHz
     current = data["element_current"]
     strong = np.nonzero(np.abs(current) > 0.01 * np.abs(current).max())[0]
@@ -179,6 +192,20 @@ def post_channel(folder):
     out = measure.tone(time, data["output"], ECHO_FREQUENCY, start, stop)
     inp = measure.tone(time, current, ECHO_FREQUENCY, start, stop)
     report("zt_echo_kohm", abs(out) / abs(inp) / 1e3)
+
+
+def pin_figures(path):
+    """Mean IBIAS current and pin levels over the sleep and awake windows of a channel record."""
+    columns = ["time", "supply", "rx_enable"] + [signal for signal, _, _ in PIN_SIGNALS]
+    data = measure.read_table(path, columns)
+    time = data["time"]
+    enable = measure.edge(time, data["rx_enable"], float(data["supply"].max()) / 2, rising=True)
+    figures = {}
+    for state, (start, stop) in PIN_WINDOWS.items():
+        for signal, name, scale in PIN_SIGNALS:
+            figures[name.format(state)] = scale * measure.window_mean(time, data[signal], enable + start, enable + stop)
+    figures["ibias_shift_mv"] = figures["ibias_awake_mv"] - figures["ibias_sleep_mv"]
+    return figures
 
 
 def post_psrr(folder):

@@ -8,9 +8,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc"))
 import datasheet_table  # noqa: E402
-import pin_levels  # noqa: E402
 import plot_datasheet  # noqa: E402
 import measure  # noqa: E402
+import post  # noqa: E402
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -171,7 +171,7 @@ def test_replace_block_and_markers():
 
 
 def pin_record(path, sleep=(10.0e-6, 0.58, 0.0, 1.05), awake=(12.0e-6, 0.60, 0.36, 0.62)):
-    """A pins record that steps at RX_EN: IBIAS current and voltage, IN, OUT."""
+    """A channel record that steps at RX_EN: IBIAS current and voltage, IN, OUT."""
     time = np.linspace(0, 1.45e-6, 14501)
     enable = 400.05e-9
     columns = [time, np.full(time.shape, 1.2), np.where(time < enable, 0.0, 1.2)]
@@ -182,7 +182,7 @@ def pin_record(path, sleep=(10.0e-6, 0.58, 0.0, 1.05), awake=(12.0e-6, 0.60, 0.3
 
 
 def test_pin_figures_known_record(tmp_path):
-    figures = pin_levels.pin_figures(pin_record(tmp_path / "pins.dat"))
+    figures = post.pin_figures(pin_record(tmp_path / "pins.dat"))
     assert figures["ibias_sleep_ua"] == pytest.approx(10.0, rel=1e-3)
     assert figures["ibias_awake_ua"] == pytest.approx(12.0, rel=1e-3)
     assert figures["ibias_sleep_mv"] == pytest.approx(580.0, rel=1e-3)
@@ -194,31 +194,31 @@ def test_pin_figures_known_record(tmp_path):
 
 def test_pin_figures_refuse_missing_short_and_unnamed_records(tmp_path):
     with pytest.raises(measure.MeasureError):
-        pin_levels.pin_figures(str(tmp_path / "none.dat"))
+        post.pin_figures(str(tmp_path / "none.dat"))
     path = tmp_path / "short.dat"
     pin_record(path)
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:3000]) + "\n")
     with pytest.raises(measure.MeasureError):
-        pin_levels.pin_figures(str(path))
+        post.pin_figures(str(path))
     path.write_text("\n".join([lines[0].replace("ibias_current", "current")] + lines[1:]) + "\n")
     with pytest.raises(measure.MeasureError):
-        pin_levels.pin_figures(str(path))
+        post.pin_figures(str(path))
 
 
 def pin_logs(folder):
-    """post.log of the pins bench at every corner."""
+    """post.log of the channel bench at every corner."""
     for corner in datasheet_table.CORNERS:
-        log = folder / "pins" / corner / "spec" / "pins" / corner / "post.log"
+        log = folder / "channel" / corner / "spec" / "channel" / corner / "post.log"
         write(log, "ibias_sleep_ua = 10.09\nibias_awake_ua = 10.09\nibias_sleep_mv = 580.4\n"
                    "ibias_shift_mv = 0.02\nin_awake_mv = 361\nout_sleep_mv = 1049\nout_awake_mv = 624.8\n")
-    return [str(folder / "pins" / corner / "spec") for corner in datasheet_table.CORNERS]
+    return [str(folder / "channel" / corner / "spec") for corner in datasheet_table.CORNERS]
 
 
 def test_pin_table_from_logs(tmp_path):
     figures = datasheet_table.read_figures(pin_logs(tmp_path))
     text = datasheet_table.pin_table(figures, "a test run")
-    assert "pins bench of a test run" in text
+    assert "channel bench of a test run" in text
     assert "| IBIAS current, sleep (uA) | 10.09 | 10.09 | 10.09 | 10.09 | 10.09 |" in text
     assert datasheet_table.pin_table({}, "a test run") is None
 

@@ -401,9 +401,13 @@ def channel_record(folder, swap=False):
     element = 50e-9 * np.exp(-0.5 * ((time - 1.6e-6) / 43.6e-9) ** 2) * np.sin(2 * np.pi * 20e6 * (time - 1.6e-6))
     settle = np.where(awake, 0.6 + 0.4 * np.exp(-np.clip(time - 400e-9, 0, None) / 20e-9), 1.0)
     output = settle + 180e3 * element
-    table = np.column_stack([time, np.full_like(time, 1.2), supply_current, logic, output, enable, element])
+    ibias = np.full_like(time, 10e-6)
+    pin = np.where(awake, 0.60, 0.58)
+    table = np.column_stack([time, np.full_like(time, 1.2), supply_current, logic, output, enable, element,
+                             pin, ibias, np.where(awake, 0.36, 0.0)])
     np.savetxt(folder / "channel.dat", table,
-               header="time supply supply_current logic_current output rx_enable element_current", comments=" ")
+               header="time supply supply_current logic_current output rx_enable element_current "
+                      "ibias_voltage ibias_current input", comments=" ")
 
 
 def test_post_channel_known_record(tmp_path):
@@ -416,6 +420,7 @@ def test_post_channel_known_record(tmp_path):
     # 0.4 V decaying with 20 ns is inside 5 mV after 20 ns x ln(80)
     assert lines["settle_ns"] == pytest.approx(20 * math.log(80), abs=0.2)
     assert lines["zt_echo_kohm"] == pytest.approx(180, rel=0.01)
+    assert lines["ibias_shift_mv"] == pytest.approx(20, rel=1e-3)
     # the logic's column and the total's, swapped, read as such
     channel_record(tmp_path, swap=True)
     lines = run_post("channel", tmp_path)
