@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 
-.PHONY: all sizing channel test signoff check crossings datasheet datasheet-runs datasheet-doc clean
+.PHONY: all sizing channel test signoff check crossings datasheet datasheet-runs datasheet-doc datasheet-from-run clean
 all: rtl netlist sizing
 
 include rtl/build.mk
@@ -37,7 +37,8 @@ crossings: rtl layout
 # then its table and curves; mismatch samples at tt only
 DATASHEET_DIR     := build/datasheet
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-DATASHEET_BENCHES := ac noise loop psrr channel testread
+DATASHEET_BENCHES := ac noise loop psrr channel testread headroom linear model
+DATASHEET_ONCE    := sequencer flow
 DATASHEET_SAMPLED := ac testread
 DATASHEET_SAMPLES ?= 16
 
@@ -45,7 +46,7 @@ datasheet: datasheet-runs datasheet-doc
 
 # A missed row (the supply row) ends signoff sim non-zero, so every run goes on
 # and the table generator refuses any figure that a run failed to print.
-datasheet-runs: rtl layout
+datasheet-runs: rtl netlist layout
 	mkdir -p $(DATASHEET_DIR)
 	git describe --always --dirty --abbrev=7 > $(DATASHEET_DIR)/commit
 	for bench in $(DATASHEET_BENCHES); do \
@@ -56,11 +57,21 @@ datasheet-runs: rtl layout
 				--out $(DATASHEET_DIR)/$$bench/$$corner || echo "datasheet: $$bench at $$corner missed a row"; \
 		done; \
 	done
+	for bench in $(DATASHEET_ONCE); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt -j 1 \
+			--out $(DATASHEET_DIR)/$$bench/tt || echo "datasheet: $$bench missed a row"; \
+	done
 
 # table and curves from the runs above
 datasheet-doc:
 	$(PYTHON) doc/datasheet_table.py --run '`make datasheet` at commit '"$$(cat $(DATASHEET_DIR)/commit)" --update doc/datasheet.md $(DATASHEET_DIR)/*/*/spec
 	$(PYTHON) doc/plot_datasheet.py $(DATASHEET_DIR) doc
+
+# table and curves from a whole sign-off run, such as CI's build/signoff/channel
+datasheet-from-run:
+	@test -n "$(RUN)" && test -n "$(RUN_NAME)" || { echo "usage: make datasheet-from-run RUN=build/signoff/channel RUN_NAME='...'"; exit 1; }
+	$(PYTHON) doc/datasheet_table.py --run "$(RUN_NAME)" --update doc/datasheet.md $(RUN)/spec
+	$(PYTHON) doc/plot_datasheet.py $(RUN) doc "$(RUN_NAME)"
 
 test: all
 	$(PYTHON) -m pytest tests -q

@@ -1,4 +1,4 @@
-"""Datasheet curves from the runs of make datasheet."""
+"""Datasheet curves from sign-off runs."""
 import os
 import sys
 
@@ -24,6 +24,9 @@ SOURCE = "extracted tia, schematic bias and buffer"
 
 
 def run_file(folder, bench, corner, name):
+    """A run's data file, in a whole sign-off run (FOLDER/spec) or in per-bench runs."""
+    if os.path.isdir(os.path.join(folder, "spec")):
+        return os.path.join(folder, "spec", bench, corner, name)
     return os.path.join(folder, bench, corner, "spec", bench, corner, name)
 
 
@@ -126,12 +129,12 @@ def save(figure, target, run):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_datasheet.py RUN_FOLDER TARGET_FOLDER", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plot_datasheet.py RUN_FOLDER TARGET_FOLDER [RUN_NAME]", file=sys.stderr)
         return 2
     folder, target = argv[1], argv[2]
     try:
-        run = run_name(folder)
+        run = argv[3] if len(argv) == 4 else run_name(folder)
         plot_transimpedance(folder, os.path.join(target, "datasheet_zt.png"), run)
         plot_noise(folder, os.path.join(target, "datasheet_noise.png"), run)
         plot_wake(folder, os.path.join(target, "datasheet_wake.png"), run)

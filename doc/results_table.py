@@ -9,6 +9,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 EXTRACTED = "extracted tia"
 BLOCKS = "schematic blocks"
 REPLICAS = "extracted tia, VDSsat of schematic replicas"
+MODEL = "model, parameters from extracted tia and schematic blocks"
 ROWS = [
     ("zt", "Transimpedance at 20 MHz", ">= 120 kOhm", EXTRACTED),
     ("bw", "-3 dB bandwidth", ">= 30 MHz", EXTRACTED),
@@ -30,6 +31,18 @@ ROWS = [
     ("bias_release_margin", "Wake boosts off before RST falls", ">= 10 ns", EXTRACTED),
     ("bias_driver_overshoot", "VBN overshoot at wake", "<= 20 %", EXTRACTED),
     ("bias_startup", "Worst bias line 1 us after wake", "<= 2 mV", EXTRACTED),
+    ("headroom_echo", "Least saturation margin over a 50 nA echo", ">= 50 mV", REPLICAS),
+    ("model_gain", "Model mid-band transimpedance against the transistors", "+-1 dB", MODEL),
+    ("model_snr", "Model A-scan SNR against the noise equation (stretch)", "+-1 dB", MODEL),
+]
+LOGIC = [
+    ("logic_bench", "Sequencer testbench, failed checks", "0"),
+    ("logic_reset", "Sequencer outputs unknown after reset", "0"),
+    ("flow_violations", "Routed sequencer, DRC, antenna and KLayout violations", "0"),
+    ("setup_slow", "Setup slack, slow corner, 5% derate", ">= 0 ns"),
+    ("hold_slow", "Hold slack, slow corner, 5% derate", ">= 0 ns"),
+    ("setup_fast", "Setup slack, fast corner, 5% derate", ">= 0 ns"),
+    ("hold_fast", "Hold slack, fast corner, 5% derate", ">= 0 ns"),
 ]
 MISMATCH = [
     ("zt_mismatch", "Transimpedance at 20 MHz, 16 mismatch samples", ">= 120 kOhm"),
@@ -71,6 +84,16 @@ def main(path):
         if not samples:
             raise SystemExit(f"no mismatch samples of {row} in {path}")
         print(f"| {label} | {limit} | {min(samples):.4g} | {max(samples):.4g} |")
+
+    # sequencer, judged once
+    print()
+    print("| Row | Limit | Value |")
+    print("|---|---|---|")
+    for row, label, limit in LOGIC:
+        found = values.get(row, {})
+        if "tt" not in found:
+            raise SystemExit(f"no figure of {row} in {path}")
+        print(f"| {label} | {limit} | {found['tt'][0]:.4g} |")
 
 
 

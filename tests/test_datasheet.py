@@ -24,7 +24,8 @@ def write(path, text):
 def full_values(tmp_path, psrr=2.5, sleep_tt=0.01, sleep_ff_hot=0.5):
     """A values.csv with every row of the characteristics table at every corner."""
     figures = {"zt": 183.7, "bw": 53.5, "peaking": 0.0, "noise": 250.0, "stability": 60.0, "power": 0.63,
-               "wake": 79.0, "function": 183.6, "testread": 0.47, "psrr": psrr}
+               "wake": 79.0, "function": 183.6, "testread": 0.47, "psrr": psrr, "headroom_echo": 90.0,
+               "model_gain": 0.01, "model_snr": 0.1}
     lines = [HEADER]
     for corner in datasheet_table.CORNERS:
         for row, value in figures.items():
@@ -244,3 +245,19 @@ def test_wake_record_settling(tmp_path):
 def test_plots_refuse_a_missing_run(tmp_path):
     assert plot_datasheet.main(["plot_datasheet.py", str(tmp_path), str(tmp_path)]) == 1
     assert not list(tmp_path.glob("*.png"))
+
+
+def test_logic_table_judges_once_and_reports_the_rx_en_window(tmp_path):
+    rows = {"logic_bench": 0, "logic_reset": 0, "flow_violations": 0, "setup_slow": 1.009,
+            "hold_slow": 0.269, "setup_fast": 1.599, "hold_fast": -0.05}
+    path = write(tmp_path / "spec" / "values.csv",
+                 HEADER + "".join(f"{row},tt,{value},u,configured\n" for row, value in rows.items()))
+    values = datasheet_table.read_values([path])
+    figures = {"flow": {"tt": {"rx_en_setup_ns": 0.99, "rx_en_hold_ns": -0.14}}}
+    text = datasheet_table.logic_table(values, datasheet_table.read_limits(), figures, "a test run")
+    assert table_line(text, "Setup slack, slow corner") == ["Setup slack, slow corner (ns)", ">= 0 ns", "1.009", "yes"]
+    assert table_line(text, "Hold slack, fast corner") == ["Hold slack, fast corner (ns)", ">= 0 ns", "-0.05", "no"]
+    assert table_line(text, "RX_EN hold after the falling edge of CLK") == [
+        "RX_EN hold after the falling edge of CLK (ns)", "", "-0.14", ""]
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.logic_table(values, datasheet_table.read_limits(), {}, "a test run")
