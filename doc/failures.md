@@ -87,4 +87,4 @@ With the drives above 2 on the flow's don't-use list, the flow's port buffering 
 The model's passives deck prints the resistances of its first AC run after a second run, and ngspice then names each value after its plot (`ac1.ac1.rd = 2.0452500000e+04`), so a reader that matches whole names found no `rd`. Fix: the model's reader takes the last part of a dotted name, and its test reads such a line.
 
 ## Whole-channel transient with the sequencer's transistors
-With the synthesised sequencer on the kit's transistor cells (about 1,400 PSP devices beside the analog blocks), the channel bench at its 0.1 ns step and reltol 1e-4 ran 24 minutes at ff_hot (schematic bias and buffer, extracted tia), against about 1.5 minutes with the sequencer in d_cosim. Each time step costs about 50 ms of device evaluation, and every clock edge forces short steps. Fix: the bench relaxes reltol to 1e-3 in its control section and takes a 1 ns step. Over the first 700 ns at ff_hot the sleep current moved by 0.4%, OUT by 0.1 mV and the wake by 0.5 ns against the strict settings, and the run takes about 8 minutes at tt. An .options line in the deck does not override the reltol of the sign-off header, so the setting goes in the control section.
+With the synthesised sequencer on the kit's transistor cells (about 1,400 PSP devices beside the analog blocks), the channel bench at its 0.1 ns step and reltol 1e-4 ran 24 minutes at ff_hot (schematic bias and buffer, extracted tia), against about 1.5 minutes with the sequencer in d_cosim. Each time step costs about 50 ms of device evaluation, and every clock edge forces short steps. Fix: the bench relaxes reltol to 1e-3 in its control section and takes a 1 ns step. Over the first 700 ns at ff_hot the sleep current moved by 0.4%, OUT by 0.1 mV and the wake by 0.5 ns against the strict settings, and the run takes about 8 minutes at tt. An .options line in the deck did not shorten the run, because the sign-off header sets reltol as well, so the setting goes in the control section.
