@@ -159,18 +159,23 @@ module sequencer_tb;
                         m_wake_clock++;
                     end else begin
                         m_mode = M_RUN;
-                        if (test) begin
-                            m_activity = A_SETTLE;
-                            m_settle_clock = 1;
-                        end else begin
-                            m_activity = A_IDLE;
-                        end
+                        start_activity(test);
                     end
                 end
                 M_RUN: run_edge(test);
             endcase
         end
         model_outputs();
+    endfunction
+
+    // settle if TEST_EN is high, else receive
+    function automatic void start_activity(input logic test);
+        if (test) begin
+            m_activity = A_SETTLE;
+            m_settle_clock = 1;
+        end else begin
+            m_activity = A_IDLE;
+        end
     endfunction
 
     function automatic void run_edge(input logic test);
@@ -214,12 +219,7 @@ module sequencer_tb;
                 if (m_phase == PERIOD_CLOCKS - 1) begin
                     // the burst ends here; TEST_EN high again starts a new
                     // settle at once
-                    if (test) begin
-                        m_activity = A_SETTLE;
-                        m_settle_clock = 1;
-                    end else begin
-                        m_activity = A_IDLE;
-                    end
+                    start_activity(test);
                 end else begin
                     m_phase++;
                 end
