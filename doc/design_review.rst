@@ -5,8 +5,8 @@ The plan was reviewed before design by readers who had no part in it and who got
 requirements and the plan. They worked concrete cases by hand and reported the faults below
 (R1 to R5). A second reading of the plan and the requirements found two more cases (C1, C2).
 Each row gives the failing case, its severity, the fix, the run that covers it and its result
-at the time of writing. Results come from the schematic, in ``signoff run
-signoff/channel.toml``; the README's table has the figures at every corner.
+at the time of writing. Results come from ``signoff run signoff/channel.toml`` on the extracted
+tia; the README's table has the figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ Review of the first cut
 The first cut was read block by block with its results at five corners, and its channel was run
 on its own DC operating point without the bench's hold element, at the corners and at the
 crossings of the ranges. The findings are L1 to L10. Results now are those of the CI run named
-in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pending``.
+in the README (clean-clone CI at commit 327506d).
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,11 @@ in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pendi
      - The sleep figure counts no current of the sequencer, whose ungated flops draw 38 uA at
        ff_hot.
      - serious
-     - Not built yet: clock gating, and the sequencer as synthesised kit cells in the sleep run.
-     - pending row sleep_logic.
+     - The clock gated in sleep by one kit AND gate whose enable moves only while CLK is low;
+       16 flops; the channel bench runs the flow's synthesised netlist on the kit's transistor
+       cells.
+     - sleep row at ff_hot: 1.20 uA with the logic, 0.73 uA of it in the sequencer and its
+       drivers. Met.
    * - L4
      - RD and M4 hung from VDD: 1 mV of ripple at 20 MHz read as a 5.2 nA echo.
      - moderate
@@ -141,8 +144,11 @@ in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pendi
    * - L7
      - Saturation was judged at DC only; 1 dB compression near 0.5 uA of echo.
      - moderate
-     - Not built yet: margins over an echo window and the linear range in the datasheet.
-     - pending row linear_range.
+     - A linear bench with twelve echoes of rising peak; margins taken at every step of each
+       echo; the 1 dB point and the largest echo in the datasheet.
+     - headroom_echo row (least margin over a 50 nA echo, 69 mV or more). The largest echo with
+       50 mV margins is 164 nA at ff_hot (the cascode M3), 446 to 570 nA elsewhere; the 1 dB
+       point 480 to 617 nA.
    * - L8
      - Bandwidth and phase margin were taken at the last crossing.
      - minor
@@ -152,11 +158,14 @@ in the README; L3, L7, L9 and L10 are not built yet and stand in ``signoff/pendi
    * - L9
      - TEST_MODE dropped while INJ still pulsed when TEST_EN fell mid-burst.
      - minor
-     - Not built yet.
-     - pending row test_mode_hold.
+     - TEST_MODE held to the end of the ending period.
+     - logic_bench row (cycle model checks every output at every clock); the planted fault
+       test_mode_drop is caught. Met.
    * - L10
      - TEST_EN from the tester is asynchronous to CLK.
      - moderate
-     - Not built yet: a two-flop synchroniser, and RX_EN's setup and hold from the flow.
-     - pending row test_enable_sync.
+     - A two-flop synchroniser; RX_EN changes only while CLK is low, with its window from the
+       routed sequencer's timing.
+     - logic_bench row with TEST_EN edges at every phase of the clock; flow rows; the window
+       (0.99 ns setup before the rising edge) in the datasheet. Met.
 

@@ -27,7 +27,7 @@ def main(source, target):
     enable = time[np.argmax(column["rx_enable"] > column["supply"] / 2)]
     for axis in (top, bottom):
         axis.axvline(enable, color="gray", linestyle="--", linewidth=0.8)
-    top.set_title("Whole channel from sleep, tt 1.2 V 27 C (schematic)", fontsize=10)
+    top.set_title("Whole channel from sleep, tt 1.2 V 27 C (extracted tia)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}")

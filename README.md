@@ -40,10 +40,107 @@ local rail that a 3 kOhm rppd and 10 pF filter from VDD.
 | channel, top level for the testbenches | `cells/channel.spice` | IN OUT IBIAS TEST EN RST INJ TM VDD, VSS on node 0 |
 | sequencer | `rtl/sequencer.sv` | CLK RST_N RX_EN TEST_EN, BIAS_EN M5_RST INJ TEST_MODE |
 
+## Results
+
+Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit 327506d. Every
+bench of `signoff/channel.toml` simulates tia as extracted from its layout (capacitance only), with
+the schematic bias and buffer; the loop bench alone joins the schematic blocks with tia's extracted
+wire loads, because the loop can't be opened inside the extracted cell. The channel bench runs the
+sequencer as the flow's synthesised netlist on the kit's transistor cells, so the power and sleep
+figures count the logic. The tables are written by `python3 doc/results_table.py` from
+`build/signoff/channel/spec/values.csv`. Power is judged at typical and sleep current at ff_hot
+only, as the specification gives them.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 20 MHz | >= 120 kOhm | 183.7 | 187.1 | 153.3 | 171.1 | 200.8 | extracted tia |
+| -3 dB bandwidth | >= 30 MHz | 53.55 | 38.64 | 34.66 | 72.59 | 50.68 | extracted tia |
+| Peaking | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
+| Input noise at 20 MHz | <= 350 fA/rtHz | 249.6 | 250.5 | 311.2 | 224 | 281.6 | extracted tia |
+| Least loop phase margin | >= 45 deg | 59.71 | 75.75 | 67.36 | 55.06 | 60.49 | schematic blocks |
+| Active power | <= 2.3 mW | 0.6707 |  |  |  |  | extracted tia |
+| Sleep current | <= 2 uA |  |  |  |  | 1.204 | extracted tia |
+| Wake to 5 mV | <= 150 ns | 76.82 | 87.47 | 89.23 | 69.85 | 71.59 | extracted tia |
+| Echo transimpedance | >= 120 kOhm | 183.6 | 185.8 | 154 | 171 | 200.6 | extracted tia |
+| Test-mode read error | +-1.5 dB | 0.4704 | 1.238 | 1.193 | -0.3352 | -0.3117 | extracted tia |
+| M4 saturation margin | >= 50 mV | 336.3 | 113.6 | 190.8 | 513.1 | 590.5 | extracted tia, VDSsat of schematic replicas |
+| M1 sink saturation margin | >= 50 mV | 216.3 | 288.6 | 196.5 | 199.9 | 107.8 | extracted tia, VDSsat of schematic replicas |
+| Buffer sink margin at signal peak | >= 60 mV | 307 | 169 | 129.8 | 474.6 | 415.1 | extracted tia |
+| S minus IN, awake DC point | +-20 mV | 1.417 | 8.382 | -0.02453 | 4.197 | 0.108 | extracted tia |
+| Peaking in test mode | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
+| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.757 | 3.17 | 3.234 | 2.918 | 2.446 | extracted tia |
+| Drift of S after release | +-3 mV | 0.2142 | -0.8082 | 1.74 | -0.2955 | -2.324 | extracted tia |
+| Wake boosts off before RST falls | >= 10 ns | 31.21 | 23.3 | 29.23 | 37.28 | 31.94 | extracted tia |
+| VBN overshoot at wake | <= 20 % | 7.543 | 3.06 | 3.21 | 10.16 | 10.35 | extracted tia |
+| Worst bias line 1 us after wake | <= 2 mV | 0.05451 | 1.58 | 0.6603 | 0.08415 | 0.2373 | extracted tia |
+| Least saturation margin over a 50 nA echo | >= 50 mV | 90.67 | 103.5 | 134.4 | 69.04 | 76.25 | extracted tia, VDSsat of schematic replicas |
+| Model mid-band transimpedance against the transistors | +-1 dB | 0.001739 | 0.01457 | 0.02181 | -0.01506 | -0.001628 | model, parameters from extracted tia and schematic blocks |
+| Model A-scan SNR against the noise equation (stretch) | +-1 dB | 0.1372 | 0.03532 | -0.09853 | 0.2249 | 0.1112 | model, parameters from extracted tia and schematic blocks |
+
+| Row | Limit | Least | Greatest |
+|---|---|---|---|
+| Transimpedance at 20 MHz, 16 mismatch samples | >= 120 kOhm | 181.1 | 185 |
+| Test-mode read error, 16 mismatch samples | +-1.5 dB | 0.3854 | 0.5161 |
+
+The sequencer, judged once (its testbench and reset test in Icarus, its routed netlist at the
+flow's slow and fast corners with a 5% derate):
+
+| Row | Limit | Value |
+|---|---|---|
+| Sequencer testbench, failed checks | 0 | 0 |
+| Sequencer outputs unknown after reset | 0 | 0 |
+| Routed sequencer, DRC, antenna and KLayout violations | 0 | 0 |
+| Setup slack, slow corner, 5% derate | >= 0 ns | 1.009 |
+| Hold slack, slow corner, 5% derate | >= 0 ns | 0.269 |
+| Setup slack, fast corner, 5% derate | >= 0 ns | 1.599 |
+| Hold slack, fast corner, 5% derate | >= 0 ns | 0.114 |
+
+Every locked row is met at every corner and under mismatch, the model rows included, and so is
+every row of the project's own but one. The supply sensitivity misses its 1 nA/mV by about three
+times at every corner: the core amplifier's load conducts the supply into G, and the rail filter of
+RD is held small by the wake time (`doc/failures.md`). It is the only row on the pending list, so
+the verdict is SIGNOFF OPEN. Every planted fault is caught (a bias clamp on the wrong enable, the
+M1 sink on the wrong bias line, which moves the model's gain, TEST_MODE dropped too early in the
+sequencer, and a missing via in the layout). `signoff/tia.toml`, the drawn core alone, ends SIGNOFF
+PASS: no DRC error, an LVS match of 43 devices and 12 ports, and its ac row met at every corner
+(`doc/layout.md`). The datasheet (`doc/datasheet.md`) gives the same run's figures with the linear
+range, the pin levels, the RX_EN window and the tester procedure.
+
+After a wake the bias filters hold the levels of their own lines, so the woken channel has the
+gain that the AC bench finds on the DC operating point. The echo of the whole-channel transient
+against the AC figure at 20 MHz, in the same run:
+
+| Corner | Echo, channel bench (kOhm) | AC at 20 MHz (kOhm) | Difference (dB) |
+|---|---|---|---|
+| tt | 183.6 | 183.7 | -0.01 |
+| ss_cold | 185.8 | 187.1 | -0.06 |
+| ss_hot | 154 | 153.3 | +0.04 |
+| ff_cold | 171 | 171.1 | -0.00 |
+| ff_hot | 200.6 | 200.8 | -0.01 |
+
+The test-mode read is about 0.39 dB higher on the extracted core than on the schematic, because
+the extraction adds 0.23 fF between IN and the injector's plate to the 5.15 fF of Cinj; the read
+equation keeps the drawn Cinj. With the slow corners' larger MIM capacitance this puts the read at
++1.24 dB at ss_cold against 1.5 dB.
+
+No operating point of any bench at any corner in that run needed ngspice's transient fallback
+(the loop bench at ff_hot needed source stepping); the sleep points rest on nodesets of the nodes
+that hang on gigaohms in sleep.
+
+![Whole channel from sleep at typical](doc/channel_tt.png)
+
+`doc/channel_tt.png` is drawn by `doc/plot_channel.py` (as `make channel` does) from the channel
+bench at tt of the clean-clone CI run at commit 327506d (extracted tia, the sequencer on the kit's
+transistor cells): supply current and OUT from sleep through the wake at 402 ns to the 20 MHz echo
+at 1.6 us.
+
 ## Operation
 
 The sequencer runs on a 100 MHz clock and drives the channel through kit buffers
-(sg13g2_buf_2). Its outputs are registered.
+(sg13g2_buf_2). Its outputs are registered. Its 16 flip-flops run on CLK through one AND gate,
+which is open while RX_EN is high or the channel is awake, so RX_EN must change only while CLK is
+low. TEST_EN may come asynchronously from a tester and passes a two-flop synchroniser, and RST_N
+is asserted at once and released through two more flip-flops.
 
 | State | BIAS_EN | M5_RST | TEST_MODE | INJ | Leaves when |
 |---|---|---|---|---|---|
@@ -52,9 +149,11 @@ The sequencer runs on a 100 MHz clock and drives the channel through kit buffers
 | RUN, receive | 1 | 0 | TEST_EN | 0 | TEST_EN rises (to settle) |
 | RUN, settle | 1 | 0 | 1 | 0 | SETTLE_CYCLES (20) clocks have passed |
 | RUN, burst | 1 | 0 | 1 | 3 clocks high, 2 low | BURST_PERIODS (16) periods have passed |
+| RUN, ending | 1 | 0 | 1 | to the end of the period | the period ends after TEST_EN fell |
 
 RX_EN low returns every state to SLEEP at the next edge. TEST_EN low ends a burst at the end of
-its current period. In sleep, G and S are clamped to VSS, the bias lines are pulled to their off
+its current period, with TEST_MODE held to that end. TEST_MODE follows TEST_EN on the third rising
+edge of CLK, after the synchroniser. In sleep, G and S are clamped to VSS, the bias lines are pulled to their off
 rails, and IBIAS keeps flowing in its reference diode. TEST_MODE is high through WAKE but for its
 last clock, so that the 90 fF dummy element's plate starts every record at VSS and the dummy
 switch's turn-off charge lands while the reset switch still ties IN to S; a later rise of TEST_EN
@@ -70,82 +169,11 @@ leave as, ad, ps and pd to the kit's own formula of w and ng, which counts the d
 fingers share; the drawn tia takes them from its extraction. Every schematic block carries
 estimated wire loads (`cparasitic`), and tia, once drawn, its extracted wiring.
 
-## Results
-
-Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit b8d10d3. Every
-bench of `signoff/channel.toml` simulates tia as extracted from its layout (capacitance only), with
-the schematic bias and buffer; the loop bench alone joins the schematic blocks with tia's extracted
-wire loads, because the loop can't be opened inside the extracted cell. The table is written by
-`python3 doc/results_table.py` from `build/signoff/channel/spec/values.csv`. Power is judged at
-typical and sleep current at ff_hot only, as the specification gives them.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|---|---|
-| Transimpedance at 20 MHz | >= 120 kOhm | 183.7 | 187.1 | 153.3 | 171.1 | 200.8 | extracted tia |
-| -3 dB bandwidth | >= 30 MHz | 53.55 | 38.64 | 34.66 | 72.59 | 50.68 | extracted tia |
-| Peaking | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
-| Input noise at 20 MHz | <= 350 fA/rtHz | 249.6 | 250.5 | 311.2 | 224 | 281.6 | extracted tia |
-| Least loop phase margin | >= 45 deg | 59.71 | 75.75 | 67.36 | 55.06 | 60.49 | schematic blocks |
-| Active power | <= 2.3 mW | 0.6263 |  |  |  |  | extracted tia |
-| Sleep current | <= 2 uA |  |  |  |  | 0.517 | extracted tia |
-| Wake to 5 mV | <= 150 ns | 79.09 | 88.41 | 89.68 | 71.84 | 73.47 | extracted tia |
-| Echo transimpedance | >= 120 kOhm | 183.6 | 185.9 | 154 | 171.1 | 200.7 | extracted tia |
-| Test-mode read error | +-1.5 dB | 0.4713 | 1.24 | 1.195 | -0.3351 | -0.3114 | extracted tia |
-| M4 saturation margin | >= 50 mV | 336.3 | 113.6 | 190.8 | 513.1 | 590.5 | extracted tia, VDSsat of schematic replicas |
-| M1 sink saturation margin | >= 50 mV | 216.3 | 288.6 | 196.5 | 199.9 | 107.8 | extracted tia, VDSsat of schematic replicas |
-| Buffer sink margin at signal peak | >= 60 mV | 307 | 169 | 129.8 | 474.6 | 415.1 | extracted tia |
-| S minus IN, awake DC point | +-20 mV | 1.417 | 8.382 | -0.02453 | 4.197 | 0.108 | extracted tia |
-| Peaking in test mode | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
-| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.757 | 3.17 | 3.234 | 2.918 | 2.446 | extracted tia |
-| Drift of S after release | +-3 mV | 0.2145 | -0.806 | 1.738 | -0.2942 | -2.327 | extracted tia |
-| Wake boosts off before RST falls | >= 10 ns | 31.21 | 23.3 | 29.23 | 37.28 | 31.94 | extracted tia |
-| VBN overshoot at wake | <= 20 % | 7.543 | 3.06 | 3.21 | 10.16 | 10.35 | extracted tia |
-| Worst bias line 1 us after wake | <= 2 mV | 0.05451 | 1.58 | 0.6603 | 0.08415 | 0.2373 | extracted tia |
-
-| Row | Limit | Least | Greatest |
-|---|---|---|---|
-| Transimpedance at 20 MHz, 16 mismatch samples | >= 120 kOhm | 181.1 | 185 |
-| Test-mode read error, 16 mismatch samples | +-1.5 dB | 0.3841 | 0.5159 |
-
-Every locked row of the transistors is met at every corner and under mismatch, and so is every
-row of the project's own but one. The supply sensitivity misses its 1 nA/mV by about three times
-at every corner: the core amplifier's load conducts the supply into G, and the rail filter of RD
-is held small by the wake time (`doc/failures.md`). It stays on the pending list, as do the model,
-the sequencer's own bench and flow, the sequencer's current in the sleep figure and the datasheet,
-so the verdict is SIGNOFF OPEN. `signoff/tia.toml`, the drawn core alone, ends SIGNOFF PASS: no DRC
-error, an LVS match of 43 devices and 12 ports, and its ac row met at every corner
-(`doc/layout.md`).
-
-After a wake the bias filters hold the levels of their own lines, so the woken channel has the
-gain that the AC bench finds on the DC operating point. The echo of the whole-channel transient
-against the AC figure at 20 MHz, in the same run:
-
-| Corner | Echo, channel bench (kOhm) | AC at 20 MHz (kOhm) | Difference (dB) |
-|---|---|---|---|
-| tt | 183.6 | 183.7 | -0.00 |
-| ss_cold | 185.9 | 187.1 | -0.06 |
-| ss_hot | 154 | 153.3 | +0.04 |
-| ff_cold | 171.1 | 171.1 | -0.00 |
-| ff_hot | 200.7 | 200.8 | -0.00 |
-
-The test-mode read is about 0.39 dB higher on the extracted core than on the schematic, because
-the extraction adds 0.23 fF between IN and the injector's plate to the 5.15 fF of Cinj; the read
-equation keeps the drawn Cinj. With the slow corners' larger MIM capacitance this puts the read at
-+1.24 dB at ss_cold against 1.5 dB.
-
-No operating point of any bench at any corner needed ngspice's transient fallback; the sleep
-points rest on nodesets of the nodes that hang on gigaohms in sleep.
-
-![Whole channel from sleep at typical](doc/channel_tt.png)
-
-`doc/channel_tt.png` is written by `make channel` (the channel bench at tt, on the extracted tia, at
-commit b8d10d3):
-supply current and OUT from sleep through the wake at 400 ns to the 20 MHz echo at 1.6 us.
-
 ## Commands
 
 You need the sign-off tool `signoff` (installed on the design machines; `signoff help`), ngspice 45
-with the kit's OSDI models, Icarus Verilog 13 and the ihp-sg13g2 kit under `PDK_ROOT`. The last
+with the kit's OSDI models, Icarus Verilog 13, OpenROAD-flow-scripts under `FLOW_HOME` (with
+OpenROAD, Yosys and KLayout) and the ihp-sg13g2 kit under `PDK_ROOT`. The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list `signoff/pending`.
 
@@ -161,20 +189,25 @@ pass the tests (this is what CI runs):
 
 The crossings of the ranges run outside CI, with `make crossings` (`doc/crossings.md`).
 
-Run the benches that the datasheet quotes at the five corners, one ngspice at a time, and write its
-tables and curves into `doc/datasheet.md` (about an hour on one core):
+Write the datasheet's tables and curves (`doc/datasheet.md`) from a whole sign-off run, such as the
+one `make check` leaves in `build/signoff/channel`:
 
-    make datasheet
+    make datasheet-from-run RUN=build/signoff/channel RUN_NAME="the run's name"
+
+`make datasheet` runs the benches it quotes itself, one ngspice at a time, and takes several hours
+on one core.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks (ac, noise, loop, headroom, psrr, bias_wake, channel, release, testread) and the figure extraction |
+| `benches/` | ngspice decks (ac, noise, loop, headroom, linear, psrr, bias_wake, channel, release, testread), the command benches of the sequencer and the test-mode read, and the figure extraction |
 | `layout/` | the gdstk script that draws tia from the kit's PCells |
 | `crossings/` | the configuration of the crossing corners |
-| `rtl/` | the sequencer and its build for ngspice's d_cosim |
+| `rtl/` | the sequencer, its build for ngspice's d_cosim, its testbench and reset test (`rtl/tb/`) |
+| `flow/` | the stock OpenROAD flow of the sequencer, and its synthesised netlist on the kit's transistor cells |
+| `model/` | the Python model of the transfer function, the noise equation and the A-scan (`model/README.md`) |
 | `sizing/` | gm/ID, switch and cell-delay sweeps of the kit |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | datasheet with the tester procedure, design review, design failures, layout, crossings, plots |
