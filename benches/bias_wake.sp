@@ -1,6 +1,7 @@
 bias_wake: bias lines from sleep, wake window and wake driver step
 .include ../cells/channel.spice
 .include fixture.inc
+.include ../build/rtl/sequencer_timing.inc
 
 
 * transducer element
@@ -8,13 +9,15 @@ CEL IN 0 90f
 
 * enable and reset as the sequencer drives them
 * the transient starts from the sleep operating point; EN rises at 200 ns,
-* RST falls 60 ns later, and TM is high through the reset window but for its
-* last clock
+* RST falls RESET_CYCLES clocks later, and TM is high through the reset
+* window but for its last clock
+.param clock = 10n
+.param release = {200n + seq_reset_cycles*clock}
 VEN ENS 0 dc 0 pwl(0 0 200n 0 200.1n {vdd})
 REN ENS EN 100
-VRST RSTS 0 dc {vdd} pwl(0 {vdd} 260n {vdd} 260.1n 0)
+VRST RSTS 0 dc {vdd} pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
 RRST RSTS RST 100
-VTM TMS 0 dc 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0)
+VTM TMS 0 dc 0 pwl(0 0 200n 0 200.1n {vdd} {release - clock} {vdd} {release - clock + 0.1n} 0)
 RTM TMS TM 100
 VINJ INJS 0 0
 RINJ INJS INJ 100

@@ -1,6 +1,7 @@
 linear: saturation margins and gain over echoes of rising amplitude
 .include ../cells/channel.spice
 .include fixture.inc
+.include ../build/rtl/sequencer_timing.inc
 .include ../cells/fbnet.spice
 .include ../cells/core_amp.spice
 
@@ -8,9 +9,11 @@ linear: saturation margins and gain over echoes of rising amplitude
 CEL IN 0 90f
 
 * wake with reset, then run
+* EN from the start, RST released after RESET_CYCLES clocks as the sequencer does
 VEN ENS 0 {vdd}
 REN ENS EN 100
-VRST RSTS 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
+.param release = {seq_reset_cycles*10n}
+VRST RSTS 0 pwl(0 {vdd} {release} {vdd} {release + 0.2n} 0)
 RRST RSTS RST 100
 VINJ INJS 0 0
 RINJ INJS INJ 100

@@ -7,7 +7,9 @@ loop: loop gain at the follower gate, three modes
 * channel opened at G
 * The loop can't be opened inside the extracted tia, so this bench joins the
 * schematic blocks with the wiring that the extraction of tia gives IN, G and
-* RDN (RDN adds the 4 fF to the buffer); S's 44 fF is 3% of C2 and left out.
+* RDN (RDN adds the 4 fF to the buffer). IN's 16 fF to ground and 3.6 fF to S
+* are lumped as 20 fF to ground, because S is inside fbnet; S's 44 fF is 3% of
+* C2 and left out.
 * The probe sits between the core amplifier's output and M1's gate.
 XFB IN G RDN VBNF RST EN VDD 0 fbnet
 XAMP IN GA VBPF VCAS EN VDD 0 core_amp
