@@ -120,7 +120,12 @@ all 200.
 Figures of `signoff sim signoff/channel.toml model --corner CORNER` at commit b34da92, one run
 for each corner, on the extracted tia. The gain error is the model's transimpedance at 5 MHz
 against the transistors' AC, and the SNR error is the record's SNR against the prediction of the
-noise equation. Both rows are met at every corner with wide margin.
+noise equation. Both rows are met at every corner with wide margin. The clean-clone CI run at
+commit 327506d gave the same gain and SNR errors to the digits shown.
+
+Note that the SNR row tells little about the noise equation's form. Equation 6 as published reads
+12% low at 20 MHz, yet it would still predict the record's SNR within 0.6 dB, because most of the
+record's noise lies between 30 and 150 MHz.
 
 | Corner | Zt model (kOhm) | Zt transistors (kOhm) | Gain error (dB) | In model, 20 MHz (fA/rtHz) | In transistors (fA/rtHz) | SNR (dB) | SNR error (dB) |
 |---|---|---|---|---|---|---|---|
