@@ -42,7 +42,9 @@ local rail that a 3 kOhm rppd and 10 pF filter from VDD.
 
 ## Results
 
-Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit 327506d. Every
+Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit 327506d; the
+run at be72c32, after the benches took the reset window from the sequencer's parameters, gave the
+same figures in 21 minutes. Every
 bench of `signoff/channel.toml` simulates tia as extracted from its layout (capacitance only), with
 the schematic bias and buffer; the loop bench alone joins the schematic blocks with tia's extracted
 wire loads, because the loop can't be opened inside the extracted cell. The channel bench runs the
