@@ -1,7 +1,10 @@
 """Results table for the README, from the figures of a sign-off run."""
-import csv
 import math
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet_table import TableError, read_values  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -51,10 +54,10 @@ MISMATCH = [
 
 
 def main(path):
-    values = {}
-    with open(path) as handle:
-        for record in csv.DictReader(handle):
-            values.setdefault(record["row"], {})[record["where"]] = (float(record["value"]), record["netlist"])
+    try:
+        values = read_values([path])
+    except TableError as error:
+        raise SystemExit(f"results_table: {error}") from None
 
     # corner table
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |")

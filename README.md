@@ -98,9 +98,11 @@ flow's slow and fast corners with a 5% derate):
 | Hold slack, fast corner, 5% derate | >= 0 ns | 0.114 |
 
 Every locked row is met at every corner and under mismatch, the model rows included, and so is
-every row of the project's own but one. The supply sensitivity misses its 1 nA/mV by about three
+every row of the project's own but one. The stretch goal of 250 fA/rtHz of input noise, which
+gates nothing, is missed at ss_cold (250.5), ss_hot (311.2) and ff_hot (281.6) and stands on the
+pending list. The supply sensitivity misses its 1 nA/mV by about three
 times at every corner: the core amplifier's load conducts the supply into G, and the rail filter of
-RD is held small by the wake time (`doc/failures.md`). It is the only row on the pending list, so
+RD is held small by the wake time (`doc/failures.md`). It is the only failing row on the pending list, so
 the verdict is SIGNOFF OPEN. Every planted fault is caught (a bias clamp on the wrong enable, the
 M1 sink on the wrong bias line, which moves the model's gain, TEST_MODE dropped too early in the
 sequencer, and a missing via in the layout). `signoff/tia.toml`, the drawn core alone, ends SIGNOFF

@@ -253,7 +253,8 @@ The sequencer is written in SystemVerilog (`rtl/sequencer.sv`) and synthesised b
 OpenROAD flow. Its state lives in its four output flip-flops, a three-flop ring whose first stage is
 INJ and a five-bit counter, with two flip-flops in each synchroniser and one for the awake flag: 16
 in all. The gate is a plain sg13g2_and2_1 with CLK on the input nearest the output, which draws a
-few nanoamperes with the clock running and the gate closed. The kit's latch-based clock gate would
+few nanoamperes with the clock running and the gate closed (8.8 nA at ff_hot on the kit's
+transistor netlist, `doc/failures.md`). The kit's latch-based clock gate would
 draw 1.47 uA from its clock input alone.
 
 <!-- generated logic: doc/datasheet_table.py -->
@@ -329,7 +330,7 @@ amplitude is
 
     V_OUT = (2/N) |sum over n of v_n exp(-j 2 pi f t_n)|
 
-and the read transimpedance is Zt_read = V_OUT / I_inj. At typical V_OUT is about 7.6 mV.
+and the read transimpedance is Zt_read = V_OUT / I_inj. At typical V_OUT is about 7.6 mV (a 193.9 kOhm read in the CI run at 327506d, extracted tia).
 
 ### Pass limits
 
@@ -379,3 +380,5 @@ extracted tia and schematic blocks at tt).
 | Item | State |
 |---|---|
 | Supply rejection | 2.4 to 3.2 nA/mV against 1 nA/mV at every corner; needs a core amplifier with a supply-independent load |
+| Noise stretch goal | 250.5, 311.2 and 281.6 fA/rtHz at ss_cold, ss_hot and ff_hot against the 250 fA/rtHz goal; the 350 fA/rtHz limit is met |
+| Largest echo at ff_hot | 164 nA with every device 50 mV inside saturation, against 446 to 570 nA at the other corners |
