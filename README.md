@@ -199,7 +199,7 @@ one `make check` leaves in `build/signoff/channel`:
     make datasheet-from-run RUN=build/signoff/channel RUN_NAME="the run's name"
 
 `make datasheet` runs the benches it quotes itself, one ngspice at a time. The channel bench
-alone took 8 to 24 minutes a corner on this machine, so expect hours.
+alone took about 8 minutes at tt on this machine, so expect hours.
 
 ## Repository
 
