@@ -17,7 +17,7 @@ sizing:
 	$(PYTHON) -m sizing build
 
 # whole channel at typical, with its plot
-channel: rtl netlist
+channel: rtl netlist layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	$(PYTHON) doc/plot_channel.py build/signoff/channel.sim.channel/spec/channel/tt/channel.dat doc/channel_tt.png
 

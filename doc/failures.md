@@ -23,6 +23,9 @@ With the enlarged VBPF capacitor, the PMOS diode needed longer to come down at w
 ## Supply rejection limited by the core amplifier's load
 With RD on its filtered rail, OUT still followed VDD at +0.6 dB at 20 MHz (5.9 nA/mV input-referred at typical). Cause: M4 turns any difference between VDD and VBPF into current at G. VBPF followed VDD at only 0.85, because the 0.15u/120u filter device has about 270 fF of gate area to VSS against 0.6 pF to VDD. Fix: a 0.15u/5u filter device (still about 1.6 Mohm, a 70 kHz corner) and 1.35 pF to VDD, so VBPF follows at 0.98; with RF at 11 kOhm this gave 1.9 nA/mV at typical and 2.3 nA/mV at ss_hot, and with the 3 kOhm that the wake needs, 2.7 and 3.2 nA/mV. M4 at 40u/0.3u, which halves its output conductance, gave 1.4 nA/mV but raised A0 so far that the reset-closed loop kept only 36 degrees at ff_cold; it was rejected. The limit follows from the plan's own bound on A0: M4's output conductance is at least gm2/28, so the supply moves the amplifier's input by VDD/28 and the input-referred current by 2 pi f (CIN + C1) VDD/28, about 1.35 nA/mV at 20 MHz. The supply row therefore stays open (see signoff/pending) until a core amplifier with a supply-independent load is designed.
 
+## Core revision for supply rejection, withdrawn on paper
+A second core was planned to meet the supply row: A0 set against VSS by a long PMOS current source for M4, and RD's DC current taken from a matched PMOS source so that the rail filter could grow. It was broken by hand calculation before any netlist was written, so these figures are estimates, not simulations. At ss_cold M4 has 0.23 V, and a gds4 of gm2/100 needs L of 1 um or more and W near 230 um; their 80 to 120 fF at G drop the core amplifier's pole to about 150 MHz, against the 280 MHz that the element-absent loop needs at ff_cold, and a cascode does not fit in 0.23 V. A matched PMOS source for RD's current sees only a few millivolts across RF, so it runs in triode and must be about 300 ohm to carry 97% of I1, which moves the rail corner to 53 MHz (4.5 nA/mV). At wake, S rises 0.42 V through M1 and RD and takes 0.76 pC out of CF, a 76 mV dip of the rail that a 100 ns RF CF still leaves at 28 mV after 150 ns. A larger rail filter (10 kOhm, 10 pF) raises Zt 2.9 dB above its 20 MHz level at 1 MHz, because RD's signal current returns through RF below the rail corner. Outcome: the revision was withdrawn, the 3 kOhm rail and the committed core stay, and the supply row stays open with this analysis (signoff/pending). The bandwidth is now also judged from a 1 MHz reference, because of that shelf.
+
 ## Probes lost on the extracted core
 With tia drawn and the benches instantiating the channel as a subcircuit, the ac bench's probe of S (`v(xch.xtia.xfb.s)`) named no node of the flat extracted netlist, where the net is `xfb_s`; ngspice stopped on it and signoff voided the transimpedance row at every corner. signoff maps probes onto the extracted netlist only below an instance of the drawn cell in the deck itself. Fix: `cells/channel.spice` is a top-level netlist that the benches include, so tia sits at the top level of every deck and `v(xtia.xfb.s)` reaches `xtia.xfb_s`.
 
