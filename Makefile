@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 
-.PHONY: all sizing channel test signoff check crossings datasheet datasheet-runs datasheet-doc datasheet-from-run clean
+.PHONY: all sizing channel test signoff check crossings tolerances datasheet datasheet-runs datasheet-doc datasheet-from-run clean
 all: rtl netlist sizing
 
 include rtl/build.mk
@@ -32,6 +32,28 @@ crossings: rtl layout
 			$(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done | tee build/crossings/crossings.log
+
+# element and bias-current tolerances at ss_hot and ff_cold, outside CI;
+# the slowest case again under mismatch
+TOLERANCE_CORNERS := ss_hot_70f_9u ss_hot_70f_11u ss_hot_110f_9u ss_hot_110f_11u \
+	ff_cold_70f_9u ff_cold_70f_11u ff_cold_110f_9u ff_cold_110f_11u
+TOLERANCE_BENCHES := ac noise
+TOLERANCE_WORST := ss_hot_110f_9u
+
+tolerances: layout
+	mkdir -p build/tolerances
+	git describe --always --dirty --abbrev=7 > build/tolerances/commit
+	rm -f build/tolerances/tolerances.log
+	for bench in $(TOLERANCE_BENCHES); do \
+		for corner in $(TOLERANCE_CORNERS); do \
+			$(SIGNOFF) sim crossings/tolerances.toml $$bench --corner $$corner --samples 0 -j 1 \
+				--out build/tolerances/$$bench/$$corner > build/tolerances/run.log 2>&1 || { cat build/tolerances/run.log; exit 1; }; \
+			tee -a build/tolerances/tolerances.log < build/tolerances/run.log; \
+		done; \
+		$(SIGNOFF) sim crossings/tolerances.toml $$bench --corner $(TOLERANCE_WORST) --samples 16 -j 2 \
+			--out build/tolerances/$$bench/$(TOLERANCE_WORST)_mismatch > build/tolerances/run.log 2>&1 || { cat build/tolerances/run.log; exit 1; }; \
+		tee -a build/tolerances/tolerances.log < build/tolerances/run.log; \
+	done
 
 # datasheet: every bench it quotes at the five corners, one ngspice at a time,
 # then its table and curves; mismatch samples at tt only

@@ -5,8 +5,9 @@ VDD VDD 0 {vdd}
 
 * bench current
 * 10 uA from a 1.5 V bench rail, 10 Mohm source resistance, 2 pF of pad and trace
+.param bias_current = 10u
 VBENCH BENCH 0 1.5
-IBENCH BENCH IBIAS 10u
+IBENCH BENCH IBIAS {bias_current}
 RBENCH BENCH IBIAS 10meg
 CPIN IBIAS 0 2p
 

@@ -43,6 +43,14 @@ save v(vdd) v(out) v(rdn) v(xtia.g) v(xtia.xfb.s) v(xtia.xamp.d2) v(xtia.xamp.sr
 save @n.xrepa.xm2.nsg13_lv_nmos[vdss] @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 save @n.xrepa.xm4.nsg13_lv_pmos[vdss] @n.xrepf.xm1.nsg13_lv_nmos[vdss]
 save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xbuf.xmk.nsg13_lv_nmos[vdss]
+
+* bias mirrors, schematic
+save v(ibias) v(xbias.leg) v(xbias.pdiode) v(xbias.pdiode_source) v(xbias.vbnf_leg) v(xbias.vbnf_gate)
+save v(xbias.vbnf_diode) v(xbias.cascode_source) v(xbias.cascode)
+save @n.xbias.xreference.nsg13_lv_nmos[vdss] @n.xbias.xleg.nsg13_lv_nmos[vdss] @n.xbias.xpdiode.nsg13_lv_pmos[vdss]
+save @n.xbias.xvbnfleg.nsg13_lv_nmos[vdss] @n.xbias.xvbnfsource.nsg13_lv_pmos[vdss]
+save @n.xbias.xvbnfcopy.nsg13_lv_pmos[vdss] @n.xbias.xvbnfdiode.nsg13_lv_nmos[vdss]
+save @n.xbias.xcascodesource.nsg13_lv_pmos[vdss] @n.xbias.xcascodediode.nsg13_lv_nmos[vdss]
 tran 0.5n 1u
 set wr_singlescale
 set wr_vecnames
@@ -59,6 +67,24 @@ let vdsat_m4 = @n.xrepa.xm4.nsg13_lv_pmos[vdss]
 let vdsat_m1 = @n.xrepf.xm1.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xrepf.xmk.nsg13_lv_nmos[vdss]
 let vdsat_buffer_sink = @n.xbuf.xmk.nsg13_lv_nmos[vdss]
-wrdata headroom.dat supply output drain_rd gate_m1 source_m1 drain_m2 source_m4 vdsat_m2 vdsat_m3 vdsat_m4 vdsat_m1 vdsat_sink vdsat_buffer_sink
+let reference_drain = v(ibias)
+let leg_drain = v(xbias.leg)
+let pdiode = v(xbias.pdiode)
+let pdiode_source = v(xbias.pdiode_source)
+let vbnf_leg_drain = v(xbias.vbnf_leg)
+let vbnf_gate = v(xbias.vbnf_gate)
+let vbnf_diode = v(xbias.vbnf_diode)
+let cascode_source = v(xbias.cascode_source)
+let cascode = v(xbias.cascode)
+let vdsat_reference = @n.xbias.xreference.nsg13_lv_nmos[vdss]
+let vdsat_leg = @n.xbias.xleg.nsg13_lv_nmos[vdss]
+let vdsat_pdiode = @n.xbias.xpdiode.nsg13_lv_pmos[vdss]
+let vdsat_vbnf_leg = @n.xbias.xvbnfleg.nsg13_lv_nmos[vdss]
+let vdsat_vbnf_source = @n.xbias.xvbnfsource.nsg13_lv_pmos[vdss]
+let vdsat_vbnf_copy = @n.xbias.xvbnfcopy.nsg13_lv_pmos[vdss]
+let vdsat_vbnf_diode = @n.xbias.xvbnfdiode.nsg13_lv_nmos[vdss]
+let vdsat_cascode_source = @n.xbias.xcascodesource.nsg13_lv_pmos[vdss]
+let vdsat_cascode_diode = @n.xbias.xcascodediode.nsg13_lv_nmos[vdss]
+wrdata headroom.dat supply output drain_rd gate_m1 source_m1 drain_m2 source_m4 vdsat_m2 vdsat_m3 vdsat_m4 vdsat_m1 vdsat_sink vdsat_buffer_sink reference_drain leg_drain pdiode pdiode_source vbnf_leg_drain vbnf_gate vbnf_diode cascode_source cascode vdsat_reference vdsat_leg vdsat_pdiode vdsat_vbnf_leg vdsat_vbnf_source vdsat_vbnf_copy vdsat_vbnf_diode vdsat_cascode_source vdsat_cascode_diode
 .endc
 .end

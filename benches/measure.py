@@ -49,29 +49,34 @@ def _log_interp(freq, values, f0):
     return float(np.interp(math.log10(f0), np.log10(freq), values))
 
 
-def ac_figures(freq, zmag, f_mid=5e6, f_read=20e6):
-    """Transimpedance at f_read and f_mid, -3 dB bandwidth and peaking above mid-band."""
+def bandwidth(freq, zdb, f_ref):
+    """Frequency of the first fall through 3 dB below the level at f_ref, above f_ref."""
+    ref_db = _log_interp(freq, zdb, f_ref)
+    above = freq >= f_ref
+    f_up, z_up = freq[above], zdb[above]
+    limit = ref_db - 3.0
+    crossings = np.nonzero((z_up[:-1] >= limit) & (z_up[1:] < limit))[0]
+    if len(crossings) == 0:
+        raise MeasureError(f"response never falls 3 dB below its level at {f_ref:g} Hz")
+    k = crossings[0]
+    fraction = (z_up[k] - limit) / (z_up[k] - z_up[k + 1])
+    return 10 ** (math.log10(f_up[k]) + fraction * (math.log10(f_up[k + 1]) - math.log10(f_up[k])))
+
+
+def ac_figures(freq, zmag, f_mid=5e6, f_read=20e6, f_low=1e6):
+    """Transimpedance at f_read and f_mid, -3 dB bandwidth from f_mid and from f_low, peaking above mid-band."""
     freq = np.asarray(freq, float)
     zdb = 20 * np.log10(np.asarray(zmag, float))
     mid_db = _log_interp(freq, zdb, f_mid)
     read_db = _log_interp(freq, zdb, f_read)
-
-    # bandwidth: first fall through mid - 3 dB above f_mid
     above = freq >= f_mid
-    f_up, z_up = freq[above], zdb[above]
-    limit = mid_db - 3.0
-    crossings = np.nonzero((z_up[:-1] >= limit) & (z_up[1:] < limit))[0]
-    if len(crossings) == 0:
-        raise MeasureError("response never falls 3 dB below mid-band")
-    k = crossings[0]
-    fraction = (z_up[k] - limit) / (z_up[k] - z_up[k + 1])
-    bw = 10 ** (math.log10(f_up[k]) + fraction * (math.log10(f_up[k + 1]) - math.log10(f_up[k])))
 
     return {
         "zt_20mhz_kohm": 10 ** (read_db / 20) / 1e3,
         "zt_mid_kohm": 10 ** (mid_db / 20) / 1e3,
-        "bw_mhz": bw / 1e6,
-        "peaking_db": max(0.0, float(z_up.max()) - mid_db),
+        "bw_mhz": bandwidth(freq, zdb, f_mid) / 1e6,
+        "bw_1mhz_mhz": bandwidth(freq, zdb, f_low) / 1e6,
+        "peaking_db": max(0.0, float(zdb[above].max()) - mid_db),
     }
 
 

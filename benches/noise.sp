@@ -4,7 +4,8 @@ noise: input-referred current noise
 
 
 * transducer element
-CEL IN 0 90f
+.param element_capacitance = 90f
+CEL IN 0 {element_capacitance}
 IEL 0 IN dc 0 ac 1
 
 * awake, loop closed

@@ -107,8 +107,29 @@ def saturation_margins(data):
     }
 
 
+BIAS_COLUMNS = ["reference_drain", "leg_drain", "pdiode", "pdiode_source", "vbnf_leg_drain", "vbnf_gate",
+                "vbnf_diode", "cascode_source", "cascode", "vdsat_reference", "vdsat_leg", "vdsat_pdiode",
+                "vdsat_vbnf_leg", "vdsat_vbnf_source", "vdsat_vbnf_copy", "vdsat_vbnf_diode",
+                "vdsat_cascode_source", "vdsat_cascode_diode"]
+
+
+def bias_margins(data):
+    """Each bias mirror device's drain-source voltage above its VDSsat, sample by sample."""
+    return {
+        "bias_reference_mv": data["reference_drain"] - data["vdsat_reference"],
+        "bias_leg_mv": data["leg_drain"] - data["vdsat_leg"],
+        "bias_pdiode_mv": data["pdiode_source"] - data["pdiode"] - data["vdsat_pdiode"],
+        "bias_vbnf_leg_mv": data["vbnf_leg_drain"] - data["vdsat_vbnf_leg"],
+        "bias_vbnf_source_mv": data["supply"] - data["vbnf_gate"] - data["vdsat_vbnf_source"],
+        "bias_vbnf_copy_mv": data["supply"] - data["vbnf_diode"] - data["vdsat_vbnf_copy"],
+        "bias_vbnf_diode_mv": data["vbnf_diode"] - data["vdsat_vbnf_diode"],
+        "bias_cascode_source_mv": data["cascode_source"] - data["cascode"] - data["vdsat_cascode_source"],
+        "bias_cascode_diode_mv": data["cascode"] - data["vdsat_cascode_diode"],
+    }
+
+
 def post_headroom(folder):
-    data = measure.read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS)
+    data = measure.read_table(os.path.join(folder, "headroom.dat"), HEADROOM_COLUMNS + BIAS_COLUMNS)
     margins = {name: float(values[-1]) for name, values in saturation_margins(data).items()}
 
     # the DC point must leave room for a signal peak at the follower and the buffer
@@ -117,6 +138,12 @@ def post_headroom(folder):
     for name, value in margins.items():
         report(name, value * 1e3)
     report("headroom_mv", measure.least(margins)[1] * 1e3)
+
+    # bias block mirrors, awake
+    mirrors = {name: float(values[-1]) for name, values in bias_margins(data).items()}
+    for name, value in mirrors.items():
+        report(name, value * 1e3)
+    report("bias_mirror_mv", measure.least(mirrors)[1] * 1e3)
 
 
 def echo_schedule(deck):

@@ -53,8 +53,8 @@ XpassOnP PASS PASS_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XpassOnN PASS PASS_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * reference diode
-* the 1u/2u unit at 10 uA, gm/ID 6 (tables): strong inversion for matching;
-* IBIAS flows here in sleep too, so the pin keeps its working voltage
+* the 1u/2u unit at 10 uA, gm/ID 5 to 6 over the corners: strong inversion
+* for matching; IBIAS flows here in sleep too, so the pin keeps its working voltage
 Xreference IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 
 * VBN gate
@@ -93,10 +93,12 @@ XminusRelease minus DRIVE booster VDD sg13_lv_pmos w=1u l=0.13u
 XsinkRelease sink DRIVE_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * PMOS diode branch
-* 1.2x the unit gives 12 uA into the 3u/0.15u diode, the unit of M4 (same L);
-* the 1u x 1.5u rppd (about 0.5 kOhm) copies the drop of M4's sleep switch
+* 1.2x the unit gives 11.9 to 12.6 uA into the 3u/0.15u diode, the unit of M4
+* (same L); the 1u x 1.5u rppd (about 0.5 kOhm) copies the drop of M4's sleep
+* switch. The 4u/0.13u enable drops 40 to 70 mV and leaves Xleg 138 mV above
+* VDSsat at ss_hot; a 1u switch dropped up to 170 mV there.
 Xleg leg IBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u
-XlegEnable pdiode EN leg VSS sg13_lv_nmos w=1u l=0.13u
+XlegEnable pdiode EN leg VSS sg13_lv_nmos w=4u l=0.13u
 Xdrop VDD pdiode_source VSS rppd w=1u l=1.5u
 Xpdiode pdiode pdiode pdiode_source VDD sg13_lv_pmos w=3u l=0.15u
 XpdiodeSleep pdiode EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -113,19 +115,21 @@ XpdiodeBoostHeader pdiode_boost_source WAKE_B VDD VDD sg13_lv_pmos w=27u l=0.13u
 XpdiodeBoost pdiode pdiode pdiode_boost_source VDD sg13_lv_pmos w=18u l=0.15u ng=6
 
 * VBPF filter
-* 0.15u/5u PMOS on (about 1.6 Mohm) into 30u x 30u cap_cmim (1.35 pF) to VDD:
-* corner near 70 kHz, so the diode's noise times the mirror ratio of 6.7
-* stays out of M4. The filter device's gate area couples VBPF to VSS and
-* the cap to VDD must outweigh it: VBPF has to follow the supply at 20 MHz,
-* or M4 turns supply ripple into current at G.
+* 0.15u/5u PMOS on, 1.06 Mohm at tt, 16 Mohm at ss_cold and 0.5 Mohm at
+* ff_cold, into 30u x 30u cap_cmim (1.35 pF) to VDD: corner 110 kHz at tt
+* (7 to 260 kHz), so the diode's noise times M4's mirror ratio (5.2 at
+* ss_cold to 7.9 at ff_hot) stays out of M4. The filter device's gate area
+* couples VBPF to VSS and the cap to VDD must outweigh it: VBPF has to follow
+* the supply at 20 MHz, or M4 turns supply ripple into current at G.
 XfilterP pdiode VSS VBPF VDD sg13_lv_pmos w=0.15u l=5u
 XcapP VBPF VDD cap_cmim w=30u l=30u
 XbypassP pdiode RST_B VBPF VDD sg13_lv_pmos w=6u l=0.2u
 XbypassPN pdiode RST VBPF VSS sg13_lv_nmos w=6u l=0.2u
 
 * VCAS branch
-* a 3u/0.2u PMOS copy of the diode current into a 0.5u/2u NMOS diode in strong
-* inversion: VCAS near 0.7 V at typical keeps M2 above VDSsat by 100 mV
+* a 3u/0.2u PMOS copy of the diode current (7.7 to 8.8 uA) into a 0.5u/2u NMOS
+* diode in strong inversion: VCAS 0.62 to 0.76 V keeps M2 at least 70 mV
+* above VDSsat (headroom bench)
 XcascodeHeader cascode_supply EN_B VDD VDD sg13_lv_pmos w=2u l=0.13u
 XcascodeDrop cascode_supply cascode_source VSS rppd w=0.5u l=2.95u
 XcascodeSource cascode pdiode cascode_source VDD sg13_lv_pmos w=3u l=0.2u
@@ -141,48 +145,54 @@ XcascodeBoostDiode cascode cascode cascode_boost_diode VSS sg13_lv_nmos w=1u l=2
 XcascodeBoostDiodeSwitch cascode_boost_diode WAKE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2
 
 * VCAS filter
-* 0.15u/5u PMOS on (about 1.6 Mohm) into 14u x 14u cap_cmim (0.3 pF), a
-* corner near 330 kHz, bypassed while RST = 1
+* 0.15u/5u PMOS on (1.04 to 1.10 Mohm) into 14u x 14u cap_cmim (0.3 pF), a
+* corner near 500 kHz, bypassed while RST = 1
 XfilterC cascode VSS VCAS VDD sg13_lv_pmos w=0.15u l=5u
 XcapC VCAS VSS cap_cmim w=14u l=14u
 XbypassC cascode RST VCAS VSS sg13_lv_nmos w=2u l=0.2u
 XbypassCP cascode RST_B VCAS VDD sg13_lv_pmos w=4u l=0.2u
 
 * VBNF branch
-* a 3u/0.15u copy of the diode current (12 uA) into twelve 1u/2u units,
-* 1 uA each: gm/ID 15, VDSsat 0.15 V (tables), the M1 sink's own reference.
-* Four times the sink's current and no wake boost: a boost's diodes would add
-* their gate area to the line and slow its last millivolts before RST falls.
-* The 4u header and the 2u x 6u rppd drop 16 mV at typical, 10 mV more than
-* the diode's own source resistor, so the copy carries about 10% less than
-* 12 uA; the sink follows the diode's density, not its current.
-XvbnfHeader vbnf_supply EN_B VDD VDD sg13_lv_pmos w=4u l=0.13u
-XvbnfDrop vbnf_supply vbnf_copy_source VSS rppd w=2u l=6u
-XvbnfCopy vbnf_diode pdiode vbnf_copy_source VDD sg13_lv_pmos w=3u l=0.15u
-XvbnfDiode vbnf_diode vbnf_diode VSS VSS sg13_lv_nmos w=12u l=2u ng=12
+* its own leg and PMOS pair. The leg is the reference's unit and copies it
+* within 4%; the 8u/1u PMOS pair runs at gm/ID 9 to 11, long enough that the
+* copy's larger VSD adds at most 3.4% (ff), with little enough gate area that
+* VBNF is within 6 mV of its level when RST falls at ss_cold. Eight 1u/2u
+* units take the 10 uA, so the M1 sink carries 3.7 uA at ss_hot, sized for
+* the bandwidth there, and 4.1 uA at ff_cold, where the reset loop keeps
+* 53 deg of phase margin. The leg's enable is the same 4u/0.13u switch as
+* Xleg's; in sleep it opens and a minimum PMOS pulls the pair's gates to VDD.
+XvbnfLeg vbnf_leg IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
+XvbnfLegEnable vbnf_gate EN vbnf_leg VSS sg13_lv_nmos w=4u l=0.13u
+XvbnfSource vbnf_gate vbnf_gate VDD VDD sg13_lv_pmos w=8u l=1u
+XvbnfGateSleep vbnf_gate EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XvbnfCopy vbnf_diode vbnf_gate VDD VDD sg13_lv_pmos w=8u l=1u
+XvbnfDiode vbnf_diode vbnf_diode VSS VSS sg13_lv_nmos w=8u l=2u ng=8
 XvbnfClamp vbnf_diode EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VBNF filter
-* NMOS 0.15u/15u with its gate on VDD, about 1 Mohm at 0.3 V, into 16u x 16u
-* cap_cmim (0.4 pF): corner near 400 kHz. A longer device would keep its
-* channel charge past the 60 ns bypass and pull VBNF when RST falls.
-XfilterN vbnf_diode VDD VBNF VSS sg13_lv_nmos w=0.15u l=15u
+* two NMOS 0.15u/7.5u in series, gates on VDD: 0.3 to 0.86 Mohm over the
+* corners into 16u x 16u cap_cmim (0.39 pF), a corner of 0.5 to 1.4 MHz.
+* Two devices keep each inside the model's length range; a longer channel
+* would hold its charge past the 60 ns bypass and pull VBNF when RST falls.
+XfilterNA vbnf_diode VDD vbnf_filter VSS sg13_lv_nmos w=0.15u l=7.5u
+XfilterNB vbnf_filter VDD VBNF VSS sg13_lv_nmos w=0.15u l=7.5u
 XcapN VBNF VSS cap_cmim w=16u l=16u
 XbypassN vbnf_diode RST VBNF VSS sg13_lv_nmos w=0.5u l=0.13u
 XbypassNP vbnf_diode RST_B VBNF VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * VBN compensation
 * 26u x 26u cap_cmim (1 pF) sets the wake driver loop's dominant pole: VBN
-* overshoots 3 to 10% of its level at wake (bias_wake bench)
+* overshoots 3 to 11% of its level at wake (bias_wake bench)
 XcapVBN VBN VSS cap_cmim w=26u l=26u
 
 * wire loads
-* estimated for a block of about 120 um x 80 um: the diode line to its five
+* estimated for a block of about 120 um x 80 um: the diode line to its four
 * copies 10 fF, the wake and driver controls across the block 10 fF each,
 * the other internal lines 5 fF
 XWPD pdiode VSS cparasitic c=10f
 XWCASC cascode VSS cparasitic c=5f
 XWVBNFD vbnf_diode VSS cparasitic c=5f
+XWVBNFG vbnf_gate VSS cparasitic c=5f
 XWWAKE WAKE VSS cparasitic c=10f
 XWWAKEB WAKE_B VSS cparasitic c=10f
 XWDRIVE DRIVE VSS cparasitic c=10f

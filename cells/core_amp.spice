@@ -2,8 +2,8 @@
 .subckt core_amp IN G VBPF VCAS EN VDD VSS
 
 * input device
-* 30u/0.3u at 80 uA, 2.7 A/m: gm/ID 18 for gm2 1.4 mS; VGS 0.34 V at tt and
-* 0.42 V at ss 0 C (tables) keeps G low for M4's headroom; cgg 72 fF
+* 30u/0.3u at 80 uA, 2.7 A/m: gm/ID 18 for gm2 1.4 mS; VGS 0.36 V at tt and
+* 0.42 V at ss 0 C keeps G low for M4's headroom; cgg 72 fF
 XM2 D2 IN VSS VSS sg13_lv_nmos w=30u l=0.3u ng=6
 
 * cascode
@@ -11,9 +11,11 @@ XM2 D2 IN VSS VSS sg13_lv_nmos w=30u l=0.3u ng=6
 XM3 G VCAS D2 VSS sg13_lv_nmos w=10u l=0.3u ng=2
 
 * load
-* 6.7x the bias unit 3u/0.15u at 12 uA, 80 uA, 4 A/m: gm/ID 12, gm/gds 13,
-* VSDsat 0.17 V (tables); L 0.15u holds A0 = gm2/gds4 near 18, since A0 enters
-* the reset-mode stability condition squared
+* 6.7x the bias unit 3u/0.15u at 12 uA, 4 A/m: gm/ID 12, VSDsat 0.17 V
+* (tables). Its VSD, 0.24 V at ss_cold and 0.78 V at ff_hot, moves the copy
+* from 62 to 99 uA (81 uA at tt). L 0.15u holds A0 with the cascode to 19 at ss_cold,
+* 28 at tt and 32 at ff_cold, since A0 enters the reset-mode stability
+* condition squared
 XM4 G VBPF SRC4 VDD sg13_lv_pmos w=20u l=0.15u ng=4
 
 * sleep switch

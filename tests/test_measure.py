@@ -56,6 +56,52 @@ def test_ac_figures_first_crossing_of_a_dip():
     assert 25 < figures["bw_mhz"] < 40
 
 
+def shelf_response(freq):
+    # 1.6 dB shelf between 1.5 and 1.8 MHz, then one pole at 40 MHz
+    s = 2j * np.pi * np.asarray(freq, float)
+    return 200e3 * (1 + s / (2 * np.pi * 1.8e6)) / (1 + s / (2 * np.pi * 1.5e6)) / (1 + s / (2 * np.pi * 40e6))
+
+
+def exact_bandwidth(response, f_ref):
+    # bisection on the continuous response, in log frequency, to 3.0 dB down
+    target = abs(response(f_ref)) * 10 ** (-3 / 20)
+    low, high = math.log10(f_ref), 9.0
+    for _ in range(100):
+        middle = (low + high) / 2
+        if abs(response(10 ** middle)) > target:
+            low = middle
+        else:
+            high = middle
+    return 10 ** low
+
+
+def test_ac_figures_bandwidth_from_1_mhz_below_the_shelf():
+    freq = np.logspace(5, 9, 1601)
+    figures = measure.ac_figures(freq, np.abs(shelf_response(freq)))
+    from_1mhz = exact_bandwidth(shelf_response, 1e6) / 1e6
+    from_5mhz = exact_bandwidth(shelf_response, 5e6) / 1e6
+    # the shelf puts the 1 MHz level higher, so its -3 dB point comes first
+    assert from_1mhz < 0.9 * from_5mhz
+    assert figures["bw_1mhz_mhz"] == pytest.approx(from_1mhz, rel=0.002)
+    assert figures["bw_mhz"] == pytest.approx(from_5mhz, rel=0.002)
+
+
+def test_bandwidth_needs_the_reference_inside_the_sweep():
+    freq = np.logspace(6.2, 9, 401)
+    with pytest.raises(measure.MeasureError):
+        measure.ac_figures(freq, np.abs(shelf_response(freq)))
+
+
+def test_bandwidth_refuses_a_response_that_stays_up_from_1_mhz():
+    # steps of 1 and 1.5 dB never reach 3 dB below either reference
+    freq = np.logspace(5, 9, 801)
+    zdb = np.where(freq < 3e6, 80.0, np.where(freq < 50e6, 79.0, 77.5))
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(freq, zdb, 5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(freq, zdb, 1e6)
+
+
 def test_value_at_interpolates_and_refuses_outside():
     freq = np.logspace(6, 8, 21)
     density = 1e-13 * freq / 1e6
@@ -454,3 +500,51 @@ def run_post(bench, folder):
     if status != 0:
         raise SystemExit(status)
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.getvalue().splitlines()}
+
+
+def headroom_record(**changes):
+    # an awake DC point held for three samples; every bias mirror keeps 200 mV or more
+    levels = {
+        "supply": 1.08, "output": 0.40, "drain_rd": 1.00, "gate_m1": 0.72, "source_m1": 0.36,
+        "drain_m2": 0.30, "source_m4": 1.07, "vdsat_m2": 0.10, "vdsat_m3": 0.10, "vdsat_m4": 0.15,
+        "vdsat_m1": 0.10, "vdsat_sink": 0.12, "vdsat_buffer_sink": 0.20,
+        "reference_drain": 0.65, "leg_drain": 0.50, "pdiode": 0.54, "pdiode_source": 1.07,
+        "vbnf_leg_drain": 0.50, "vbnf_gate": 0.54, "vbnf_diode": 0.37, "cascode_source": 1.07,
+        "cascode": 0.75, "vdsat_reference": 0.30, "vdsat_leg": 0.30, "vdsat_pdiode": 0.20,
+        "vdsat_vbnf_leg": 0.30, "vdsat_vbnf_source": 0.20, "vdsat_vbnf_copy": 0.20,
+        "vdsat_vbnf_diode": 0.10, "vdsat_cascode_source": 0.12, "vdsat_cascode_diode": 0.40,
+    }
+    levels.update(changes)
+    return levels
+
+
+def write_headroom(folder, levels):
+    names = list(levels)
+    rows = np.array([[levels[name]] * 3 for name in names]).T
+    np.savetxt(folder / "headroom.dat", rows, header=" ".join(names), comments=" ")
+
+
+def test_post_headroom_bias_mirrors(tmp_path):
+    write_headroom(tmp_path, headroom_record())
+    lines = run_post("headroom", tmp_path)
+    assert lines["bias_leg_mv"] == pytest.approx(200, abs=0.01)
+    assert lines["bias_vbnf_copy_mv"] == pytest.approx(510, abs=0.01)
+    assert lines["bias_cascode_source_mv"] == pytest.approx(200, abs=0.01)
+    assert lines["bias_mirror_mv"] == pytest.approx(200, abs=0.01)
+    # the leg near triode, then the cascode source lower still: the least is each in turn
+    write_headroom(tmp_path, headroom_record(leg_drain=0.34))
+    assert run_post("headroom", tmp_path)["bias_mirror_mv"] == pytest.approx(40, abs=0.01)
+    write_headroom(tmp_path, headroom_record(leg_drain=0.34, cascode_source=0.90))
+    lines = run_post("headroom", tmp_path)
+    assert lines["bias_mirror_mv"] == pytest.approx(30, abs=0.01)
+    assert lines["bias_leg_mv"] == pytest.approx(40, abs=0.01)
+    # the core's own least margin is not taken from the bias block
+    assert lines["headroom_mv"] == pytest.approx(180, abs=0.01)
+
+
+def test_post_headroom_refuses_a_record_without_the_bias_mirrors(tmp_path):
+    levels = headroom_record()
+    del levels["vdsat_vbnf_copy"]
+    write_headroom(tmp_path, levels)
+    with pytest.raises(SystemExit):
+        run_post("headroom", tmp_path)
