@@ -34,13 +34,14 @@ crossings: rtl layout
 	done | tee build/crossings/crossings.log
 
 # element and bias-current tolerances at ss_hot and ff_cold, outside CI;
-# the slowest case again under mismatch
+# the slowest case again under mismatch, for the benches that have a mismatch row
 TOLERANCE_CORNERS := ss_hot_70f_9u ss_hot_70f_11u ss_hot_110f_9u ss_hot_110f_11u \
 	ff_cold_70f_9u ff_cold_70f_11u ff_cold_110f_9u ff_cold_110f_11u
-TOLERANCE_BENCHES := ac noise
+TOLERANCE_BENCHES := ac noise headroom
+TOLERANCE_SAMPLED := ac noise
 TOLERANCE_WORST := ss_hot_110f_9u
 
-tolerances: layout
+tolerances: rtl layout
 	mkdir -p build/tolerances
 	git describe --always --dirty --abbrev=7 > build/tolerances/commit
 	rm -f build/tolerances/tolerances.log
@@ -50,6 +51,8 @@ tolerances: layout
 				--out build/tolerances/$$bench/$$corner > build/tolerances/run.log 2>&1 || { cat build/tolerances/run.log; exit 1; }; \
 			tee -a build/tolerances/tolerances.log < build/tolerances/run.log; \
 		done; \
+	done
+	for bench in $(TOLERANCE_SAMPLED); do \
 		$(SIGNOFF) sim crossings/tolerances.toml $$bench --corner $(TOLERANCE_WORST) --samples 16 -j 2 \
 			--out build/tolerances/$$bench/$(TOLERANCE_WORST)_mismatch > build/tolerances/run.log 2>&1 || { cat build/tolerances/run.log; exit 1; }; \
 		tee -a build/tolerances/tolerances.log < build/tolerances/run.log; \

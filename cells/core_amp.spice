@@ -13,9 +13,9 @@ XM3 G VCAS D2 VSS sg13_lv_nmos w=10u l=0.3u ng=2
 * load
 * 6.7x the bias unit 3u/0.15u at 12 uA, 4 A/m: gm/ID 12, VSDsat 0.17 V
 * (tables). Its VSD, 0.24 V at ss_cold and 0.78 V at ff_hot, moves the copy
-* from 62 to 99 uA (81 uA at tt). L 0.15u holds A0 with the cascode to 19 at ss_cold,
-* 28 at tt and 32 at ff_cold, since A0 enters the reset-mode stability
-* condition squared
+* from 62 to 99 uA (81 uA at tt). L 0.15u holds A0, the DC gain with the
+* cascode, to 19 at ss_cold, 28 at tt and 32 at ff_cold, since A0 enters the
+* reset-mode stability condition squared
 XM4 G VBPF SRC4 VDD sg13_lv_pmos w=20u l=0.15u ng=4
 
 * sleep switch
