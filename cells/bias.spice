@@ -53,7 +53,7 @@ XpassOnP PASS PASS_B VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XpassOnN PASS PASS_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * reference diode
-* the 1u/2u unit at 10 uA, gm/ID 5 to 6 over the corners: strong inversion
+* the 1u/2u unit at 10 uA, gm/ID 4.7 to 6.2 over the corners: strong inversion
 * for matching; IBIAS flows here in sleep too, so the pin keeps its working voltage
 Xreference IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 
@@ -96,7 +96,7 @@ XsinkRelease sink DRIVE_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 * 1.2x the unit gives 11.9 to 12.6 uA into the 3u/0.15u diode, the unit of M4
 * (same L); the 1u x 1.5u rppd (about 0.5 kOhm) copies the drop of M4's sleep
 * switch. The 4u/0.13u enable drops 40 to 70 mV and leaves Xleg 138 mV above
-* VDSsat at ss_hot; a 1u switch dropped up to 170 mV there.
+* VDSsat at ss_hot, 117 mV with 11 uA into IBIAS.
 Xleg leg IBIAS VSS VSS sg13_lv_nmos w=1.2u l=2u
 XlegEnable pdiode EN leg VSS sg13_lv_nmos w=4u l=0.13u
 Xdrop VDD pdiode_source VSS rppd w=1u l=1.5u
@@ -154,7 +154,7 @@ XbypassCP cascode RST_B VCAS VDD sg13_lv_pmos w=4u l=0.2u
 
 * VBNF branch
 * its own leg and PMOS pair. The leg is the reference's unit and copies it
-* within 4%; the 8u/1u PMOS pair runs at gm/ID 9 to 11, long enough that the
+* within 4.1%; the 8u/1u PMOS pair runs at gm/ID 9 to 11, long enough that the
 * copy's larger VSD adds at most 3.4% (ff), with little enough gate area that
 * VBNF is within 6 mV of its level when RST falls at ss_cold. Eight 1u/2u
 * units take the 10 uA, so the M1 sink carries 3.7 uA at ss_hot, sized for
@@ -171,7 +171,8 @@ XvbnfClamp vbnf_diode EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * VBNF filter
 * two NMOS 0.15u/7.5u in series, gates on VDD: 0.3 to 0.86 Mohm over the
-* corners into 16u x 16u cap_cmim (0.39 pF), a corner of 0.5 to 1.4 MHz.
+* corners into 16u x 16u cap_cmim (0.39 pF) and the sink's gate, a corner of
+* 0.4 to 1.4 MHz.
 * Two devices keep each inside the model's length range; a longer channel
 * would hold its charge past the 60 ns bypass and pull VBNF when RST falls.
 XfilterNA vbnf_diode VDD vbnf_filter VSS sg13_lv_nmos w=0.15u l=7.5u
@@ -186,8 +187,8 @@ XbypassNP vbnf_diode RST_B VBNF VDD sg13_lv_pmos w=0.5u l=0.13u
 XcapVBN VBN VSS cap_cmim w=26u l=26u
 
 * wire loads
-* estimated for a block of about 120 um x 80 um: the diode line to its four
-* copies 10 fF, the wake and driver controls across the block 10 fF each,
+* estimated for a block of about 120 um x 80 um: the diode line to its copies
+* and filter 10 fF, the wake and driver controls across the block 10 fF each,
 * the other internal lines 5 fF
 XWPD pdiode VSS cparasitic c=10f
 XWCASC cascode VSS cparasitic c=5f
