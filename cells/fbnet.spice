@@ -2,14 +2,16 @@
 .subckt fbnet IN G RDN VBNF RST EN VDD VSS
 
 * follower M1
-* 3u/1u at 3 uA, 1 A/m: gm/ID 18, weak inversion and the low Vth of a long
-* device give VGS 0.32 V at tt and 0.39 V at ss 0 C with its source at 0.4 V
-* (tables), for the headroom of G; gm1 54 uS, cgg 18 fF
+* 3u/1u at 3.7 to 4.2 uA over the corners, 1.3 A/m: gm/ID 14 to 19, weak
+* inversion and the low Vth of a long device give VGS 0.33 V at tt and 0.39 V
+* at ss 0 C with its source at 0.4 V (tables), for the headroom of G; gm1
+* about 66 uS at tt, cgg 18 fF
 XM1 RDN G S VSS sg13_lv_nmos w=3u l=1u
 
 * M1 sink
-* three 1u/2u units of the VBNF diode at 1 uA each: 3 uA at gm/ID 15,
-* VDSsat 0.15 V (tables), so S keeps its margin down to 0.28 V at ff_hot
+* three 1u/2u units of the VBNF diode at 1.25 uA each: 3.7 uA at ss_hot,
+* where the follower's gm sets the bandwidth, to 4.2 uA at ff_cold; gm/ID 11
+* to 15 and VDSsat 0.14 to 0.18 V (tables), under S's awake level
 XMK S VBNF VSS VSS sg13_lv_nmos w=3u l=2u ng=3
 
 * filtered rail
@@ -17,7 +19,7 @@ XMK S VBNF VSS VSS sg13_lv_nmos w=3u l=2u ng=3
 * one plate of 82 um would exceed the kit's largest MIM), a corner near
 * 5 MHz, so the rail stays capacitive and small against RD across the band.
 * A larger RF filters more but the rail then settles for longer than the
-* wake allows: M1's 3 uA drops I1*RF across it only once EN rises.
+* wake allows: M1's 4 uA drops I1*RF across it only once EN rises.
 XRF VDD VDDF VSS rppd w=0.5u l=5u
 XCFA VDDF VSS cap_cmim w=57.98u l=57.98u
 XCFB VDDF VSS cap_cmim w=57.98u l=57.98u
