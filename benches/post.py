@@ -18,6 +18,8 @@ SIGNAL_PEAK = 0.02
 # drift of S is read from 0.2 us after the reset switch opens, over 5 us
 RELEASE_SETTLED = 0.2e-6
 RELEASE_WINDOW = 5e-6
+# the reset switch's residual is read 1 ns before RST falls, ahead of its edge
+RESET_BEFORE = 1e-9
 # bias lines judged 1 us after EN rises; the wake driver's step over its first 100 ns
 BIAS_LINES = ("vbn", "vbnf", "vbpf", "vcas")
 BIAS_RUN = 1e-6
@@ -229,6 +231,20 @@ def post_release(folder):
     report("s_drift_mv", measure.drift(time, data["source_m1"], start, start + RELEASE_WINDOW) * 1e3)
 
 
+def post_reset(folder):
+    data = measure.read_table(os.path.join(folder, "reset.dat"), ["time", "supply", "reset", "input", "source_m1"])
+    time = data["time"]
+    offset = data["source_m1"] - data["input"]
+    release = measure.edge(time, data["reset"], float(np.median(data["supply"])) / 2, rising=False)
+
+    # S - IN with the switch still closed, 0.2 us after it opens, and the step between
+    closed = measure.at_time(time, offset, release - RESET_BEFORE)
+    settled = measure.at_time(time, offset, release + RELEASE_SETTLED)
+    report("residual_mv", closed * 1e3)
+    report("offset_mv", settled * 1e3)
+    report("injection_mv", (settled - closed) * 1e3)
+
+
 def post_bias_wake(folder):
     columns = ["time", "enable", "reset", "wake"] + [name for line in BIAS_LINES for name in (line, line + "_awake")]
     data = measure.read_table(os.path.join(folder, "bias_wake.dat"), columns)
@@ -279,6 +295,7 @@ BENCHES = {
     "testread": post_testread,
     "psrr": post_psrr,
     "release": post_release,
+    "reset": post_reset,
     "bias_wake": post_bias_wake,
     "linear": post_linear,
 }
