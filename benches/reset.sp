@@ -30,15 +30,14 @@ RINJ INJS INJ 100
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(rst) v(in) v(out) v(xtia.xfb.s)
+save v(vdd) v(rst) v(in) v(xtia.xfb.s)
 tran 0.05n 500n
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
 let reset = v(rst)
 let input = v(in)
-let output = v(out)
 let source_m1 = v(xtia.xfb.s)
-wrdata reset.dat supply reset input output source_m1
+wrdata reset.dat supply reset input source_m1
 .endc
 .end
