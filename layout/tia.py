@@ -1,7 +1,7 @@
 # Transimpedance core layout
 import json
-import math
 import os
+import re
 import subprocess
 import sys
 
@@ -9,38 +9,99 @@ import gdstk
 
 OUTPUT = "build/gds/tia.gds"
 DEVICE_FOLDER = "build/gds/tia_devices"
+SCHEMATICS = {"fbnet": "cells/fbnet.spice", "core_amp": "cells/core_amp.spice", "injector": "cells/injector.spice"}
+SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
 
-# device sizes (um)
-# The floor plan leaves room for 30% growth of M5, RF, RD and CF, so a size
-# change is an edit of one line here.
-UNIT = 9.9
-CF_SIDE = 82.0
-RF_LENGTH = 5.0
-RD_LENGTH = 40.0
-RESISTOR_WIDTH = 0.5
-M5_W, M5_L = 5.0, 8.0
-M1_W, M1_L = 3.0, 1.0
-MK_W, MK_L, MK_NG = 3.0, 2.0, 3
-M2_W, M2_L, M2_NG = 30.0, 0.3, 6
-M3_W, M3_L, M3_NG = 10.0, 0.3, 2
-M4_W, M4_L, M4_NG = 20.0, 0.15, 4
-MS_W, MS_L, MS_NG = 30.0, 0.13, 6
-CINJ_SIDE = 1.8
-CDUMMY_SIDE = 7.7
+
+# Device sizes from the schematics
+def read_schematics():
+    devices = {}
+    for block, path in SCHEMATICS.items():
+        subcircuit = None
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                words = line.split()
+                if not words or words[0].startswith("*"):
+                    continue
+                if words[0].lower() == ".subckt":
+                    subcircuit = words[1]
+                    continue
+                if words[0].lower() == ".ends" or not words[0].upper().startswith("X"):
+                    continue
+                if subcircuit != block:
+                    raise SystemExit(f"tia: {path}:{number}: {words[0]} lies outside subcircuit {block}")
+                model = [word for word in words[1:] if "=" not in word][-1]
+                sizes = {"model": model, "ng": 1}
+                for word in words[1:]:
+                    if "=" not in word:
+                        continue
+                    key, value = word.lower().split("=", 1)
+                    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([munp]?)", value)
+                    if match is None:
+                        raise SystemExit(f"tia: {path}:{number}: cannot read {word} of {words[0]}")
+                    number_value = float(match.group(1))
+                    sizes[key] = int(number_value) if key == "ng" else number_value * SCALE[match.group(2)]
+                devices[(block, words[0].upper())] = sizes
+    return devices
+
+
+SCHEMATIC = read_schematics()
+drawn = set()
+
+
+def device(block, name, model):
+    key = (block, name)
+    if key not in SCHEMATIC:
+        raise SystemExit(f"tia: {name} not found in {SCHEMATICS[block]}")
+    sizes = SCHEMATIC[key]
+    if sizes["model"] != model or "w" not in sizes or "l" not in sizes:
+        raise SystemExit(f"tia: {name} in {SCHEMATICS[block]} is not a {model} with w and l")
+    drawn.add(key)
+    return sizes
+
+
+def group(block, prefix, model):
+    names = sorted(name for b, name in SCHEMATIC if b == block and name.startswith(prefix))
+    units = [device(block, name, model) for name in names]
+    if not units or any((unit["w"], unit["l"]) != (units[0]["w"], units[0]["l"]) for unit in units):
+        raise SystemExit(f"tia: the {prefix}* devices of {SCHEMATICS[block]} are missing or unequal")
+    return units
+
+
+def square(sizes, name):
+    if abs(sizes["w"] - sizes["l"]) > 1e-9:
+        raise SystemExit(f"tia: {name} must be square, it is {sizes['w']:g} um x {sizes['l']:g} um")
+    return sizes["w"]
+
+
+UNIT = square(device("fbnet", "XC1", "cap_cmim"), "XC1")
+C2_UNITS = group("fbnet", "XC2", "cap_cmim")
+if square(C2_UNITS[0], "XC2") != UNIT:
+    raise SystemExit("tia: the C2 units must equal C1")
+CF_UNITS = group("fbnet", "XCF", "cap_cmim")
+CF_UNIT_SIDE = square(CF_UNITS[0], "XCF")
+CINJ_SIDE = square(device("injector", "XCI", "cap_cmim"), "XCI")
+CDUMMY_SIDE = square(device("injector", "XCD", "cap_cmim"), "XCD")
+RF = device("fbnet", "XRF", "rppd")
+RD = device("fbnet", "XRD", "rppd")
+M5_UNITS = group("fbnet", "XM5", "sg13_lv_nmos")
+M5_W, M5_L = M5_UNITS[0]["w"], M5_UNITS[0]["l"]
+M2 = device("core_amp", "XM2", "sg13_lv_nmos")
+M2_NG = M2["ng"]
+MK_NG = device("fbnet", "XMK", "sg13_lv_nmos")["ng"]
+M3_NG = device("core_amp", "XM3", "sg13_lv_nmos")["ng"]
+M4_NG = device("core_amp", "XM4", "sg13_lv_pmos")["ng"]
+MS_NG = device("core_amp", "XMS", "sg13_lv_pmos")["ng"]
+M1_L = device("fbnet", "XM1", "sg13_lv_nmos")["l"]
 GROWTH = 1.3
-
-# CF is drawn as equal units in parallel, because one 82 um plate exceeds the
-# kit's largest MIM device (5625 um2, MIM.g). LVS adds their areas.
-CF_UNITS = 2
-CF_UNIT_SIDE = round(CF_SIDE / math.sqrt(CF_UNITS), 2)
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (36, 0)
-M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+M1, M2_, M3_, M4_, M5_, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-METALS = [M1, M2, M3, M4, M5, TM1]
+METALS = [M1, M2_, M3_, M4_, M5_, TM1]
 VIAS = [V1, V2, V3, V4, TV1]
-TEXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25), M5: (67, 25), TM1: (126, 25)}
+NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
 library = gdstk.Library("tia", unit=1e-6, precision=1e-9)
 top = library.new_cell("tia")
@@ -59,26 +120,43 @@ def vwire(layer, x, y0, y1, width=0.4):
     box(layer, x - width / 2, y0, x + width / 2, y1)
 
 
-def label(net, layer, x, y):
-    top.add(gdstk.Label(net, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+def pin(net, layer, x, y0, y1, width=0.4):
+    # wire to the edge, pin shape and label on the kit's pin and text datatypes
+    vwire(layer, x, y0, y1, width)
+    inner = y1 - 1.0 if y1 > y0 else y1 + 1.0
+    box((layer[0], 2), x - width / 2, inner, x + width / 2, y1)
+    top.add(gdstk.Label(net, (x, (inner + y1) / 2), layer=layer[0], texttype=25))
 
 
-def via(x, y, lower, upper):
+def via(x, y, lower, upper, cuts=1, along="y"):
+    # cuts in a row along x or y; every pad encloses the widest row it touches
     first, last = METALS.index(lower), METALS.index(upper)
+    pitches = []
     for level in range(first, last):
         cut = 0.42 if VIAS[level] == TV1 else 0.19
-        box(VIAS[level], x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2)
+        pitch = cut + (0.42 if VIAS[level] == TV1 else 0.22)
+        pitches.append(pitch)
+        for k in range(cuts):
+            offset = (k - (cuts - 1) / 2) * pitch
+            cx, cy = (x + offset, y) if along == "x" else (x, y + offset)
+            box(VIAS[level], cx - cut / 2, cy - cut / 2, cx + cut / 2, cy + cut / 2)
     for level in range(first, last + 1):
         metal = METALS[level]
         if metal == TM1:
             half = 0.82
-        elif metal == M5 and upper == TM1:
+        elif metal == M5_ and upper == TM1:
             half = 0.31
         elif metal == M1:
             half = 0.15
         else:
             half = 0.2
-        box(metal, x - half, y - half, x + half, y + half)
+        touching = [pitches[k] for k in (level - first - 1, level - first) if 0 <= k < len(pitches)]
+        stretch = (cuts - 1) * max(touching) / 2
+        across, length = half, half + stretch
+        if along == "x":
+            box(metal, x - length, y - across, x + length, y + across)
+        else:
+            box(metal, x - across, y - length, x + across, y + length)
 
 
 def tap(x0, y0, x1, y1, well=False):
@@ -101,29 +179,61 @@ def tap(x0, y0, x1, y1, well=False):
 
 # Device cells from the kit's PCells
 def um(value):
-    return f"{value:g}u"
+    return f"{round(value, 4):g}u"
 
 
+def mos_cell(block, name, model="sg13_lv_nmos", extra=0):
+    sizes = device(block, name, model)
+    per_finger = sizes["w"] / sizes["ng"]
+    fingers = sizes["ng"] + extra
+    return ["nmos" if model.endswith("nmos") else "pmos",
+            {"w": um(per_finger * fingers), "l": um(sizes["l"]), "ng": fingers}]
+
+
+def capacitor(side):
+    return ["cmim", {"w": um(side), "l": um(side)}]
+
+
+def resistor(sizes):
+    return ["rppd", {"w": um(sizes["w"]), "l": um(sizes["l"]), "b": 0}]
+
+
+PMOS = "sg13_lv_pmos"
 DEVICES = {
-    "unit": ["cmim", {"w": um(UNIT), "l": um(UNIT)}],
-    "cf": ["cmim", {"w": um(CF_UNIT_SIDE), "l": um(CF_UNIT_SIDE)}],
-    "cinj": ["cmim", {"w": um(CINJ_SIDE), "l": um(CINJ_SIDE)}],
-    "cdummy": ["cmim", {"w": um(CDUMMY_SIDE), "l": um(CDUMMY_SIDE)}],
-    "rf": ["rppd", {"w": um(RESISTOR_WIDTH), "l": um(RF_LENGTH), "b": 0}],
-    "rd": ["rppd", {"w": um(RESISTOR_WIDTH), "l": um(RD_LENGTH), "b": 0}],
-    "m5": ["nmos", {"w": um(2 * M5_W), "l": um(M5_L), "ng": 2}],
-    "m1": ["nmos", {"w": um(M1_W), "l": um(M1_L), "ng": 1}],
-    "mk": ["nmos", {"w": um(MK_W), "l": um(MK_L), "ng": MK_NG}],
-    "m2": ["nmos", {"w": um(M2_W * (M2_NG + 2) / M2_NG), "l": um(M2_L), "ng": M2_NG + 2}],
-    "m3": ["nmos", {"w": um(M3_W), "l": um(M3_L), "ng": M3_NG}],
-    "m4": ["pmos", {"w": um(M4_W), "l": um(M4_L), "ng": M4_NG}],
-    "ms": ["pmos", {"w": um(MS_W), "l": um(MS_L), "ng": MS_NG}],
-    "n03": ["nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}],
-    "n1": ["nmos", {"w": "1u", "l": "0.13u", "ng": 1}],
-    "n05": ["nmos", {"w": "0.5u", "l": "0.13u", "ng": 1}],
-    "p03": ["pmos", {"w": "0.3u", "l": "0.13u", "ng": 1}],
-    "p06": ["pmos", {"w": "0.6u", "l": "0.13u", "ng": 1}],
+    "unit": capacitor(UNIT),
+    "cf": capacitor(CF_UNIT_SIDE),
+    "cinj": capacitor(CINJ_SIDE),
+    "cdummy": capacitor(CDUMMY_SIDE),
+    "rf": resistor(RF),
+    "rd": resistor(RD),
+    "m5": ["nmos", {"w": um(len(M5_UNITS) * M5_W), "l": um(M5_L), "ng": len(M5_UNITS)}],
+    "m1": mos_cell("fbnet", "XM1"),
+    "mk": mos_cell("fbnet", "XMK"),
+    "mcs": mos_cell("fbnet", "XMCS"),
+    "mcg": mos_cell("fbnet", "XMCG"),
+    "en_n": mos_cell("fbnet", "XMIN"),
+    "en_p": mos_cell("fbnet", "XMIP", PMOS),
+    "mrn": mos_cell("fbnet", "XMRN"),
+    "mrp": mos_cell("fbnet", "XMRP", PMOS),
+    "mmn": mos_cell("fbnet", "XMMN"),
+    "mmp": mos_cell("fbnet", "XMMP", PMOS),
+    "rst_n": mos_cell("fbnet", "XMRIN"),
+    "rst_p": mos_cell("fbnet", "XMRIP", PMOS),
+    "m2": mos_cell("core_amp", "XM2", extra=2),
+    "m3": mos_cell("core_amp", "XM3"),
+    "m4": mos_cell("core_amp", "XM4", PMOS),
+    "ms": mos_cell("core_amp", "XMS", PMOS),
+    "amp_n": mos_cell("core_amp", "XMIN"),
+    "amp_p": mos_cell("core_amp", "XMIP", PMOS),
+    "mt": mos_cell("injector", "XMT"),
+    "mg": mos_cell("injector", "XMG"),
+    "md": mos_cell("injector", "XMD"),
+    "inj_n": mos_cell("injector", "XMIN"),
+    "inj_p": mos_cell("injector", "XMIP", PMOS),
 }
+missing = sorted(name for key in SCHEMATIC if key not in drawn for name in [f"{key[1]} ({SCHEMATICS[key[0]]})"])
+if missing:
+    raise SystemExit(f"tia: no place in the layout for {', '.join(missing)}")
 
 
 def make_devices():
@@ -156,15 +266,19 @@ def boxes(cell, layer):
     return sorted(found)
 
 
+def active(cell):
+    return max(boxes(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+
+
 class Mos:
     # gates vertical, source and drain stripes sorted left to right
 
     def __init__(self, cell, x, y):
         top.add(gdstk.Reference(cell, (x, y)))
         self.x, self.y = x, y
-        active = max(boxes(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        self.x0, self.x1 = x + active[0], x + active[2]
-        self.top = y + active[3]
+        area = active(cell)
+        self.x0, self.x1 = x + area[0], x + area[2]
+        self.top = y + area[3]
         stripes = [b for b in boxes(cell, M1) if b[3] - b[1] > 0.25]
         self.stripes = [x + (b[0] + b[2]) / 2 for b in stripes]
         self.gates = [(x + b[0], x + b[2]) for b in boxes(cell, GATPOLY)]
@@ -196,15 +310,20 @@ class Mos:
         x = self.stripes[index]
         box(M1, x - 0.08, min(y, self.y), x + 0.08, max(y, self.top))
 
-    def via(self, index, y, upper=M2):
+    def via(self, index, y, upper=M2_, cuts=1):
         x = self.stripes[index]
-        via(x, y, M1, upper)
+        via(x, y, M1, upper, cuts)
         return x
 
 
-def build():
-    cells = make_devices()
+def frame_top():
+    # CF sets the top edge of the cell
+    cf_top = boxes(gdstk.read_gds(os.path.join(DEVICE_FOLDER, "cf.gds")).top_level()[0], TM1)[0]
+    pitch = round(max(CF_UNIT_SIDE + 1.2, cf_top[3] - cf_top[1] + 1.64) + 0.005, 2)
+    return -3.5 + (len(CF_UNITS) - 1) * pitch + CF_UNIT_SIDE + 1.2, pitch
 
+
+def build(cells):
     # capacitor array: 7 x 5 units, C1 at the centre, ring of dummies
     plate = UNIT + 1.2
     gap = 3.0
@@ -214,9 +333,8 @@ def build():
     unit_top = boxes(cells["unit"], TM1)[0]
     top_inset = unit_top[0] + 0.6
     c2 = {(1, 3), (2, 3), (3, 3), (5, 3), (2, 2), (4, 2), (5, 2), (1, 1), (2, 1), (3, 1), (5, 1)}
-
-    def origin(i, j):
-        return i * pitch, j * pitch
+    if len(c2) != len(C2_UNITS):
+        raise SystemExit(f"tia: the array holds {len(c2)} C2 units, cells/fbnet.spice has {len(C2_UNITS)}")
 
     def middle(i, j):
         return i * pitch + plate / 2, j * pitch + plate / 2
@@ -245,24 +363,25 @@ def build():
             for b in [(i + 1, j), (i, j + 1)]:
                 if b[0] >= columns or b[1] >= rows or centre in ((i, j), b) or ((i, j), b) in skip:
                     continue
-                bridge(M5, (i, j), b, 1.5)
+                bridge(M5_, (i, j), b, 1.5)
 
     # Metal5 ring around the array, tied to every outer plate
     ring_in, ring_out = 1.5, 3.5
-    box(M5, -ring_out, -ring_out, width + ring_out, -ring_in)
-    box(M5, -ring_out, height + ring_in, width + ring_out, height + ring_out)
-    box(M5, -ring_out, -ring_out, -ring_in, height + ring_out)
-    box(M5, width + ring_in, -ring_out, width + ring_out, height + ring_out)
+    box(M5_, -ring_out, -ring_out, width + ring_out, -ring_in)
+    box(M5_, -ring_out, height + ring_in, width + ring_out, height + ring_out)
+    box(M5_, -ring_out, -ring_out, -ring_in, height + ring_out)
+    box(M5_, width + ring_in, -ring_out, width + ring_out, height + ring_out)
     for i in range(columns):
         cx = middle(i, 0)[0]
-        box(M5, cx - 1.5, -ring_in, cx + 1.5, 0)
-        box(M5, cx - 1.5, height, cx + 1.5, height + ring_in)
+        box(M5_, cx - 1.5, -ring_in, cx + 1.5, 0)
+        box(M5_, cx - 1.5, height, cx + 1.5, height + ring_in)
     for j in range(rows):
         cy = middle(0, j)[1]
-        box(M5, -ring_in, cy - 1.5, 0, cy + 1.5)
-        box(M5, width, cy - 1.5, width + ring_in, cy + 1.5)
+        box(M5_, -ring_in, cy - 1.5, 0, cy + 1.5)
+        box(M5_, width, cy - 1.5, width + ring_in, cy + 1.5)
+    pin("VSS", M5_, width / 2, -ring_in, -ring_out, width=4.0)
 
-    # dummy top plates to VSS: outer ones through TopVia1 onto the ring, inner ones by a bridge
+    # dummy top plates to VSS: outer ones through two TopVia1 onto the ring, inner ones by a bridge
     ring_middle = (ring_in + ring_out) / 2
     for i in range(columns):
         for j in range(rows):
@@ -270,68 +389,69 @@ def build():
                 continue
             cx, cy = middle(i, j)
             if i == 0:
-                vx, vy = -ring_middle, cy
-                box(TM1, vx - 0.82, cy - 0.9, cx - plate / 2 + top_inset + 0.5, cy + 0.9)
+                vx, vy, along = -ring_middle, cy, "y"
+                box(TM1, vx - 0.82, cy - 1.05, cx - plate / 2 + top_inset + 0.5, cy + 1.05)
             elif i == columns - 1:
-                vx, vy = width + ring_middle, cy
-                box(TM1, cx + plate / 2 - top_inset - 0.5, cy - 0.9, vx + 0.82, cy + 0.9)
+                vx, vy, along = width + ring_middle, cy, "y"
+                box(TM1, cx + plate / 2 - top_inset - 0.5, cy - 1.05, vx + 0.82, cy + 1.05)
             elif j == 0:
-                vx, vy = cx, -ring_middle
-                box(TM1, cx - 0.9, vy - 0.82, cx + 0.9, cy - plate / 2 + top_inset + 0.5)
+                vx, vy, along = cx, -ring_middle, "x"
+                box(TM1, cx - 1.05, vy - 0.82, cx + 1.05, cy - plate / 2 + top_inset + 0.5)
             else:
-                vx, vy = cx, height + ring_middle
-                box(TM1, cx - 0.9, cy + plate / 2 - top_inset - 0.5, cx + 0.9, vy + 0.82)
-            box(TV1, vx - 0.21, vy - 0.21, vx + 0.21, vy + 0.21)
+                vx, vy, along = cx, height + ring_middle, "x"
+                box(TM1, cx - 1.05, cy + plate / 2 - top_inset - 0.5, cx + 1.05, vy + 0.82)
+            for offset in (-0.42, 0.42):
+                ox, oy = (offset, 0) if along == "x" else (0, offset)
+                box(TV1, vx + ox - 0.21, vy + oy - 0.21, vx + ox + 0.21, vy + oy + 0.21)
     for a, b in [((0, 2), (1, 2)), ((4, 3), (4, 4)), ((4, 0), (4, 1))]:
         bridge(TM1, a, b, 2.0)
 
-    # C1 bottom plate (S) to the two C2 groups through tabs and TopVia1
+    # C1 bottom plate (S) to the two C2 groups through tabs and two TopVia1 each
     cx, cy = middle(*centre)
     c1_top_half = plate / 2 - top_inset
     left_via, right_via = cx - c1_top_half - 1.8 - 0.63, cx + c1_top_half + 1.8 + 0.63
-    box(M5, cx - plate / 2 - 1.75, cy - 0.8, cx - plate / 2, cy + 0.8)
-    box(TV1, left_via - 0.21, cy - 0.21, left_via + 0.21, cy + 0.21)
-    box(TM1, middle(2, 2)[0], cy - 0.85, left_via + 0.42 + 0.21, cy + 0.85)
+    box(M5_, cx - plate / 2 - 1.75, cy - 0.8, cx - plate / 2, cy + 0.8)
+    box(TM1, middle(2, 2)[0], cy - 1.05, left_via + 0.42 + 0.21, cy + 1.05)
     low = cy - 3.2
-    box(M5, cx + plate / 2, low - 0.8, cx + plate / 2 + 1.75, low + 0.8)
-    box(TV1, right_via - 0.21, low - 0.21, right_via + 0.21, low + 0.21)
-    box(TM1, right_via - 0.63, low - 0.85, middle(4, 2)[0], low + 0.85)
+    box(M5_, cx + plate / 2, low - 0.8, cx + plate / 2 + 1.75, low + 0.8)
+    box(TM1, right_via - 0.63, low - 1.05, middle(4, 2)[0], low + 1.05)
+    for x, y in ((left_via, cy), (right_via, low)):
+        for offset in (-0.42, 0.42):
+            box(TV1, x - 0.21, y + offset - 0.21, x + 0.21, y + offset + 0.21)
 
     # IN leaves C1 upwards in the gap between columns 3 and 4; S in the gap between 1 and 2
     in_x = 3 * pitch + plate + gap / 2
     s_x = 1 * pitch + plate + gap / 2
     stack_y = height + ring_out + 1.5
     box(TM1, cx, cy + 1.5, in_x + 0.9, cy + c1_top_half)
-    box(TM1, in_x - 0.9, cy + 1.5, in_x + 0.9, stack_y + 0.82)
-    box(TM1, s_x - 0.9, middle(1, 3)[1], s_x + 0.9, stack_y + 0.82)
-    via(in_x, stack_y, M3, TM1)
-    via(s_x, stack_y, M3, TM1)
+    box(TM1, in_x - 0.9, cy + 1.5, in_x + 0.9, stack_y + 1.24)
+    box(TM1, s_x - 0.9, middle(1, 3)[1], s_x + 0.9, stack_y + 1.24)
+    via(in_x, stack_y, M3_, TM1, cuts=2)
+    via(s_x, stack_y, M3_, TM1, cuts=2)
 
     # substrate taps under the top of the ring, tied to it
     rail_y = height + ring_in + 0.6
     tap(0.0, rail_y - 0.39, width, rail_y + 0.39)
     for x in (4.0, width - 4.0):
-        via(x, rail_y, M1, M5)
-    label("VSS", M1, 2.0, rail_y)
+        via(x, rail_y, M1, M5_, cuts=2, along="x")
 
-    return cells, dict(width=width, height=height, in_x=in_x, s_x=s_x, stack_y=stack_y, rail_y=rail_y,
-                       pitch=pitch, plate=plate)
+    return dict(width=width, height=height, in_x=in_x, s_x=s_x, stack_y=stack_y, rail_y=rail_y,
+                pitch=pitch, plate=plate, ring_out=ring_out)
 
 
 def place_devices(cells, frame):
     in_x, s_x, stack_y = frame["in_x"], frame["s_x"], frame["stack_y"]
-    rail_y = frame["rail_y"]
+    rail_y, edge = frame["rail_y"], frame["top"]
 
-    # rows: A core amplifier and M1, B PMOS well, C pseudo-resistor, D reset switch
+    # rows: A core amplifier and M1, B PMOS well, C pseudo-resistor, D reset and midpoint switches
     row_a, row_b = stack_y + 3.1, stack_y + 11.5
     row_c = row_b + 9.8
     row_d = row_c + GROWTH * M5_W + 1.4
     track_enb, track_en = row_a - 1.6, row_a - 2.25
-    s_bar, rdn_track, d2_bar, g_wire = row_a + 0.5, row_a + 2.2, row_a + 2.5, row_a + 4.2
-    vss_rail = row_a + 6.0
+    s_bar, rdn_track, g_wire, d2_bar = row_a + 0.5, row_a + 2.2, row_a + 4.2, row_a + 5.55
+    vss_rail = row_a + 6.4
     enb_amp_track = row_b - 1.4
     vdd_rail = row_b + 6.1
-    top_route = row_d + 4.3
     left = 10.5
 
     # substrate and well taps
@@ -340,181 +460,219 @@ def place_devices(cells, frame):
     tap(12.5, vdd_rail - 0.5, 46.8, vdd_rail + 0.5, well=True)
     box(NWELL, 12.0, row_b - 1.0, 47.3, vdd_rail + 0.9)
     box(M1, left + 0.25, rail_y, left + 0.55, row_b + 8.0)
-    label("VDD", M1, 30.0, vdd_rail)
 
-    # logic inverters: fbnet enable, reset, core amplifier enable
+    # enable inverters of fbnet and of the core amplifier
     inverters = {}
-    for name, x in (("enable", 14.0), ("reset", 17.0), ("amp_enable", 20.0)):
-        n = Mos(cells["n03"], x, row_a)
-        p = Mos(cells["p06"], x, row_b)
-        reach = row_a - 0.7 - 0.15 if name == "reset" else track_en - 0.15
-        gate_n = n.gate([0], "bottom", reach=row_a - 0.44 - reach)
-        gate_p = p.gate([0], "bottom", reach=0.6)
-        gate_x = (gate_n[0] + gate_n[2]) / 2
-        via(gate_x, row_a - 0.7, M1, M3)
-        via(gate_x, row_b - 0.7, M1, M3)
-        vwire(M3, gate_x, row_a - 0.7, row_b - 0.7)
+    for name, x in (("enable", 14.0), ("amp_enable", 20.0)):
+        prefix = "en" if name == "enable" else "amp"
+        n = Mos(cells[f"{prefix}_n"], x, row_a)
+        p = Mos(cells[f"{prefix}_p"], x, row_b)
+        n.gate([0], "bottom", reach=row_a - 0.44 - (track_en - 0.15))
+        p.gate([0], "bottom", reach=0.6)
+        gate_x = (n.gates[0][0] + n.gates[0][1]) / 2
+        via(gate_x, row_a - 0.7, M1, M3_)
+        via(gate_x, row_b - 0.7, M1, M3_)
+        vwire(M3_, gate_x, row_a - 0.7, row_b - 0.7)
         n.extend(1, vss_rail)
         p.extend(1, vdd_rail)
         out_x = x - 0.45
         n.via(0, row_a + 0.15)
         p.via(0, row_b + 0.3)
-        hwire(M2, out_x, n.stripes[0], row_a + 0.15)
-        hwire(M2, out_x, p.stripes[0], row_b + 0.3)
-        via(out_x, row_a + 0.15, M2, M3)
-        via(out_x, row_b + 0.3, M2, M3)
-        vwire(M3, out_x, row_a + 0.15, row_b + 0.3)
+        hwire(M2_, out_x, n.stripes[0], row_a + 0.15)
+        hwire(M2_, out_x, p.stripes[0], row_b + 0.3)
+        via(out_x, row_a + 0.15, M2_, M3_)
+        via(out_x, row_b + 0.3, M2_, M3_)
+        vwire(M3_, out_x, row_a + 0.15, row_b + 0.3)
         inverters[name] = (gate_x, out_x)
     gate_x, out_x = inverters["enable"]
-    via(gate_x, track_en, M1, M2)
-    via(inverters["amp_enable"][0], track_en, M1, M2)
-    hwire(M2, gate_x, inverters["amp_enable"][0], track_en)
-    label("EN", M2, gate_x + 1.0, track_en)
-    via(out_x, track_enb, M2, M3)
-    vwire(M3, out_x, track_enb, row_a + 0.15)
+    via(gate_x, track_en, M1, M2_)
+    via(inverters["amp_enable"][0], track_en, M1, M2_)
+    hwire(M2_, gate_x, inverters["amp_enable"][0], track_en)
+    via(gate_x, row_b - 0.7, M3_, M4_)
+    pin("EN", M4_, gate_x, row_b - 0.7, edge)
+    via(out_x, track_enb, M2_, M3_)
+    vwire(M3_, out_x, track_enb, row_a + 0.15)
 
     # follower M1, its sink MK and the S clamp
-    mcs = Mos(cells["n1"], 29.0, row_a)
+    mcs = Mos(cells["mcs"], 29.0, row_a)
     mk = Mos(cells["mk"], 31.2, row_a)
     m1 = Mos(cells["m1"], 39.5, row_a)
-    mcg = Mos(cells["n03"], 42.3, row_a)
-    for device in (mcs, mcg):
-        bar = device.gate([0], "bottom", reach=row_a - 0.44 - (track_enb - 0.15))
-        via((bar[0] + bar[2]) / 2, track_enb, M1, M2)
-    hwire(M2, out_x, (bar[0] + bar[2]) / 2, track_enb)
+    mcg = Mos(cells["mcg"], 42.3, row_a)
+    for device_ in (mcs, mcg):
+        bar = device_.gate([0], "bottom", reach=row_a - 0.44 - (track_enb - 0.15))
+        via((bar[0] + bar[2]) / 2, track_enb, M1, M2_)
+    hwire(M2_, out_x, (bar[0] + bar[2]) / 2, track_enb)
     bar = mk.gate(range(MK_NG), "bottom")
-    label("VBNF", M1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
-    for device, indices in ((mcs, [0]), (mk, [0, 2]), (m1, [1])):
+    vbnf_x = (bar[0] + bar[2]) / 2
+    via(vbnf_x, bar[3] - 0.16, M1, M4_)
+    pin("VBNF", M4_, vbnf_x, bar[3] - 0.16, edge)
+    for device_, indices in ((mcs, [0]), (mk, [0, 2]), (m1, [1])):
         for index in indices:
-            device.via(index, s_bar)
-    for device, indices in ((mcs, [1]), (mk, [1, 3]), (mcg, [1])):
+            device_.via(index, s_bar, cuts=2)
+    for device_, indices in ((mcs, [1]), (mk, [1, 3]), (mcg, [1])):
         for index in indices:
-            device.extend(index, vss_rail)
-    hwire(M2, s_x, m1.stripes[1], s_bar)
-    via(s_x, s_bar, M2, M3)
-    m1.via(0, rdn_track)
+            device_.extend(index, vss_rail)
+    hwire(M2_, s_x, m1.stripes[1], s_bar)
+    via(s_x, s_bar, M2_, M3_, cuts=2)
+    m1.via(0, rdn_track, cuts=2)
     bar = m1.gate([0], "top", reach=g_wire + 0.15 - (m1.top + 0.44))
-    via((bar[0] + bar[2]) / 2, g_wire, M1, M2)
+    via((bar[0] + bar[2]) / 2, g_wire, M1, M2_, cuts=2, along="x")
     mcg.extend(0, g_wire)
-    mcg.via(0, g_wire)
+    mcg.via(0, g_wire, cuts=2)
 
     # core amplifier: cascode M3 and input M2 with a dummy finger at each end
     m3 = Mos(cells["m3"], 44.4, row_a)
     m2 = Mos(cells["m2"], 47.3, row_a)
     bar = m3.gate(range(M3_NG), "bottom")
-    label("VCAS", M1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    vcas_y = bar[3] - 0.16
+    vcas_x = bar[0] - 0.7
+    via((bar[0] + bar[2]) / 2, vcas_y, M1, M2_)
+    hwire(M2_, vcas_x, (bar[0] + bar[2]) / 2, vcas_y)
+    via(vcas_x, vcas_y, M2_, M4_)
+    pin("VCAS", M4_, vcas_x, vcas_y, edge)
     bar = m2.gate(range(1, M2_NG + 1), "bottom")
     box(M1, bar[2], bar[1], in_x + 0.15, bar[3])
-    via(in_x, (bar[1] + bar[3]) / 2, M1, M3)
+    via(in_x, bar[3] - 0.16, M1, M3_, cuts=2, along="x")
     for finger in (0, M2_NG + 1):
-        bar = m2.gate([finger], "top", reach=0.6)
+        bar = m2.gate([finger], "top", reach=vss_rail - (m2.top + 0.44))
         box(M1, m2.stripes[finger] - 0.08, bar[1], m2.stripes[finger + 1] + 0.08, bar[3])
+
+    # the D2 bar runs above the gates of M2
     for index in range(M2_NG + 3):
         if index in (0, M2_NG + 2) or index % 2 == 1:
             m2.extend(index, vss_rail)
         else:
+            m2.extend(index, d2_bar)
             m2.via(index, d2_bar)
     for index in range(0, M3_NG + 1, 2):
+        m3.extend(index, d2_bar)
         m3.via(index, d2_bar)
-    hwire(M2, m3.stripes[0], m2.stripes[M2_NG], d2_bar)
-    g_x = m3.via(1, g_wire)
-    hwire(M2, m1.gates[0][0] + M1_L / 2, g_x, g_wire)
+    hwire(M2_, m3.stripes[0], m2.stripes[M2_NG], d2_bar)
+    g_x = m3.via(1, g_wire, cuts=2)
+    hwire(M2_, m1.gates[0][0] + M1_L / 2, g_x, g_wire)
 
     # PMOS load M4 and sleep switch MS
     ms = Mos(cells["ms"], 39.6, row_b)
     m4 = Mos(cells["m4"], 44.2, row_b)
     bar = ms.gate(range(MS_NG), "bottom", reach=row_b - 0.44 - (enb_amp_track - 0.15))
     ms_gate = (bar[0] + bar[2]) / 2
-    via(ms_gate, enb_amp_track, M1, M2)
+    via(ms_gate, enb_amp_track, M1, M2_)
     amp_out = inverters["amp_enable"][1]
-    via(amp_out, enb_amp_track, M2, M3)
-    hwire(M2, amp_out, ms_gate, enb_amp_track)
+    via(amp_out, enb_amp_track, M2_, M3_)
+    hwire(M2_, amp_out, ms_gate, enb_amp_track)
     bar = m4.gate(range(M4_NG), "bottom")
-    label("VBPF", M1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    vbpf_x = bar[2] - 0.25
+    via(vbpf_x, bar[3] - 0.16, M1, M4_)
+    pin("VBPF", M4_, vbpf_x, bar[3] - 0.16, edge)
     for index in range(0, MS_NG + 1, 2):
         ms.extend(index, vdd_rail)
     for index in range(1, MS_NG, 2):
         ms.via(index, row_b + 1.0)
     for index in range(0, M4_NG + 1, 2):
         m4.via(index, row_b + 1.0)
-    hwire(M2, ms.stripes[1], m4.stripes[M4_NG], row_b + 1.0)
+    hwire(M2_, ms.stripes[1], m4.stripes[M4_NG], row_b + 1.0)
     for index in range(1, M4_NG, 2):
-        m4.via(index, row_b + 3.0)
-    hwire(M2, m4.stripes[1], m4.stripes[M4_NG - 1], row_b + 3.0)
-    via(g_x, row_b + 3.0, M2, M3)
-    via(g_x, g_wire, M2, M3)
-    vwire(M3, g_x, g_wire, row_b + 3.0)
+        m4.via(index, row_b + 3.0, cuts=2)
+    hwire(M2_, m4.stripes[1], m4.stripes[M4_NG - 1], row_b + 3.0)
+    via(g_x, row_b + 3.0, M2_, M3_, cuts=2)
+    via(g_x, g_wire, M2_, M3_, cuts=2)
+    vwire(M3_, g_x, g_wire, row_b + 3.0)
 
     # pseudo-resistor M5: one two-finger cell, S | MID | IN, grows to the left
-    m5_width = max(b[2] for b in boxes(cells["m5"], ACTIV))
+    m5_width = active(cells["m5"])[2]
     m5 = Mos(cells["m5"], in_x - 2.3 - m5_width, row_c)
-    m5.gate([0, 1], "top")
+    m5_bar = m5.gate([0, 1], "top")
     m5.extend(1, m5.top + 0.3)
     m5_y = row_c + M5_W / 2
-    m5.via(0, m5_y)
-    m5.via(2, m5_y)
-    hwire(M2, s_x, m5.stripes[0], m5_y)
-    hwire(M2, m5.stripes[2], in_x, m5_y)
-    via(s_x, m5_y, M2, M3)
-    via(in_x, m5_y, M2, M3)
+    m5.via(0, m5_y, cuts=2)
+    m5.via(2, m5_y, cuts=2)
+    hwire(M2_, s_x, m5.stripes[0], m5_y)
+    hwire(M2_, m5.stripes[2], in_x, m5_y)
+    via(s_x, m5_y, M2_, M3_, cuts=2)
+    via(in_x, m5_y, M2_, M3_, cuts=2)
 
-    # reset and midpoint switches: the two PMOS share one well between the NMOS
-    mmn = Mos(cells["n03"], 41.8, row_d)
-    mmp = Mos(cells["p03"], 44.0, row_d)
-    mrp = Mos(cells["p03"], 45.6, row_d)
-    mrn = Mos(cells["n03"], 50.0, row_d)
-    box(NWELL, 43.4, row_d - 1.0, 48.0, row_d + 1.6)
-    tap(46.9, row_d - 0.4, 47.6, row_d + 1.0, well=True)
-    reset_track, reset_b_track = row_d + 1.8, row_d + 2.5
-    in_track, s_track = row_d + 0.15, row_d - 0.55
-    for device in (mrn, mrp):
-        device.via(1, in_track)
-        device.extend(0, s_track - 0.15)
-        device.via(0, s_track)
-    hwire(M2, mrp.stripes[1], in_x, in_track)
-    hwire(M2, s_x, mrn.stripes[0], s_track)
-    via(in_x, in_track, M2, M3)
-    via(s_x, s_track, M2, M3)
-    vwire(M3, in_x, stack_y, in_track)
-    vwire(M3, s_x, stack_y, s_track)
-    bar = mrn.gate([0], "top", reach=reset_track + 0.15 - (mrn.top + 0.44))
-    via((bar[0] + bar[2]) / 2, reset_track, M1, M2)
-    hwire(M2, inverters["reset"][0], (bar[0] + bar[2]) / 2, reset_track)
-    bar = mrp.gate([0], "top", reach=reset_b_track + 0.15 - (mrp.top + 0.44))
-    via((bar[0] + bar[2]) / 2, reset_b_track, M1, M2)
-    hwire(M2, inverters["reset"][1], (bar[0] + bar[2]) / 2, reset_b_track)
+    # reset row: RST inverter, midpoint switch, then the PMOS of both switches and the
+    # inverter in one well, and the reset NMOS next to the IN spine
+    width = {name: active(cells[name])[2] for name in ("rst_n", "rst_p", "mmn", "mmp", "mrp", "mrn")}
+    mmn_x = m5_bar[0] + 0.1
+    rst_n = Mos(cells["rst_n"], mmn_x - 1.2 - width["rst_n"], row_d)
+    mmn = Mos(cells["mmn"], mmn_x, row_d)
+    well_left = mmn.x1 + 0.8
+    rst_p = Mos(cells["rst_p"], well_left + 0.6, row_d)
+    tall = max(device_.top for device_ in (rst_n, mmn, rst_p)) - row_d
+    tap_x = rst_p.x1 + 0.6
+    mmp = Mos(cells["mmp"], tap_x + 0.7 + 0.6, row_d)
+    mrp = Mos(cells["mrp"], mmp.x1 + 0.9, row_d)
+    well_right = mrp.x1 + 0.6
+    mrn = Mos(cells["mrn"], well_right + 0.8, row_d)
+    tall = max(tall, *(device_.top - row_d for device_ in (mmp, mrp, mrn)))
+    tap_top = row_d + max(tall, 1.0)
+    tap(tap_x, row_d - 0.4, tap_x + 0.7, tap_top, well=True)
+    box(NWELL, well_left, row_d - 1.0, well_right, tap_top + 0.6)
+    if mrn.stripes[1] > in_x - 1.5:
+        raise SystemExit("tia: the reset row has grown into the IN spine")
+    rst_track, rst_b_track = row_d + tall + 0.9, row_d + tall + 1.6
+    top_route = rst_b_track + 1.8
+    in_track, s_track = row_d - 0.5, row_d - 1.6
 
-    # midpoint switch: MID drops straight onto the gate bar of M5, S onto the S track
+    # IN and S below the row, on two cuts at every level
+    for device_ in (mrp, mrn):
+        device_.extend(1, in_track)
+        device_.via(1, in_track, cuts=2)
+    for device_, index in ((mmn, 0), (mmp, 1), (mrp, 0), (mrn, 0)):
+        device_.extend(index, s_track)
+        device_.via(index, s_track, cuts=2)
+    hwire(M2_, mrp.stripes[1], in_x, in_track)
+    hwire(M2_, s_x, mrn.stripes[0], s_track)
+    via(in_x, in_track, M2_, M3_, cuts=2)
+    via(s_x, s_track, M2_, M3_, cuts=2)
+    vwire(M3_, s_x, stack_y, s_track)
+    pin("IN", M3_, in_x, stack_y, edge)
+
+    # MID drops straight onto the gate bar of M5
     mmn.extend(1, m5.top + 0.3)
     mmp.extend(0, m5.top + 0.3)
-    for device, index in ((mmn, 0), (mmp, 1)):
-        device.extend(index, s_track - 0.15)
-        device.via(index, s_track)
-    for device, track in ((mmn, reset_track), (mmp, reset_b_track)):
-        bar = device.gate([0], "top", reach=track + 0.15 - (device.top + 0.44))
-        via((bar[0] + bar[2]) / 2, track, M1, M2)
 
-    # reset lines from the inverter
-    gate_x, out_x = inverters["reset"]
-    via(gate_x, reset_track, M2, M3)
-    vwire(M3, gate_x, row_b - 0.7, reset_track)
-    via(out_x, reset_b_track, M2, M3)
-    vwire(M3, out_x, row_b + 0.3, reset_b_track)
-    label("RST", M2, gate_x + 2.0, reset_track)
-    via(47.25, row_d + 0.8, M1, M3)
-    vwire(M3, 47.25, row_d + 0.8, top_route)
-    via(47.25, top_route, M2, M3)
+    # inverter: VSS down to the tap row, VDD to the well tap, RST_B across the midpoint NMOS
+    rst_n.extend(0, row_b + 8.0)
+    box(M1, rst_p.stripes[1] - 0.08, row_d, tap_x + 0.35, row_d + 0.3)
+    rst_n.via(1, row_d + 0.15)
+    rst_p.via(0, row_d + 0.15)
+    hwire(M2_, rst_n.stripes[1], rst_p.stripes[0], row_d + 0.15)
+    jumper_x = mmn.x1 + 0.45
+    via(jumper_x, row_d + 0.15, M2_, M3_)
+    vwire(M3_, jumper_x, row_d + 0.15, rst_b_track)
+    via(jumper_x, rst_b_track, M2_, M3_)
+
+    # RST and RST_B run as a pair over the whole row
+    gates = {}
+    for device_, track in ((rst_n, rst_track), (rst_p, rst_track), (mmn, rst_track), (mrn, rst_track),
+                           (mmp, rst_b_track), (mrp, rst_b_track)):
+        bar = device_.gate([0], "top", reach=track + 0.15 - (device_.top + 0.44))
+        gates[device_] = (bar[0] + bar[2]) / 2
+        via(gates[device_], track, M1, M2_)
+    rst_x = rst_n.x0 - 0.8
+    hwire(M2_, rst_x, gates[mrn], rst_track)
+    hwire(M2_, rst_x, gates[mrn], rst_b_track)
+    via(rst_x, rst_track, M2_, M4_)
+    pin("RST", M4_, rst_x, rst_track, edge)
+
+    # well tap to the supply route over the top
+    well_x = tap_x + 0.35
+    via(well_x, row_d + 0.3, M1, M3_, cuts=2)
+    vwire(M3_, well_x, row_d + 0.3, top_route)
+    via(well_x, top_route, M2_, M3_, cuts=2, along="x")
 
     # supply route over the top, down to the injector well
-    via(11.5, vdd_rail, M1, M3)
-    vwire(M3, 11.5, vdd_rail, top_route)
-    via(11.5, top_route, M2, M3)
+    via(11.5, vdd_rail, M1, M3_, cuts=2)
+    via(11.5, top_route, M2_, M3_, cuts=2, along="x")
+    pin("VDD", M3_, 11.5, vdd_rail, edge)
 
     return dict(row_a=row_a, row_b=row_b, rdn_track=rdn_track, vdd_rail=vdd_rail, top_route=top_route)
 
 
 def place_injector(cells, frame, rows):
-    in_x, rail_y = frame["in_x"], frame["rail_y"]
+    in_x, rail_y, edge = frame["in_x"], frame["rail_y"], frame["top"]
     row = rows["row_a"] + 1.9
     cap_y = frame["stack_y"] + 0.5
 
@@ -530,69 +688,75 @@ def place_injector(cells, frame, rows):
     box(TM1, in_x - 0.9, frame["stack_y"], in_x + 0.9, cap_y + 6.0)
     box(TM1, in_x, cap_y + 2.5, dummy_x + 0.6, cap_y + 6.0)
     box(TM1, dummy_right - 1.6, inj_middle[1] - 0.82, inj_middle[0], inj_middle[1] + 0.82)
-    label("IN", TM1, in_x, frame["stack_y"] - 3.0)
 
     # plate switches, dummy switch and the INJ inverter; gates on top, VSS stripes down to the rail
-    md = Mos(cells["n05"], inj_x + CINJ_SIDE + 2.2, row)
-    mt = Mos(cells["n1"], md.x + 2.5, row)
-    mg = Mos(cells["n1"], mt.x + 2.0, row)
-    inverter_n = Mos(cells["n03"], mg.x + 2.5, row)
-    inverter_p = Mos(cells["p06"], inverter_n.x + 3.0, row)
-    for device in (md, mg, inverter_n):
-        device.extend(1, rail_y)
+    md = Mos(cells["md"], inj_x + CINJ_SIDE + 2.2, row)
+    mt = Mos(cells["mt"], md.x + 2.5, row)
+    mg = Mos(cells["mg"], mt.x + 2.0, row)
+    inverter_n = Mos(cells["inj_n"], mg.x + 2.5, row)
+    inverter_p = Mos(cells["inj_p"], inverter_n.x + 3.0, row)
+    for device_ in (md, mg, inverter_n):
+        device_.extend(1, rail_y)
 
     # plate of Cinj through a Metal5 tab
     plate_y = cap_y + 0.6
     plate_x = inj_x + CINJ_SIDE + 0.6 + 0.4
-    box(M5, inj_x + CINJ_SIDE + 0.6, plate_y - 0.5, plate_x + 0.4, plate_y + 0.5)
-    via(plate_x, plate_y, M2, M5)
-    for device in (mt, mg):
-        device.extend(0, plate_y - 0.15)
-        device.via(0, plate_y)
-    hwire(M2, plate_x, mg.stripes[0], plate_y)
+    box(M5_, inj_x + CINJ_SIDE + 0.6, plate_y - 0.5, plate_x + 0.4, plate_y + 0.5)
+    via(plate_x, plate_y, M2_, M5_)
+    for device_ in (mt, mg):
+        device_.extend(0, plate_y - 0.15)
+        device_.via(0, plate_y)
+    hwire(M2_, plate_x, mg.stripes[0], plate_y)
 
     # plate of the dummy element
     dplate_x = dummy_right + 0.45
     dplate_y = cap_y + CDUMMY_SIDE + 0.6
-    box(M5, dummy_right - 0.5, dplate_y - 0.5, dplate_x + 0.35, dplate_y + 0.5)
-    via(dplate_x, dplate_y, M3, M5)
+    box(M5_, dummy_right - 0.5, dplate_y - 0.5, dplate_x + 0.35, dplate_y + 0.5)
+    via(dplate_x, dplate_y, M3_, M5_)
     md_drain_y = (md.y + md.top) / 2
-    via(dplate_x, md_drain_y, M2, M3)
-    vwire(M3, dplate_x, md_drain_y, dplate_y)
+    via(dplate_x, md_drain_y, M2_, M3_)
+    vwire(M3_, dplate_x, md_drain_y, dplate_y)
     md.via(0, md_drain_y)
-    hwire(M2, dplate_x, md.stripes[0], md_drain_y)
+    hwire(M2_, dplate_x, md.stripes[0], md_drain_y)
 
     # test level
     mt.extend(1, plate_y + 0.8)
-    label("TEST", M1, mt.stripes[1], plate_y + 1.0)
+    test_y = plate_y + 1.0
+    via(mt.stripes[1], test_y, M1, M4_)
+    pin("TEST", M4_, mt.stripes[1], test_y, edge)
 
     # gates
-    bar = md.gate([0], "top")
-    label("TM", M1, (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2)
+    bar = md.gate([0], "top", reach=0.5)
+    tm_x, tm_y = (bar[0] + bar[2]) / 2, bar[3] - 0.16
+    via(tm_x, tm_y, M1, M4_)
+    pin("TM", M4_, tm_x, tm_y, edge)
     inj_track, injb_track = row + 4.1, row + 3.3
     gates = []
-    for device in (mt, inverter_n, inverter_p):
-        bar = device.gate([0], "top", reach=inj_track + 0.15 - (device.top + 0.44))
+    for device_ in (mt, inverter_n, inverter_p):
+        bar = device_.gate([0], "top", reach=inj_track + 0.15 - (device_.top + 0.44))
         gates.append((bar[0] + bar[2]) / 2)
-        via(gates[-1], inj_track, M1, M2)
-    hwire(M2, gates[0], gates[-1], inj_track)
-    label("INJ", M2, gates[0], inj_track)
+        via(gates[-1], inj_track, M1, M2_)
+    hwire(M2_, gates[0], gates[-1], inj_track)
+    inj_x_pin = (gates[0] + gates[1]) / 2
+    via(inj_x_pin, inj_track, M2_, M4_)
+    pin("INJ", M4_, inj_x_pin, inj_track, edge)
     bar = mg.gate([0], "top", reach=injb_track + 0.15 - (mg.top + 0.44))
-    via((bar[0] + bar[2]) / 2, injb_track, M1, M2)
-    for device in (inverter_n, inverter_p):
-        device.via(0, row + 0.15)
-        vwire(M2, device.stripes[0], row + 0.15, injb_track)
-    hwire(M2, (bar[0] + bar[2]) / 2, inverter_p.stripes[0], injb_track)
+    via((bar[0] + bar[2]) / 2, injb_track, M1, M2_)
+    for device_ in (inverter_n, inverter_p):
+        device_.via(0, row + 0.15)
+        vwire(M2_, device_.stripes[0], row + 0.15, injb_track)
+    hwire(M2_, (bar[0] + bar[2]) / 2, inverter_p.stripes[0], injb_track)
 
     # inverter PMOS well and supply
     well_tap = inverter_p.x1 + 0.6
     tap(well_tap, row - 0.3, well_tap + 0.7, row + 1.1, well=True)
     box(NWELL, inverter_p.x0 - 0.6, row - 1.0, well_tap + 1.0, row + 1.5 + 0.9)
     box(M1, inverter_p.stripes[1] - 0.08, row, well_tap + 0.35, row + 0.3)
-    via(well_tap + 0.35, row + 0.4, M1, M3)
-    vwire(M3, well_tap + 0.35, row + 0.4, rows["top_route"])
-    via(well_tap + 0.35, rows["top_route"], M2, M3)
-    hwire(M2, 11.5, well_tap + 0.35, rows["top_route"])
+    via(well_tap + 0.35, row + 0.4, M1, M3_, cuts=2)
+    vwire(M3_, well_tap + 0.35, row + 0.4, rows["top_route"])
+    via(well_tap + 0.35, rows["top_route"], M2_, M3_, cuts=2, along="x")
+    hwire(M2_, 11.5, well_tap + 0.35, rows["top_route"])
+    return dict(dummy_right=dummy_right, inj_right=inj_x + CINJ_SIDE + 0.6, cap_top=cap_y + CDUMMY_SIDE + 1.2)
 
 
 def place_passives(cells, frame, rows):
@@ -602,21 +766,20 @@ def place_passives(cells, frame, rows):
     # bottom plates.
     cf_top = boxes(cells["cf"], TM1)[0]
     cf_right, cf_bottom = -11.0, -3.5
-    cf_pitch = round(max(CF_UNIT_SIDE + 1.2, cf_top[3] - cf_top[1] + 1.64) + 0.005, 2)
+    cf_pitch = frame["cf_pitch"]
     cf_left = cf_right - 0.6 - CF_UNIT_SIDE
-    for k in range(CF_UNITS):
+    for k in range(len(CF_UNITS)):
         top.add(gdstk.Reference(cells["cf"], (cf_left, cf_bottom + 0.6 + k * cf_pitch)))
-    cf_height = (CF_UNITS - 1) * cf_pitch + CF_UNIT_SIDE + 1.2
-    box(M5, cf_right - CF_UNIT_SIDE - 1.2, cf_bottom, cf_right, cf_bottom + cf_height)
+    box(M5_, cf_right - CF_UNIT_SIDE - 1.2, cf_bottom, cf_right, frame["top"])
     cf_top_right = cf_left + cf_top[2]
 
     # join the top plates (VDDF) across each seam
     cf_middle = cf_left + CF_UNIT_SIDE / 2
-    for k in range(1, CF_UNITS):
+    for k in range(1, len(CF_UNITS)):
         below = cf_bottom + 0.6 + (k - 1) * cf_pitch + cf_top[3]
         above = cf_bottom + 0.6 + k * cf_pitch + cf_top[1]
         box(TM1, cf_middle - 2.0, below - 0.5, cf_middle + 2.0, above + 0.5)
-    box(M5, cf_right, 10.0, -1.5, 12.0)
+    box(M5_, cf_right, 10.0, -1.5, 12.0)
 
     # RF and RD, standing; VDDF heads at the bottom, tops grow upwards
     rd_x, rf_x = -7.0, -9.5
@@ -626,30 +789,44 @@ def place_passives(cells, frame, rows):
     box(M1, rf_x + 0.02, head[0], rd_x + 0.48, head[1])
     vddf = (-8.0, -1.2)
     box(M1, vddf[0] - 0.15, vddf[1], vddf[0] + 0.15, head[1])
-    via(*vddf, M1, TM1)
-    box(TM1, cf_top_right - 1.0, vddf[1] - 0.82, vddf[0] + 0.82, 2.5)
+    via(*vddf, M1, TM1, cuts=2, along="x")
+    box(TM1, cf_top_right - 1.0, vddf[1] - 0.82, vddf[0] + 1.24, 2.5)
 
     # RD top to RDN, RF top to VDD
-    rd_top = 1.0 + RD_LENGTH + 0.28
-    rf_top = 1.0 + RF_LENGTH + 0.28
+    rd_top = 1.0 + RD["l"] + 0.28
+    rf_top = 1.0 + RF["l"] + 0.28
     rdn_x, vdd_x = rd_x + 0.25, rf_x + 0.25
-    via(rdn_x, rd_top, M1, M3)
-    vwire(M3, rdn_x, rd_top, rows["rdn_track"])
-    via(rdn_x, rows["rdn_track"], M2, M3)
-    hwire(M2, rdn_x, 39.65, rows["rdn_track"])
-    label("RDN", M2, 2.0, rows["rdn_track"])
-    via(vdd_x, rf_top, M1, M3)
-    vwire(M3, vdd_x, rf_top, rows["vdd_rail"])
-    via(vdd_x, rows["vdd_rail"], M2, M3)
-    hwire(M2, vdd_x, 12.6, rows["vdd_rail"])
-    via(12.6, rows["vdd_rail"], M1, M2)
+    via(rdn_x, rd_top, M1, M3_, cuts=2)
+    pin("RDN", M3_, rdn_x, rd_top, frame["top"])
+    via(rdn_x, rows["rdn_track"], M2_, M3_, cuts=2)
+    hwire(M2_, rdn_x, 39.65, rows["rdn_track"])
+    via(vdd_x, rf_top, M1, M3_, cuts=2)
+    vwire(M3_, vdd_x, rf_top, rows["vdd_rail"])
+    via(vdd_x, rows["vdd_rail"], M2_, M3_, cuts=2)
+    hwire(M2_, vdd_x, 12.6, rows["vdd_rail"])
+    via(12.6, rows["vdd_rail"], M1, M2_, cuts=2, along="x")
+
+
+def keep_fill_out(frame, rows, injector):
+    # no chip fill over the array, its ring, the IN and S routes and the core between them
+    out = frame["ring_out"]
+    areas = [(-out, -out, frame["width"] + out, frame["height"] + out),
+             (frame["s_x"] - 2.0, frame["height"], frame["in_x"] + 2.0, frame["top"]),
+             (frame["in_x"], frame["height"], injector["inj_right"] + 1.0, injector["cap_top"] + 1.0)]
+    for layer in NOFILL:
+        for x0, y0, x1, y1 in areas:
+            box(layer, x0, y0, x1, y1)
 
 
 def main():
-    cells, frame = build()
+    cells = make_devices()
+    edge, cf_pitch = frame_top()
+    frame = build(cells)
+    frame.update(top=edge, cf_pitch=cf_pitch)
     rows = place_devices(cells, frame)
-    place_injector(cells, frame, rows)
+    injector = place_injector(cells, frame, rows)
     place_passives(cells, frame, rows)
+    keep_fill_out(frame, rows, injector)
     top.flatten()
     for cell in list(library.cells):
         if cell is not top:
@@ -658,8 +835,6 @@ def main():
     library.write_gds(OUTPUT)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"tia: wrote {OUTPUT}, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
-
-
 
 
 if __name__ == "__main__":
