@@ -94,6 +94,7 @@ M4_NG = device("core_amp", "XM4", "sg13_lv_pmos")["ng"]
 MS_NG = device("core_amp", "XMS", "sg13_lv_pmos")["ng"]
 M1_L = device("fbnet", "XM1", "sg13_lv_nmos")["l"]
 GROWTH = 1.3
+RING_IN, RING_OUT = 1.5, 2.5
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (36, 0)
@@ -320,7 +321,7 @@ def frame_top():
     # CF sets the top edge of the cell
     cf_top = boxes(gdstk.read_gds(os.path.join(DEVICE_FOLDER, "cf.gds")).top_level()[0], TM1)[0]
     pitch = round(max(CF_UNIT_SIDE + 1.2, cf_top[3] - cf_top[1] + 1.64) + 0.005, 2)
-    return -3.5 + (len(CF_UNITS) - 1) * pitch + CF_UNIT_SIDE + 1.2, pitch
+    return -RING_OUT + (len(CF_UNITS) - 1) * pitch + CF_UNIT_SIDE + 1.2, pitch
 
 
 def build(cells):
@@ -356,50 +357,58 @@ def build(cells):
                  ((1, 1), (2, 1)), ((2, 1), (3, 1)), ((4, 2), (5, 2)), ((5, 2), (5, 3)), ((5, 2), (5, 1))]:
         bridge(TM1, a, b, 2.0)
 
-    # join VSS bottom plates on Metal5, away from C1 and from under the IN wire
+    # join VSS bottom plates on Metal5, away from C1 and from under the IN wire; the
+    # ring alone joins the outer plates
     skip = {((3, 3), (4, 3)), ((3, 4), (4, 4))}
+
+    def outer(i, j):
+        return i in (0, columns - 1) or j in (0, rows - 1)
+
     for i in range(columns):
         for j in range(rows):
             for b in [(i + 1, j), (i, j + 1)]:
                 if b[0] >= columns or b[1] >= rows or centre in ((i, j), b) or ((i, j), b) in skip:
                     continue
-                bridge(M5_, (i, j), b, 1.5)
+                if outer(i, j) and outer(*b):
+                    continue
+                bridge(M5_, (i, j), b, 0.5)
 
     # Metal5 ring around the array, tied to every outer plate
-    ring_in, ring_out = 1.5, 3.5
+    # Bridges, stubs and ring are 1 um wide to keep Metal5 under the kit's 60% density.
+    ring_in, ring_out = RING_IN, RING_OUT
     box(M5_, -ring_out, -ring_out, width + ring_out, -ring_in)
     box(M5_, -ring_out, height + ring_in, width + ring_out, height + ring_out)
     box(M5_, -ring_out, -ring_out, -ring_in, height + ring_out)
     box(M5_, width + ring_in, -ring_out, width + ring_out, height + ring_out)
     for i in range(columns):
         cx = middle(i, 0)[0]
-        box(M5_, cx - 1.5, -ring_in, cx + 1.5, 0)
-        box(M5_, cx - 1.5, height, cx + 1.5, height + ring_in)
+        box(M5_, cx - 0.5, -ring_in, cx + 0.5, 0)
+        box(M5_, cx - 0.5, height, cx + 0.5, height + ring_in)
     for j in range(rows):
         cy = middle(0, j)[1]
-        box(M5_, -ring_in, cy - 1.5, 0, cy + 1.5)
-        box(M5_, width, cy - 1.5, width + ring_in, cy + 1.5)
+        box(M5_, -ring_in, cy - 0.5, 0, cy + 0.5)
+        box(M5_, width, cy - 0.5, width + ring_in, cy + 0.5)
     pin("VSS", M5_, width / 2, -ring_in, -ring_out, width=4.0)
 
-    # dummy top plates to VSS: outer ones through two TopVia1 onto the ring, inner ones by a bridge
-    ring_middle = (ring_in + ring_out) / 2
+    # dummy top plates to VSS: outer ones through two TopVia1 onto the ring stubs, inner ones by a bridge
+    inset = ring_in - 0.6
     for i in range(columns):
         for j in range(rows):
             if (i, j) in c2 or (i, j) == centre or 0 < i < columns - 1 and 0 < j < rows - 1:
                 continue
             cx, cy = middle(i, j)
             if i == 0:
-                vx, vy, along = -ring_middle, cy, "y"
-                box(TM1, vx - 0.82, cy - 1.05, cx - plate / 2 + top_inset + 0.5, cy + 1.05)
+                vx, vy, along = -inset, cy, "x"
+                box(TM1, vx - 1.05, cy - 0.82, cx - plate / 2 + top_inset + 0.5, cy + 0.82)
             elif i == columns - 1:
-                vx, vy, along = width + ring_middle, cy, "y"
-                box(TM1, cx + plate / 2 - top_inset - 0.5, cy - 1.05, vx + 0.82, cy + 1.05)
+                vx, vy, along = width + inset, cy, "x"
+                box(TM1, cx + plate / 2 - top_inset - 0.5, cy - 0.82, vx + 1.05, cy + 0.82)
             elif j == 0:
-                vx, vy, along = cx, -ring_middle, "x"
-                box(TM1, cx - 1.05, vy - 0.82, cx + 1.05, cy - plate / 2 + top_inset + 0.5)
+                vx, vy, along = cx, -inset, "y"
+                box(TM1, cx - 0.82, vy - 1.05, cx + 0.82, cy - plate / 2 + top_inset + 0.5)
             else:
-                vx, vy, along = cx, height + ring_middle, "x"
-                box(TM1, cx - 1.05, cy + plate / 2 - top_inset - 0.5, cx + 1.05, vy + 0.82)
+                vx, vy, along = cx, height + inset, "y"
+                box(TM1, cx - 0.82, cy + plate / 2 - top_inset - 0.5, cx + 0.82, vy + 1.05)
             for offset in (-0.42, 0.42):
                 ox, oy = (offset, 0) if along == "x" else (0, offset)
                 box(TV1, vx + ox - 0.21, vy + oy - 0.21, vx + ox + 0.21, vy + oy + 0.21)
@@ -729,7 +738,9 @@ def place_injector(cells, frame, rows):
     bar = md.gate([0], "top", reach=0.5)
     tm_x, tm_y = (bar[0] + bar[2]) / 2, bar[3] - 0.16
     via(tm_x, tm_y, M1, M4_)
-    pin("TM", M4_, tm_x, tm_y, edge)
+
+    # TM drives one 0.5 um gate, so its route is the narrowest Metal4 to keep the antenna ratio below 200
+    pin("TM", M4_, tm_x, tm_y, edge, width=0.2)
     inj_track, injb_track = row + 4.1, row + 3.3
     gates = []
     for device_ in (mt, inverter_n, inverter_p):
@@ -765,7 +776,7 @@ def place_passives(cells, frame, rows):
     # pitch is set by TopMetal1 spacing (1.64 um) and one Metal5 sheet joins the
     # bottom plates.
     cf_top = boxes(cells["cf"], TM1)[0]
-    cf_right, cf_bottom = -11.0, -3.5
+    cf_right, cf_bottom = -11.0, -RING_OUT
     cf_pitch = frame["cf_pitch"]
     cf_left = cf_right - 0.6 - CF_UNIT_SIDE
     for k in range(len(CF_UNITS)):
