@@ -8,6 +8,7 @@ import sys
 import gdstk
 
 OUTPUT = "build/gds/tia.gds"
+NOFILL_OUTPUT = "build/gds/tia_nofill.gds"
 DEVICE_FOLDER = "build/gds/tia_devices"
 SCHEMATICS = {"fbnet": "cells/fbnet.spice", "core_amp": "cells/core_amp.spice", "injector": "cells/injector.spice"}
 SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
@@ -102,7 +103,7 @@ M1, M2_, M3_, M4_, M5_, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 
 V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
 METALS = [M1, M2_, M3_, M4_, M5_, TM1]
 VIAS = [V1, V2, V3, V4, TV1]
-NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
 library = gdstk.Library("tia", unit=1e-6, precision=1e-9)
 top = library.new_cell("tia")
@@ -818,15 +819,21 @@ def place_passives(cells, frame, rows):
     via(12.6, rows["vdd_rail"], M1, M2_, cuts=2, along="x")
 
 
-def keep_fill_out(frame, rows, injector):
+def keep_fill_out(frame, injector):
     # no chip fill over the array, its ring, the IN and S routes and the core between them
+    # The markers go to their own cell: Magic reads x/23 as obstructions and then drops
+    # most of the wiring capacitance of the nets beneath, and splits gate bars under 5/23.
     out = frame["ring_out"]
     areas = [(-out, -out, frame["width"] + out, frame["height"] + out),
              (frame["s_x"] - 2.0, frame["height"], frame["in_x"] + 2.0, frame["top"]),
              (frame["in_x"], frame["height"], injector["inj_right"] + 1.0, injector["cap_top"] + 1.0)]
-    for layer in NOFILL:
+    markers = gdstk.Library("tia_nofill", unit=1e-6, precision=1e-9)
+    cell = markers.new_cell("tia_nofill")
+    for layer, datatype in NOFILL:
         for x0, y0, x1, y1 in areas:
-            box(layer, x0, y0, x1, y1)
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+    markers.write_gds(NOFILL_OUTPUT)
+    print(f"tia: wrote {NOFILL_OUTPUT}, {len(areas)} no-fill areas on {len(NOFILL)} layers")
 
 
 def main():
@@ -837,7 +844,6 @@ def main():
     rows = place_devices(cells, frame)
     injector = place_injector(cells, frame, rows)
     place_passives(cells, frame, rows)
-    keep_fill_out(frame, rows, injector)
     top.flatten()
     for cell in list(library.cells):
         if cell is not top:
@@ -846,6 +852,7 @@ def main():
     library.write_gds(OUTPUT)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"tia: wrote {OUTPUT}, {x1 - x0:.1f} um x {y1 - y0:.1f} um")
+    keep_fill_out(frame, injector)
 
 
 if __name__ == "__main__":
