@@ -19,6 +19,7 @@ LAYERS = [
     ((8, 0), "#4a6fd1", "Metal1"),
     ((10, 0), "#9bb8f0", "Metal2"),
     ((30, 0), "#c0a040", "Metal3"),
+    ((50, 0), "#40a0a0", "Metal4"),
     ((67, 0), "#a0a0a0", "Metal5"),
     ((36, 0), "#f0c0c0", "MIM"),
     ((126, 0), "#e07030", "TopMetal1"),
@@ -35,10 +36,10 @@ def main(source="build/gds/tia.gds", target="doc/tia_layout.png"):
             axes.fill(points[:, 0], points[:, 1], color=colour, alpha=0.55, linewidth=0)
     for text in cell.get_labels(apply_repetitions=True):
         if text.texttype == 25:
-            axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center")
+            axes.annotate(text.text, text.origin, fontsize=5, ha="center", va="bottom", rotation=90)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
-    axes.set_ylim(y0 - 2, y1 + 2)
+    axes.set_ylim(y0 - 2, y1 + 9)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")

@@ -1,9 +1,14 @@
 # Layout of the transimpedance core
 
-The drawn cell is `tia` (fbnet, core_amp and injector flattened into one cell), 169.4 um x 118.8 um,
+The drawn cell is `tia` (fbnet, core_amp and injector flattened into one cell), 168.4 um x 118.8 um
 on SG13G2. `layout/tia.py` places the kit's PCells (`layout/pcells.py` generates them through
 KLayout) and wires them with rectangles and via stacks. You build it with `make layout`, which
-writes `build/gds/tia.gds`.
+writes `build/gds/tia.gds` and the no-fill markers in `build/gds/tia_nofill.gds`.
+
+The script takes every device size (w, l and ng of the transistors, the cap_cmim and rppd sizes)
+from `cells/fbnet.spice`, `cells/core_amp.spice` and `cells/injector.spice`. It stops with an error
+when a device it draws is missing from them or cannot be read, and when a schematic holds a device
+that has no place in the layout, so a schematic change is either drawn or refused.
 
 ![Layout of tia](tia_layout.png)
 
@@ -16,99 +21,153 @@ The feedback capacitors fill the lower right: 35 equal cap_cmim units of 9.9 um 
 inner dummies around it are placed so that the centroid of C2 falls on C1 (the inner dummies sit two
 units left of C1 and diagonally above and below on its right). A ring of dummy units closes the array,
 so every active unit sees the same neighbours. The C2 top plates (S) are joined by TopMetal1
-bridges, the bottom plates (VSS) by Metal5 bridges to a Metal5 ring, and every dummy has both
-plates on VSS. C1's bottom plate reaches the two C2 groups through Metal5 tabs and TopVia1.
+bridges, and the bottom plates (VSS) by 1 um Metal5 bridges and a 1 um Metal5 ring. Every dummy
+has both plates on VSS, the outer ones through two TopVia1 cuts each. C1's bottom plate reaches
+the two C2 groups through Metal5 tabs and two TopVia1 cuts on each side.
 
-IN leaves C1 upwards on TopMetal1 in one column gap, with dummy and VSS plates on most of its
-length, and S leaves two gaps to the left. Above the array, IN drops to a Metal3 spine at the
-right edge of the transistor area, and S to a second spine at its left edge. Between the spines
-are, from the bottom: M2 (its gate bar next to the IN spine), the cascode M3, M1, its sink MK and
-the clamps; the PMOS well with M4, the sleep switch MS and the inverter PMOS; the pseudo-resistor
-M5 (one two-finger cell, S, MID and IN from left to right); and the reset switch. The midpoint
-switch (MMN, MMP) is placed in the reset row left of the reset switch, with its PMOS in the reset
-PMOS well, so MID reaches it by two Metal1 drops of 4 um from the gate bar of M5. G, the bias
-lines, RST and EN are routed from the left and never cross IN. The dummy element and Cinj sit
-right of the IN exit with their top plates on the IN TopMetal1, and the injector switches and
-their inverter lie further right, away from IN.
+IN leaves C1 upwards on TopMetal1 in one column gap, and S leaves two gaps to the left. Above the
+array, IN drops to a Metal3 spine at the right edge of the transistor area, and S to a second spine
+at its left edge. Between the spines are four rows:
+
+- M2 (its gate bar next to the IN spine), the cascode M3, M1, its sink MK and the clamps. The D2
+  bar runs on Metal2 above the top ends of M2's gates, clear of the gate area.
+- The PMOS well with M4, the sleep switch MS and the enable inverters' PMOS.
+- The pseudo-resistor M5 (one two-finger cell, S, MID and IN from left to right).
+- The reset row: the RST inverter, the midpoint NMOS, one PMOS well with the inverter PMOS, the
+  midpoint PMOS and the reset PMOS, and the reset NMOS next to the IN spine.
+
+The reset row holds its own RST inverter, so RST and RST_B stay within the row. They run as a pair
+of Metal2 tracks over the whole row, above the devices, while IN and S reach the switches on
+Metal2 tracks below them. MID drops straight from the gate bar of M5 to the midpoint switch. The
+row is placed from the device widths that the schematic gives, and its tracks from the tallest
+device, so the switches can grow to a few microns without a change of the script.
+
+The dummy element and Cinj sit right of the IN exit with their top plates on the IN TopMetal1, and
+the injector switches and their inverter lie further right, away from IN.
 
 CF (82 um x 82 um in the schematic) is drawn as two equal cap_cmim units of 57.98 um x 57.98 um,
-because one 82 um plate exceeds the largest MIM device the kit allows (5625 um², rule MIM.g). LVS
-adds the areas of parallel units, and their sum differs from the schematic by 0.01%. The units are
-stacked in one column at the left edge, the side furthest from IN. Their bottom plates lie on one
-Metal5 sheet that is tied to the ring of the array, and a TopMetal1 bridge joins the top plates
-(VDDF) across the seam. The seam is set by TopMetal1 spacing, since the PCell draws the top plate
-almost to the MIM edge on units this large. RF and RD stand in the channel between CF and the
-array, with their VDDF heads at the bottom.
+because one 82 um plate exceeds the largest MIM device the kit allows (5625 um², rule MIM.g). The
+units are stacked in one column at the left edge, the side furthest from IN, on one Metal5 sheet
+that is tied to the ring of the array. A TopMetal1 bridge joins the top plates (VDDF) across the
+seam. RF and RD stand in the channel between CF and the array, with their VDDF heads at the bottom.
 
 M2 is drawn as eight fingers of 5 um, the outer two being dummies with gate, source and drain on
-VSS. The sizes of M5, RF, RD and CF are single constants at the top of `layout/tia.py`, and the
-floor plan leaves room for each to grow by 30%. Substrate taps lie within 20 um of every NMOS, and
-each PMOS well has its own tap to VDD.
+VSS. Substrate taps lie within 20 um of every NMOS, and each PMOS well has its own tap to VDD.
 
 ## Ports
 
-Every port is labelled on metal in the top cell.
+Every port ends at the cell's edge in a pin shape on the kit's pin datatype (2) of its metal, with
+its label on the text datatype (25). The top edge is at y = 116.29 um, the bottom edge at
+y = -2.5 um.
 
-| Port | Layer | Place |
+| Port | Layer | Edge | x (um) |
+|---|---|---|---|
+| RDN | Metal3 | top | -6.75 |
+| VDD | Metal3 | top | 11.50 |
+| EN | Metal4 | top | 14.41 |
+| RST | Metal4 | top | 33.17 |
+| VBNF | Metal4 | top | 34.92 |
+| VCAS | Metal4 | top | 44.04 |
+| VBPF | Metal4 | top | 46.03 |
+| IN | Metal3 | top | 54.90 |
+| TM | Metal4 | top | 73.50 |
+| TEST | Metal4 | top | 76.26 |
+| INJ | Metal4 | top | 78.25 |
+| VSS | Metal5 | bottom | 47.85 (on the ring) |
+
+## Vias, antennas and fill
+
+Every via level of IN, S, G, RDN, VDD and VSS has two cuts (Via1 to TopVia1), and so do the ties of
+the dummy plates and of C1's bottom plate. Where one of these nets lands on a device, the PCell's
+contacts or the gate bar give two contacts or more, except on the 0.3 um reset and midpoint
+switches, whose diffusion holds one contact.
+
+The kit's antenna deck is not part of `signoff`, so you run it with `make antenna`. It writes its
+report to `build/antenna/` and fails on any violation, on a crash and on a missing report. The
+cell has no violation. TM drives a single 0.5 um gate and is therefore routed on 0.2 um Metal4 to
+the edge, which keeps its cumulative ratio below the limit of 200.
+
+`make density` runs the kit's density deck into `build/density/` and reports without gating.
+Metal5 is held under its maximum by the 1 um bridges and ring. The lower metals lie far under
+their minimums, since chip fill supplies them outside the no-fill areas.
+
+| Layer | Density | Kit's window |
 |---|---|---|
-| IN | TopMetal1 | IN exit above the capacitor array |
-| RDN | Metal2 | RDN wire from RD to M1 |
-| VBNF, VBPF, VCAS | Metal1 | gate bars of MK, M4 and M3 |
-| RST | Metal2 | wire to the reset switch |
-| EN | Metal2 | wire to the enable inverters |
-| INJ, TM, TEST | Metal2, Metal1 | injector switches |
-| VDD | Metal1 | well tap rail |
-| VSS | Metal1 | substrate tap rail above the array |
+| Activ | 1.74% | 35% to 55% |
+| GatPoly | 0.67% | at least 15% |
+| Metal1 | 0.87% | 35% to 60% |
+| Metal2 | 0.73% | 35% to 60% |
+| Metal3 | 0.70% | 35% to 60% |
+| Metal4 | 0.54% | 35% to 60% |
+| Metal5 | 59.67% | 35% to 60% |
+| TopMetal1 | 50.18% | 25% to 70% |
+| TopMetal2 | 0% | 25% to 70% |
 
-## Results
+The no-fill markers (Activ to TopMetal2, datatype 23 of the kit's layer map) cover the array and
+its ring, the core between the S and IN spines up to the top edge, and the IN route to the dummy
+element and Cinj. They are written to their own cell, `tia_nofill` in `build/gds/tia_nofill.gds`,
+which you place over `tia` at the same origin when the chip is assembled and filled. They are kept
+out of `tia.gds` because Magic reads datatype 23 as obstructions. With the markers in the cell,
+the extraction lost 87% of the wiring capacitance of IN and S, and the GatPoly markers split every
+multi-finger gate bar, so LVS failed. The extracted netlist therefore describes the core without
+fill, which is what the markers ensure on the chip.
 
-The figures come from `signoff run signoff/tia.toml` (KLayout DRC, Magic extraction, netgen LVS)
-in the clean-clone CI run at commit b8d10d3, with M5 at 5 um x 8 um, the dummy switch at 0.5 um,
-RF of 0.5 um x 5 um and CF as two units of 57.98 um x 57.98 um. The run takes about 30 s.
+## Checks and results
+
+The figures come from `signoff run signoff/tia.toml` at commit d7b0ff1 (KLayout DRC, Magic
+extraction, netgen LVS, the ac bench at five corners and the planted faults), run on the
+extracted layout. The run takes about a minute.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
 | LVS | 43 devices and 12 ports match |
+| Antenna deck (`make antenna`) | no violation |
+| Layout test (`tests/test_layout.py`) | 5 passed |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
-| Cell area | 20121 um² |
-| Wiring capacitance, whole cell | 179.3 fF |
+| Planted fault `tests/faults/c2_unit_moved.patch` | caught by the layout test (C2 centroid 1.282 um off C1), DRC and LVS pass |
+| Planted fault `tests/faults/rd_long.patch` | caught by the layout test and by LVS |
+| Cell area | 20002 um² |
+| Wiring capacitance, whole cell | 193.2 fF |
 
-Wiring capacitance of the sensitive nets, as the sum of each net's extracted couplings:
+`tests/test_layout.py` runs `make layout` and reads `build/gds/tia.gds` with gdstk. It finds the
+nets of the MIM plates from Metal5, TopVia1 and TopMetal1 and checks that the array holds C1 and
+as many C2 units as `cells/fbnet.spice`, that the C2 centroid lies on C1 within 0.01 um, that
+every active unit has all eight neighbours, and that every unit is drawn the same way (plate, top
+plate and Vmim cuts). It also checks the drawn length and width of each rppd body against the
+schematic within 0.1%.
+
+Wiring capacitance of the sensitive nets, summed over each net's couplings in the extracted
+netlist of that run (`build/signoff/tia/netlists/tia.spice`):
 
 | Net | Extracted name | Wiring capacitance | Largest part |
 |---|---|---|---|
-| IN | IN | 19.7 fF | 13.4 fF to VSS |
-| G | g | 6.0 fF | 2.3 fF to the source of M4 |
-| S | xfb_s | 43.7 fF | 36.4 fF to VSS |
-| MID | xfb_mid | 11.8 fF | 10.5 fF to VSS |
-| RDN | RDN | 7.5 fF | 5.2 fF to VSS |
-| VDDF | xfb_vddf | 25.8 fF | 25.4 fF to VSS |
+| IN | IN | 20.8 fF | 14.7 fF to VSS |
+| G | g | 6.5 fF | 2.3 fF to the source of M4 |
+| S | xfb_s | 42.8 fF | 35.2 fF to VSS |
+| MID | xfb_mid | 12.8 fF | 10.4 fF to VSS |
+| RDN | RDN | 10.3 fF | 7.7 fF to VSS |
+| VDDF | xfb_vddf | 26.0 fF | 25.6 fF to VSS |
 
-The IN figure is 13.4 fF to VSS, 3.6 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF each
-to D2 and MID, 0.23 fF to the injector's plate, and less than 0.3 fF to any other net. About
-12 fF of it is on TopMetal1 (the exit, whose edges couple to the Metal5 plates on either side of
-its gap, the stack and the top plates' bridges), and about 8 fF on the Metal3 spine with M2's
-gate bar, M5 and the reset switch. The extraction also counts TopMetal1 over Metal5 inside each
-MIM, so part of the 3.6 fF to S is already in the C1 model. The S and VDDF figures are small next
-to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Nearly all of the MID figure comes
-with the cell of M5.
-
-The 0.23 fF from IN to the injector's plate adds 4.6% to the 5.15 fF of Cinj, so the test-mode
-read on the extracted core is about 0.39 dB higher than on the schematic (0.47 dB at tt in the CI
-run; the schematic gave 0.10 dB at tt, with the earlier 2u dummy switch). The read equation keeps the drawn Cinj. How much of that coupling is TopMetal1 over Metal5
-inside the MIM, which the device model already contains, has not been checked.
+The IN figure is 14.7 fF to VSS, 3.4 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF to D2,
+0.4 fF to MID, 0.23 fF to the injector's plate and less than 0.25 fF to any other net. The Metal3
+spine that carries IN to the top edge adds about 1 fF. IN couples 0.10 fF to RST and 0.03 fF to
+RST_B, so the release moves a net charge of about 0.08 fC onto IN. Most of it is at the reset
+switch itself, where the IN diffusion stripe runs beside the gate bar. The S and VDDF figures are
+small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Nearly all of the MID
+figure comes with the cell of M5.
 
 The testbenches include `cells/channel.spice`, which places tia at the top level of each deck, so
 signoff maps probes such as `v(xtia.xfb.s)` onto the flat extracted netlist (`xtia.xfb_s`). The ac
-bench of `signoff/tia.toml` is the channel's own ac bench. Its zt on the extracted core:
+bench of `signoff/tia.toml` is the channel's own ac bench. Its zt on the extracted core, from the
+same run:
 
 | Corner | zt at 20 MHz |
 |---|---|
-| tt | 183.7 kOhm |
-| ss_cold | 187.1 kOhm |
-| ss_hot | 153.3 kOhm |
-| ff_cold | 171.1 kOhm |
-| ff_hot | 200.8 kOhm |
+| tt | 183.4 kOhm |
+| ss_cold | 186.7 kOhm |
+| ss_hot | 153.0 kOhm |
+| ff_cold | 170.9 kOhm |
+| ff_hot | 200.4 kOhm |
 
 The limit is 120 kOhm.
