@@ -52,16 +52,20 @@ XM5A MID MID IN VSS sg13_lv_nmos w=5u l=8u
 XM5B MID MID S VSS sg13_lv_nmos w=5u l=8u
 
 * reset switch
-* complementary, minimum size: charge injection on C1 below 1 mV
-XMRN IN RST S VSS sg13_lv_nmos w=0.3u l=0.13u
-XMRP IN RST_B S VDD sg13_lv_pmos w=0.3u l=0.13u
+* NMOS alone: IN sits near 0.42 V, where a PMOS is off at ss 1.08 V.
+* 2.5u/0.13u is 3.7 kOhm at ss 0 C (switch tables), so the 60 ns window
+* closes IN on S. The half-size dummy, on from RST_B, takes back the channel
+* charge that the switch leaves on IN; without it S moves 19 mV at ff 0 C.
+XMRN IN RST S VSS sg13_lv_nmos w=2.5u l=0.13u
+XMRD IN RST_B IN VSS sg13_lv_nmos w=1.25u l=0.13u
 
 * M5 midpoint reset
 * MID carries 100 fF of M5 gate and leaks to IN and S through picoamps; left
 * behind at wake, it charges from IN for microseconds and S drifts tens of
-* mV. Tied to S while RST = 1, it starts at its own level.
-XMMN MID RST S VSS sg13_lv_nmos w=0.3u l=0.13u
-XMMP MID RST_B S VDD sg13_lv_pmos w=0.3u l=0.13u
+* mV. Tied to S while RST = 1, it starts at its own level. Same switch and
+* half-size dummy as IN's, so MID keeps no charge to leak into IN.
+XMMN MID RST S VSS sg13_lv_nmos w=2.5u l=0.13u
+XMMD MID RST_B MID VSS sg13_lv_nmos w=1.25u l=0.13u
 
 * sleep clamps
 * short channel: off leakage low when awake; G clamp small to spare C_G
@@ -69,9 +73,10 @@ XMCG G EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMCS S EN_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * inverters
-* minimum 0.13u devices, 2:1 for equal edges; each drives one small gate
+* minimum 0.13u devices, 2:1 for equal edges; EN_B drives the two clamps
 XMIN EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMIP EN_B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* RST_B drives the two dummies, 2.5u of gate
 XMRIN RST_B RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRIP RST_B RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends fbnet

@@ -216,9 +216,9 @@ DEVICES = {
     "en_n": mos_cell("fbnet", "XMIN"),
     "en_p": mos_cell("fbnet", "XMIP", PMOS),
     "mrn": mos_cell("fbnet", "XMRN"),
-    "mrp": mos_cell("fbnet", "XMRP", PMOS),
+    "mrd": mos_cell("fbnet", "XMRD"),
     "mmn": mos_cell("fbnet", "XMMN"),
-    "mmp": mos_cell("fbnet", "XMMP", PMOS),
+    "mmd": mos_cell("fbnet", "XMMD"),
     "rst_n": mos_cell("fbnet", "XMRIN"),
     "rst_p": mos_cell("fbnet", "XMRIP", PMOS),
     "m2": mos_cell("core_amp", "XM2", extra=2),
@@ -601,55 +601,60 @@ def place_devices(cells, frame):
     via(s_x, m5_y, M2_, M3_, cuts=2)
     via(in_x, m5_y, M2_, M3_, cuts=2)
 
-    # reset row: RST inverter, midpoint switch, then the PMOS of both switches and the
-    # inverter in one well, and the reset NMOS next to the IN spine
-    width = {name: active(cells[name])[2] for name in ("rst_n", "rst_p", "mmn", "mmp", "mrp", "mrn")}
+    # reset row: RST inverter in its own well, then the midpoint switch and its dummy, and the
+    # reset switch and its dummy next to the IN spine
+    width = {name: active(cells[name])[2] for name in ("rst_n", "rst_p", "mmn", "mmd", "mrn", "mrd")}
     mmn_x = m5_bar[0] + 0.1
-    rst_n = Mos(cells["rst_n"], mmn_x - 1.2 - width["rst_n"], row_d)
+    well_right = mmn_x - 0.8
+    tap_x = well_right - 0.6 - 0.7
+    rst_p = Mos(cells["rst_p"], tap_x - 0.6 - width["rst_p"], row_d)
+    well_left = rst_p.x0 - 0.6
+    rst_n = Mos(cells["rst_n"], well_left - 0.8 - width["rst_n"], row_d)
     mmn = Mos(cells["mmn"], mmn_x, row_d)
-    well_left = mmn.x1 + 0.8
-    rst_p = Mos(cells["rst_p"], well_left + 0.6, row_d)
-    tall = max(device_.top for device_ in (rst_n, mmn, rst_p)) - row_d
-    tap_x = rst_p.x1 + 0.6
-    mmp = Mos(cells["mmp"], tap_x + 0.7 + 0.6, row_d)
-    mrp = Mos(cells["mrp"], mmp.x1 + 0.9, row_d)
-    well_right = mrp.x1 + 0.6
-    mrn = Mos(cells["mrn"], well_right + 0.8, row_d)
-    tall = max(tall, *(device_.top - row_d for device_ in (mmp, mrp, mrn)))
-    tap_top = row_d + max(tall, 1.0)
+    mmd = Mos(cells["mmd"], mmn.x1 + 0.9, row_d)
+    mrn = Mos(cells["mrn"], mmd.x1 + 1.2, row_d)
+    mrd = Mos(cells["mrd"], mrn.x1 + 0.9, row_d)
+    row = (rst_n, rst_p, mmn, mmd, mrn, mrd)
+    tall = max(device_.top for device_ in row) - row_d
+    tap_top = row_d + max(rst_p.top - row_d, 1.0)
     tap(tap_x, row_d - 0.4, tap_x + 0.7, tap_top, well=True)
     box(NWELL, well_left, row_d - 1.0, well_right, tap_top + 0.6)
-    if mrn.stripes[1] > in_x - 1.5:
+    if mrd.stripes[1] > in_x - 1.5:
         raise SystemExit("tia: the reset row has grown into the IN spine")
     rst_track, rst_b_track = row_d + tall + 0.9, row_d + tall + 1.6
     top_route = rst_b_track + 1.8
     in_track, s_track = row_d - 0.5, row_d - 1.6
 
-    # IN and S below the row, on two cuts at every level
-    for device_ in (mrp, mrn):
-        device_.extend(1, in_track)
-        device_.via(1, in_track, cuts=2)
-    for device_, index in ((mmn, 0), (mmp, 1), (mrp, 0), (mrn, 0)):
-        device_.extend(index, s_track)
-        device_.via(index, s_track, cuts=2)
-    hwire(M2_, mrp.stripes[1], in_x, in_track)
-    hwire(M2_, s_x, mrn.stripes[0], s_track)
+    # IN below the row: the switch and both sides of its dummy on one Metal1 bar, two cuts at every level
+    mrn.extend(1, in_track)
+    for index in (0, 1):
+        mrd.extend(index, in_track)
+    box(M1, mrn.stripes[1] - 0.08, in_track - 0.15, mrd.stripes[1] + 0.08, in_track + 0.15)
+    mrd.via(1, in_track, cuts=2)
+    hwire(M2_, mrd.stripes[1], in_x, in_track)
     via(in_x, in_track, M2_, M3_, cuts=2)
+    pin("IN", M3_, in_x, stack_y, edge)
+
+    # S below the row
+    for device_ in (mmn, mrn):
+        device_.extend(0, s_track)
+        device_.via(0, s_track, cuts=2)
+    hwire(M2_, s_x, mrn.stripes[0], s_track)
     via(s_x, s_track, M2_, M3_, cuts=2)
     vwire(M3_, s_x, stack_y, s_track)
-    pin("IN", M3_, in_x, stack_y, edge)
 
     # MID drops straight onto the gate bar of M5
     mmn.extend(1, m5.top + 0.3)
-    mmp.extend(0, m5.top + 0.3)
+    for index in (0, 1):
+        mmd.extend(index, m5.top + 0.3)
 
-    # inverter: VSS down to the tap row, VDD to the well tap, RST_B across the midpoint NMOS
+    # inverter: VSS down to the tap row, VDD to the well tap, RST_B up a Metal3 jumper
     rst_n.extend(0, row_b + 8.0)
     box(M1, rst_p.stripes[1] - 0.08, row_d, tap_x + 0.35, row_d + 0.3)
     rst_n.via(1, row_d + 0.15)
     rst_p.via(0, row_d + 0.15)
     hwire(M2_, rst_n.stripes[1], rst_p.stripes[0], row_d + 0.15)
-    jumper_x = mmn.x1 + 0.45
+    jumper_x = rst_n.x1 + 0.4
     via(jumper_x, row_d + 0.15, M2_, M3_)
     vwire(M3_, jumper_x, row_d + 0.15, rst_b_track)
     via(jumper_x, rst_b_track, M2_, M3_)
@@ -657,13 +662,13 @@ def place_devices(cells, frame):
     # RST and RST_B run as a pair over the whole row
     gates = {}
     for device_, track in ((rst_n, rst_track), (rst_p, rst_track), (mmn, rst_track), (mrn, rst_track),
-                           (mmp, rst_b_track), (mrp, rst_b_track)):
+                           (mmd, rst_b_track), (mrd, rst_b_track)):
         bar = device_.gate([0], "top", reach=track + 0.15 - (device_.top + 0.44))
         gates[device_] = (bar[0] + bar[2]) / 2
         via(gates[device_], track, M1, M2_)
     rst_x = rst_n.x0 - 0.8
-    hwire(M2_, rst_x, gates[mrn], rst_track)
-    hwire(M2_, rst_x, gates[mrn], rst_b_track)
+    hwire(M2_, rst_x, max(gates.values()), rst_track)
+    hwire(M2_, rst_x, max(gates.values()), rst_b_track)
     via(rst_x, rst_track, M2_, M4_)
     pin("RST", M4_, rst_x, rst_track, edge)
 
