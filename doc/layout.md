@@ -33,14 +33,16 @@ at its left edge. Between the spines are four rows:
   bar runs on Metal2 above the top ends of M2's gates, clear of the gate area.
 - The PMOS well with M4, the sleep switch MS and the enable inverters' PMOS.
 - The pseudo-resistor M5 (one two-finger cell, S, MID and IN from left to right).
-- The reset row: the RST inverter, the midpoint NMOS, one PMOS well with the inverter PMOS, the
-  midpoint PMOS and the reset PMOS, and the reset NMOS next to the IN spine.
+- The reset row: the RST inverter with its PMOS in a small well, the midpoint switch MMN and its
+  half-size dummy MMD, and the reset switch MRN and its dummy MRD next to the IN spine.
 
 The reset row holds its own RST inverter, so RST and RST_B stay within the row. They run as a pair
 of Metal2 tracks over the whole row, above the devices, while IN and S reach the switches on
-Metal2 tracks below them. MID drops straight from the gate bar of M5 to the midpoint switch. The
-row is placed from the device widths that the schematic gives, and its tracks from the tallest
-device, so the switches can grow to a few microns without a change of the script.
+Metal2 tracks below them. One Metal1 bar below the row joins the IN side of MRN and both sides of
+MRD, and IN leaves it through one two-cut stack. MID drops straight from the gate bar of M5 to MMN
+and to both sides of MMD. The row is placed from the device widths that the schematic gives, and
+its tracks from the tallest device, so the switches can change size without a change of the
+script.
 
 The dummy element and Cinj sit right of the IN exit with their top plates on the IN TopMetal1, and
 the injector switches and their inverter lie further right, away from IN.
@@ -79,8 +81,8 @@ y = -2.5 um.
 
 Every via level of IN, S, G, RDN, VDD and VSS has two cuts (Via1 to TopVia1), and so do the ties of
 the dummy plates and of C1's bottom plate. Where one of these nets lands on a device, the PCell's
-contacts or the gate bar give two contacts or more, except on the 0.3 um reset and midpoint
-switches, whose diffusion holds one contact.
+contacts or the gate bar give two contacts or more, except on the 0.3 um G clamp (MCG), whose
+diffusion holds one contact.
 
 The kit's antenna deck is not part of `signoff`, so you run it with `make antenna`. It writes its
 report to `build/antenna/` and fails on any violation, on a crash and on a missing report. The
@@ -93,11 +95,11 @@ their minimums, since chip fill supplies them outside the no-fill areas.
 
 | Layer | Density | Kit's window |
 |---|---|---|
-| Activ | 1.74% | 35% to 55% |
-| GatPoly | 0.67% | at least 15% |
-| Metal1 | 0.87% | 35% to 60% |
-| Metal2 | 0.73% | 35% to 60% |
-| Metal3 | 0.70% | 35% to 60% |
+| Activ | 1.77% | 35% to 55% |
+| GatPoly | 0.68% | at least 15% |
+| Metal1 | 0.89% | 35% to 60% |
+| Metal2 | 0.72% | 35% to 60% |
+| Metal3 | 0.72% | 35% to 60% |
 | Metal4 | 0.54% | 35% to 60% |
 | Metal5 | 59.67% | 35% to 60% |
 | TopMetal1 | 50.18% | 25% to 70% |
@@ -114,7 +116,7 @@ fill, which is what the markers ensure on the chip.
 
 ## Checks and results
 
-The figures come from `signoff run signoff/tia.toml` at commit d7b0ff1 (KLayout DRC, Magic
+The figures come from `signoff run signoff/tia.toml` at commit dadf7db (KLayout DRC, Magic
 extraction, netgen LVS, the ac bench at five corners and the planted faults), run on the
 extracted layout. The run takes about a minute.
 
@@ -128,7 +130,7 @@ extracted layout. The run takes about a minute.
 | Planted fault `tests/faults/c2_unit_moved.patch` | caught by the layout test (C2 centroid 1.282 um off C1), DRC and LVS pass |
 | Planted fault `tests/faults/rd_long.patch` | caught by the layout test and by LVS |
 | Cell area | 20002 um² |
-| Wiring capacitance, whole cell | 193.2 fF |
+| Wiring capacitance, whole cell | 193.8 fF |
 
 `tests/test_layout.py` runs `make layout` and reads `build/gds/tia.gds` with gdstk. It finds the
 nets of the MIM plates from Metal5, TopVia1 and TopMetal1 and checks that the array holds C1 and
@@ -142,18 +144,18 @@ netlist of that run (`build/signoff/tia/netlists/tia.spice`):
 
 | Net | Extracted name | Wiring capacitance | Largest part |
 |---|---|---|---|
-| IN | IN | 20.8 fF | 14.7 fF to VSS |
+| IN | IN | 21.1 fF | 15.1 fF to VSS |
 | G | g | 6.5 fF | 2.3 fF to the source of M4 |
-| S | xfb_s | 42.8 fF | 35.2 fF to VSS |
-| MID | xfb_mid | 12.8 fF | 10.4 fF to VSS |
+| S | xfb_s | 42.2 fF | 35.0 fF to VSS |
+| MID | xfb_mid | 12.8 fF | 10.6 fF to VSS |
 | RDN | RDN | 10.3 fF | 7.7 fF to VSS |
 | VDDF | xfb_vddf | 26.0 fF | 25.6 fF to VSS |
 
-The IN figure is 14.7 fF to VSS, 3.4 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF to D2,
-0.4 fF to MID, 0.23 fF to the injector's plate and less than 0.25 fF to any other net. The Metal3
-spine that carries IN to the top edge adds about 1 fF. IN couples 0.10 fF to RST and 0.03 fF to
-RST_B, so the release moves a net charge of about 0.08 fC onto IN. Most of it is at the reset
-switch itself, where the IN diffusion stripe runs beside the gate bar. The S and VDDF figures are
+The IN figure is 15.1 fF to VSS, 3.2 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF to D2,
+0.5 fF to MID, 0.23 fF to the injector's plate and less than 0.25 fF to any other net. The Metal3
+spine that carries IN to the top edge adds about 1 fF. IN couples 0.05 fF to RST and 0.10 fF to
+RST_B, nearly all of it at the reset switch and its dummy, where the IN stripes run beside the
+gate bars. No RST or RST_B track runs beside an IN track. The S and VDDF figures are
 small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Nearly all of the MID
 figure comes with the cell of M5.
 
@@ -164,10 +166,10 @@ same run:
 
 | Corner | zt at 20 MHz |
 |---|---|
-| tt | 183.4 kOhm |
-| ss_cold | 186.7 kOhm |
-| ss_hot | 153.0 kOhm |
-| ff_cold | 170.9 kOhm |
-| ff_hot | 200.4 kOhm |
+| tt | 183.0 kOhm |
+| ss_cold | 185.9 kOhm |
+| ss_hot | 152.0 kOhm |
+| ff_cold | 170.8 kOhm |
+| ff_hot | 199.8 kOhm |
 
 The limit is 120 kOhm.
