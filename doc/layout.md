@@ -127,7 +127,7 @@ extracted layout. The run takes about a minute.
 | Antenna deck (`make antenna`) | no violation |
 | Layout test (`tests/test_layout.py`) | 5 passed |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
-| Planted fault `tests/faults/c2_unit_moved.patch` | caught by the layout test (C2 centroid 1.282 um off C1), DRC and LVS pass |
+| Planted fault `tests/faults/c2_unit_moved.patch` | caught by the layout test (C2 centroid 1.282 um off C1), while DRC and LVS pass |
 | Planted fault `tests/faults/rd_long.patch` | caught by the layout test and by LVS |
 | Cell area | 20002 um² |
 | Wiring capacitance, whole cell | 193.8 fF |
@@ -173,3 +173,7 @@ same run:
 | ff_hot | 199.8 kOhm |
 
 The limit is 120 kOhm.
+
+On the same extracted core at tt, `signoff sim signoff/channel.toml headroom --corner tt -j 1` gives
+91.5 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release --corner
+tt -j 1` gives an S drift of -0.36 mV after release (within 3 mV).
