@@ -6,13 +6,13 @@ PYTHON ?= python3
 LAYOUT_DEFAULT_GOAL := $(.DEFAULT_GOAL)
 
 LAYOUT_GDS     := build/gds/tia.gds
-LAYOUT_SOURCES := layout/tia.py layout/pcells.py
+LAYOUT_SOURCES := layout/tia.py layout/pcells.py cells/fbnet.spice cells/core_amp.spice cells/injector.spice
 
 .PHONY: layout layout-plot antenna density
 layout: $(LAYOUT_GDS)
 all: layout
 
-# device cells from the kit's PCells, placed and wired by gdstk
+# device cells from the kit's PCells at the schematics' sizes, placed and wired by gdstk
 $(LAYOUT_GDS): $(LAYOUT_SOURCES) layout/build.mk
 	$(PYTHON) layout/tia.py
 
