@@ -87,8 +87,7 @@ RF = device("fbnet", "XRF", "rppd")
 RD = device("fbnet", "XRD", "rppd")
 M5_UNITS = group("fbnet", "XM5", "sg13_lv_nmos")
 M5_W, M5_L = M5_UNITS[0]["w"], M5_UNITS[0]["l"]
-M2 = device("core_amp", "XM2", "sg13_lv_nmos")
-M2_NG = M2["ng"]
+M2_NG = device("core_amp", "XM2", "sg13_lv_nmos")["ng"]
 MK_NG = device("fbnet", "XMK", "sg13_lv_nmos")["ng"]
 M3_NG = device("core_amp", "XM3", "sg13_lv_nmos")["ng"]
 M4_NG = device("core_amp", "XM4", "sg13_lv_pmos")["ng"]
@@ -99,9 +98,9 @@ RING_IN, RING_OUT = 1.5, 2.5
 
 # layers
 ACTIV, GATPOLY, CONT, PSD, NWELL, MIM = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (36, 0)
-M1, M2_, M3_, M4_, M5_, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
+M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)
 V1, V2, V3, V4, TV1 = (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)
-METALS = [M1, M2_, M3_, M4_, M5_, TM1]
+METALS = [M1, M2, M3, M4, M5, TM1]
 VIAS = [V1, V2, V3, V4, TV1]
 NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 
@@ -146,7 +145,7 @@ def via(x, y, lower, upper, cuts=1, along="y"):
         metal = METALS[level]
         if metal == TM1:
             half = 0.82
-        elif metal == M5_ and upper == TM1:
+        elif metal == M5 and upper == TM1:
             half = 0.31
         elif metal == M1:
             half = 0.15
@@ -312,7 +311,7 @@ class Mos:
         x = self.stripes[index]
         box(M1, x - 0.08, min(y, self.y), x + 0.08, max(y, self.top))
 
-    def via(self, index, y, upper=M2_, cuts=1):
+    def via(self, index, y, upper=M2, cuts=1):
         x = self.stripes[index]
         via(x, y, M1, upper, cuts)
         return x
@@ -372,24 +371,24 @@ def build(cells):
                     continue
                 if outer(i, j) and outer(*b):
                     continue
-                bridge(M5_, (i, j), b, 0.5)
+                bridge(M5, (i, j), b, 0.5)
 
     # Metal5 ring around the array, tied to every outer plate
     # Bridges, stubs and ring are 1 um wide to keep Metal5 under the kit's 60% density.
     ring_in, ring_out = RING_IN, RING_OUT
-    box(M5_, -ring_out, -ring_out, width + ring_out, -ring_in)
-    box(M5_, -ring_out, height + ring_in, width + ring_out, height + ring_out)
-    box(M5_, -ring_out, -ring_out, -ring_in, height + ring_out)
-    box(M5_, width + ring_in, -ring_out, width + ring_out, height + ring_out)
+    box(M5, -ring_out, -ring_out, width + ring_out, -ring_in)
+    box(M5, -ring_out, height + ring_in, width + ring_out, height + ring_out)
+    box(M5, -ring_out, -ring_out, -ring_in, height + ring_out)
+    box(M5, width + ring_in, -ring_out, width + ring_out, height + ring_out)
     for i in range(columns):
         cx = middle(i, 0)[0]
-        box(M5_, cx - 0.5, -ring_in, cx + 0.5, 0)
-        box(M5_, cx - 0.5, height, cx + 0.5, height + ring_in)
+        box(M5, cx - 0.5, -ring_in, cx + 0.5, 0)
+        box(M5, cx - 0.5, height, cx + 0.5, height + ring_in)
     for j in range(rows):
         cy = middle(0, j)[1]
-        box(M5_, -ring_in, cy - 0.5, 0, cy + 0.5)
-        box(M5_, width, cy - 0.5, width + ring_in, cy + 0.5)
-    pin("VSS", M5_, width / 2, -ring_in, -ring_out, width=4.0)
+        box(M5, -ring_in, cy - 0.5, 0, cy + 0.5)
+        box(M5, width, cy - 0.5, width + ring_in, cy + 0.5)
+    pin("VSS", M5, width / 2, -ring_in, -ring_out, width=4.0)
 
     # dummy top plates to VSS: outer ones through two TopVia1 onto the ring stubs, inner ones by a bridge
     inset = ring_in - 0.6
@@ -420,10 +419,10 @@ def build(cells):
     cx, cy = middle(*centre)
     c1_top_half = plate / 2 - top_inset
     left_via, right_via = cx - c1_top_half - 1.8 - 0.63, cx + c1_top_half + 1.8 + 0.63
-    box(M5_, cx - plate / 2 - 1.75, cy - 0.8, cx - plate / 2, cy + 0.8)
+    box(M5, cx - plate / 2 - 1.75, cy - 0.8, cx - plate / 2, cy + 0.8)
     box(TM1, middle(2, 2)[0], cy - 1.05, left_via + 0.42 + 0.21, cy + 1.05)
     low = cy - 3.2
-    box(M5_, cx + plate / 2, low - 0.8, cx + plate / 2 + 1.75, low + 0.8)
+    box(M5, cx + plate / 2, low - 0.8, cx + plate / 2 + 1.75, low + 0.8)
     box(TM1, right_via - 0.63, low - 1.05, middle(4, 2)[0], low + 1.05)
     for x, y in ((left_via, cy), (right_via, low)):
         for offset in (-0.42, 0.42):
@@ -436,14 +435,14 @@ def build(cells):
     box(TM1, cx, cy + 1.5, in_x + 0.9, cy + c1_top_half)
     box(TM1, in_x - 0.9, cy + 1.5, in_x + 0.9, stack_y + 1.24)
     box(TM1, s_x - 0.9, middle(1, 3)[1], s_x + 0.9, stack_y + 1.24)
-    via(in_x, stack_y, M3_, TM1, cuts=2)
-    via(s_x, stack_y, M3_, TM1, cuts=2)
+    via(in_x, stack_y, M3, TM1, cuts=2)
+    via(s_x, stack_y, M3, TM1, cuts=2)
 
     # substrate taps under the top of the ring, tied to it
     rail_y = height + ring_in + 0.6
     tap(0.0, rail_y - 0.39, width, rail_y + 0.39)
     for x in (4.0, width - 4.0):
-        via(x, rail_y, M1, M5_, cuts=2, along="x")
+        via(x, rail_y, M1, M5, cuts=2, along="x")
 
     return dict(width=width, height=height, in_x=in_x, s_x=s_x, stack_y=stack_y, rail_y=rail_y,
                 pitch=pitch, plate=plate, ring_out=ring_out)
@@ -480,28 +479,28 @@ def place_devices(cells, frame):
         n.gate([0], "bottom", reach=row_a - 0.44 - (track_en - 0.15))
         p.gate([0], "bottom", reach=0.6)
         gate_x = (n.gates[0][0] + n.gates[0][1]) / 2
-        via(gate_x, row_a - 0.7, M1, M3_)
-        via(gate_x, row_b - 0.7, M1, M3_)
-        vwire(M3_, gate_x, row_a - 0.7, row_b - 0.7)
+        via(gate_x, row_a - 0.7, M1, M3)
+        via(gate_x, row_b - 0.7, M1, M3)
+        vwire(M3, gate_x, row_a - 0.7, row_b - 0.7)
         n.extend(1, vss_rail)
         p.extend(1, vdd_rail)
         out_x = x - 0.45
         n.via(0, row_a + 0.15)
         p.via(0, row_b + 0.3)
-        hwire(M2_, out_x, n.stripes[0], row_a + 0.15)
-        hwire(M2_, out_x, p.stripes[0], row_b + 0.3)
-        via(out_x, row_a + 0.15, M2_, M3_)
-        via(out_x, row_b + 0.3, M2_, M3_)
-        vwire(M3_, out_x, row_a + 0.15, row_b + 0.3)
+        hwire(M2, out_x, n.stripes[0], row_a + 0.15)
+        hwire(M2, out_x, p.stripes[0], row_b + 0.3)
+        via(out_x, row_a + 0.15, M2, M3)
+        via(out_x, row_b + 0.3, M2, M3)
+        vwire(M3, out_x, row_a + 0.15, row_b + 0.3)
         inverters[name] = (gate_x, out_x)
     gate_x, out_x = inverters["enable"]
-    via(gate_x, track_en, M1, M2_)
-    via(inverters["amp_enable"][0], track_en, M1, M2_)
-    hwire(M2_, gate_x, inverters["amp_enable"][0], track_en)
-    via(gate_x, row_b - 0.7, M3_, M4_)
-    pin("EN", M4_, gate_x, row_b - 0.7, edge)
-    via(out_x, track_enb, M2_, M3_)
-    vwire(M3_, out_x, track_enb, row_a + 0.15)
+    via(gate_x, track_en, M1, M2)
+    via(inverters["amp_enable"][0], track_en, M1, M2)
+    hwire(M2, gate_x, inverters["amp_enable"][0], track_en)
+    via(gate_x, row_b - 0.7, M3, M4)
+    pin("EN", M4, gate_x, row_b - 0.7, edge)
+    via(out_x, track_enb, M2, M3)
+    vwire(M3, out_x, track_enb, row_a + 0.15)
 
     # follower M1, its sink MK and the S clamp
     mcs = Mos(cells["mcs"], 29.0, row_a)
@@ -510,23 +509,23 @@ def place_devices(cells, frame):
     mcg = Mos(cells["mcg"], 42.3, row_a)
     for device_ in (mcs, mcg):
         bar = device_.gate([0], "bottom", reach=row_a - 0.44 - (track_enb - 0.15))
-        via((bar[0] + bar[2]) / 2, track_enb, M1, M2_)
-    hwire(M2_, out_x, (bar[0] + bar[2]) / 2, track_enb)
+        via((bar[0] + bar[2]) / 2, track_enb, M1, M2)
+    hwire(M2, out_x, (bar[0] + bar[2]) / 2, track_enb)
     bar = mk.gate(range(MK_NG), "bottom")
     vbnf_x = (bar[0] + bar[2]) / 2
-    via(vbnf_x, bar[3] - 0.16, M1, M4_)
-    pin("VBNF", M4_, vbnf_x, bar[3] - 0.16, edge)
+    via(vbnf_x, bar[3] - 0.16, M1, M4)
+    pin("VBNF", M4, vbnf_x, bar[3] - 0.16, edge)
     for device_, indices in ((mcs, [0]), (mk, [0, 2]), (m1, [1])):
         for index in indices:
             device_.via(index, s_bar, cuts=2)
     for device_, indices in ((mcs, [1]), (mk, [1, 3]), (mcg, [1])):
         for index in indices:
             device_.extend(index, vss_rail)
-    hwire(M2_, s_x, m1.stripes[1], s_bar)
-    via(s_x, s_bar, M2_, M3_, cuts=2)
+    hwire(M2, s_x, m1.stripes[1], s_bar)
+    via(s_x, s_bar, M2, M3, cuts=2)
     m1.via(0, rdn_track, cuts=2)
     bar = m1.gate([0], "top", reach=g_wire + 0.15 - (m1.top + 0.44))
-    via((bar[0] + bar[2]) / 2, g_wire, M1, M2_, cuts=2, along="x")
+    via((bar[0] + bar[2]) / 2, g_wire, M1, M2, cuts=2, along="x")
     mcg.extend(0, g_wire)
     mcg.via(0, g_wire, cuts=2)
 
@@ -536,13 +535,13 @@ def place_devices(cells, frame):
     bar = m3.gate(range(M3_NG), "bottom")
     vcas_y = bar[3] - 0.16
     vcas_x = bar[0] - 0.7
-    via((bar[0] + bar[2]) / 2, vcas_y, M1, M2_)
-    hwire(M2_, vcas_x, (bar[0] + bar[2]) / 2, vcas_y)
-    via(vcas_x, vcas_y, M2_, M4_)
-    pin("VCAS", M4_, vcas_x, vcas_y, edge)
+    via((bar[0] + bar[2]) / 2, vcas_y, M1, M2)
+    hwire(M2, vcas_x, (bar[0] + bar[2]) / 2, vcas_y)
+    via(vcas_x, vcas_y, M2, M4)
+    pin("VCAS", M4, vcas_x, vcas_y, edge)
     bar = m2.gate(range(1, M2_NG + 1), "bottom")
     box(M1, bar[2], bar[1], in_x + 0.15, bar[3])
-    via(in_x, bar[3] - 0.16, M1, M3_, cuts=2, along="x")
+    via(in_x, bar[3] - 0.16, M1, M3, cuts=2, along="x")
     for finger in (0, M2_NG + 1):
         bar = m2.gate([finger], "top", reach=vss_rail - (m2.top + 0.44))
         box(M1, m2.stripes[finger] - 0.08, bar[1], m2.stripes[finger + 1] + 0.08, bar[3])
@@ -557,36 +556,36 @@ def place_devices(cells, frame):
     for index in range(0, M3_NG + 1, 2):
         m3.extend(index, d2_bar)
         m3.via(index, d2_bar)
-    hwire(M2_, m3.stripes[0], m2.stripes[M2_NG], d2_bar)
+    hwire(M2, m3.stripes[0], m2.stripes[M2_NG], d2_bar)
     g_x = m3.via(1, g_wire, cuts=2)
-    hwire(M2_, m1.gates[0][0] + M1_L / 2, g_x, g_wire)
+    hwire(M2, m1.gates[0][0] + M1_L / 2, g_x, g_wire)
 
     # PMOS load M4 and sleep switch MS
     ms = Mos(cells["ms"], 39.6, row_b)
     m4 = Mos(cells["m4"], 44.2, row_b)
     bar = ms.gate(range(MS_NG), "bottom", reach=row_b - 0.44 - (enb_amp_track - 0.15))
     ms_gate = (bar[0] + bar[2]) / 2
-    via(ms_gate, enb_amp_track, M1, M2_)
+    via(ms_gate, enb_amp_track, M1, M2)
     amp_out = inverters["amp_enable"][1]
-    via(amp_out, enb_amp_track, M2_, M3_)
-    hwire(M2_, amp_out, ms_gate, enb_amp_track)
+    via(amp_out, enb_amp_track, M2, M3)
+    hwire(M2, amp_out, ms_gate, enb_amp_track)
     bar = m4.gate(range(M4_NG), "bottom")
     vbpf_x = bar[2] - 0.25
-    via(vbpf_x, bar[3] - 0.16, M1, M4_)
-    pin("VBPF", M4_, vbpf_x, bar[3] - 0.16, edge)
+    via(vbpf_x, bar[3] - 0.16, M1, M4)
+    pin("VBPF", M4, vbpf_x, bar[3] - 0.16, edge)
     for index in range(0, MS_NG + 1, 2):
         ms.extend(index, vdd_rail)
     for index in range(1, MS_NG, 2):
         ms.via(index, row_b + 1.0)
     for index in range(0, M4_NG + 1, 2):
         m4.via(index, row_b + 1.0)
-    hwire(M2_, ms.stripes[1], m4.stripes[M4_NG], row_b + 1.0)
+    hwire(M2, ms.stripes[1], m4.stripes[M4_NG], row_b + 1.0)
     for index in range(1, M4_NG, 2):
         m4.via(index, row_b + 3.0, cuts=2)
-    hwire(M2_, m4.stripes[1], m4.stripes[M4_NG - 1], row_b + 3.0)
-    via(g_x, row_b + 3.0, M2_, M3_, cuts=2)
-    via(g_x, g_wire, M2_, M3_, cuts=2)
-    vwire(M3_, g_x, g_wire, row_b + 3.0)
+    hwire(M2, m4.stripes[1], m4.stripes[M4_NG - 1], row_b + 3.0)
+    via(g_x, row_b + 3.0, M2, M3, cuts=2)
+    via(g_x, g_wire, M2, M3, cuts=2)
+    vwire(M3, g_x, g_wire, row_b + 3.0)
 
     # pseudo-resistor M5: one two-finger cell, S | MID | IN, grows to the left
     m5_width = active(cells["m5"])[2]
@@ -596,10 +595,10 @@ def place_devices(cells, frame):
     m5_y = row_c + M5_W / 2
     m5.via(0, m5_y, cuts=2)
     m5.via(2, m5_y, cuts=2)
-    hwire(M2_, s_x, m5.stripes[0], m5_y)
-    hwire(M2_, m5.stripes[2], in_x, m5_y)
-    via(s_x, m5_y, M2_, M3_, cuts=2)
-    via(in_x, m5_y, M2_, M3_, cuts=2)
+    hwire(M2, s_x, m5.stripes[0], m5_y)
+    hwire(M2, m5.stripes[2], in_x, m5_y)
+    via(s_x, m5_y, M2, M3, cuts=2)
+    via(in_x, m5_y, M2, M3, cuts=2)
 
     # reset row: RST inverter in its own well, then the midpoint switch and its dummy, and the
     # reset switch and its dummy next to the IN spine
@@ -631,17 +630,17 @@ def place_devices(cells, frame):
         mrd.extend(index, in_track)
     box(M1, mrn.stripes[1] - 0.08, in_track - 0.15, mrd.stripes[1] + 0.08, in_track + 0.15)
     mrd.via(1, in_track, cuts=2)
-    hwire(M2_, mrd.stripes[1], in_x, in_track)
-    via(in_x, in_track, M2_, M3_, cuts=2)
-    pin("IN", M3_, in_x, stack_y, edge)
+    hwire(M2, mrd.stripes[1], in_x, in_track)
+    via(in_x, in_track, M2, M3, cuts=2)
+    pin("IN", M3, in_x, stack_y, edge)
 
     # S below the row
     for device_ in (mmn, mrn):
         device_.extend(0, s_track)
         device_.via(0, s_track, cuts=2)
-    hwire(M2_, s_x, mrn.stripes[0], s_track)
-    via(s_x, s_track, M2_, M3_, cuts=2)
-    vwire(M3_, s_x, stack_y, s_track)
+    hwire(M2, s_x, mrn.stripes[0], s_track)
+    via(s_x, s_track, M2, M3, cuts=2)
+    vwire(M3, s_x, stack_y, s_track)
 
     # MID drops straight onto the gate bar of M5
     mmn.extend(1, m5.top + 0.3)
@@ -653,11 +652,11 @@ def place_devices(cells, frame):
     box(M1, rst_p.stripes[1] - 0.08, row_d, tap_x + 0.35, row_d + 0.3)
     rst_n.via(1, row_d + 0.15)
     rst_p.via(0, row_d + 0.15)
-    hwire(M2_, rst_n.stripes[1], rst_p.stripes[0], row_d + 0.15)
+    hwire(M2, rst_n.stripes[1], rst_p.stripes[0], row_d + 0.15)
     jumper_x = rst_n.x1 + 0.4
-    via(jumper_x, row_d + 0.15, M2_, M3_)
-    vwire(M3_, jumper_x, row_d + 0.15, rst_b_track)
-    via(jumper_x, rst_b_track, M2_, M3_)
+    via(jumper_x, row_d + 0.15, M2, M3)
+    vwire(M3, jumper_x, row_d + 0.15, rst_b_track)
+    via(jumper_x, rst_b_track, M2, M3)
 
     # RST and RST_B run as a pair over the whole row
     gates = {}
@@ -665,23 +664,23 @@ def place_devices(cells, frame):
                            (mmd, rst_b_track), (mrd, rst_b_track)):
         bar = device_.gate([0], "top", reach=track + 0.15 - (device_.top + 0.44))
         gates[device_] = (bar[0] + bar[2]) / 2
-        via(gates[device_], track, M1, M2_)
+        via(gates[device_], track, M1, M2)
     rst_x = rst_n.x0 - 0.8
-    hwire(M2_, rst_x, max(gates.values()), rst_track)
-    hwire(M2_, rst_x, max(gates.values()), rst_b_track)
-    via(rst_x, rst_track, M2_, M4_)
-    pin("RST", M4_, rst_x, rst_track, edge)
+    hwire(M2, rst_x, max(gates.values()), rst_track)
+    hwire(M2, rst_x, max(gates.values()), rst_b_track)
+    via(rst_x, rst_track, M2, M4)
+    pin("RST", M4, rst_x, rst_track, edge)
 
     # well tap to the supply route over the top
     well_x = tap_x + 0.35
-    via(well_x, row_d + 0.3, M1, M3_, cuts=2)
-    vwire(M3_, well_x, row_d + 0.3, top_route)
-    via(well_x, top_route, M2_, M3_, cuts=2, along="x")
+    via(well_x, row_d + 0.3, M1, M3, cuts=2)
+    vwire(M3, well_x, row_d + 0.3, top_route)
+    via(well_x, top_route, M2, M3, cuts=2, along="x")
 
     # supply route over the top, down to the injector well
-    via(11.5, vdd_rail, M1, M3_, cuts=2)
-    via(11.5, top_route, M2_, M3_, cuts=2, along="x")
-    pin("VDD", M3_, 11.5, vdd_rail, edge)
+    via(11.5, vdd_rail, M1, M3, cuts=2)
+    via(11.5, top_route, M2, M3, cuts=2, along="x")
+    pin("VDD", M3, 11.5, vdd_rail, edge)
 
     return dict(row_a=row_a, row_b=row_b, rdn_track=rdn_track, vdd_rail=vdd_rail, top_route=top_route)
 
@@ -716,63 +715,63 @@ def place_injector(cells, frame, rows):
     # plate of Cinj through a Metal5 tab
     plate_y = cap_y + 0.6
     plate_x = inj_x + CINJ_SIDE + 0.6 + 0.4
-    box(M5_, inj_x + CINJ_SIDE + 0.6, plate_y - 0.5, plate_x + 0.4, plate_y + 0.5)
-    via(plate_x, plate_y, M2_, M5_)
+    box(M5, inj_x + CINJ_SIDE + 0.6, plate_y - 0.5, plate_x + 0.4, plate_y + 0.5)
+    via(plate_x, plate_y, M2, M5)
     for device_ in (mt, mg):
         device_.extend(0, plate_y - 0.15)
         device_.via(0, plate_y)
-    hwire(M2_, plate_x, mg.stripes[0], plate_y)
+    hwire(M2, plate_x, mg.stripes[0], plate_y)
 
     # plate of the dummy element
     dplate_x = dummy_right + 0.45
     dplate_y = cap_y + CDUMMY_SIDE + 0.6
-    box(M5_, dummy_right - 0.5, dplate_y - 0.5, dplate_x + 0.35, dplate_y + 0.5)
-    via(dplate_x, dplate_y, M3_, M5_)
+    box(M5, dummy_right - 0.5, dplate_y - 0.5, dplate_x + 0.35, dplate_y + 0.5)
+    via(dplate_x, dplate_y, M3, M5)
     md_drain_y = (md.y + md.top) / 2
-    via(dplate_x, md_drain_y, M2_, M3_)
-    vwire(M3_, dplate_x, md_drain_y, dplate_y)
+    via(dplate_x, md_drain_y, M2, M3)
+    vwire(M3, dplate_x, md_drain_y, dplate_y)
     md.via(0, md_drain_y)
-    hwire(M2_, dplate_x, md.stripes[0], md_drain_y)
+    hwire(M2, dplate_x, md.stripes[0], md_drain_y)
 
     # test level
     mt.extend(1, plate_y + 0.8)
     test_y = plate_y + 1.0
-    via(mt.stripes[1], test_y, M1, M4_)
-    pin("TEST", M4_, mt.stripes[1], test_y, edge)
+    via(mt.stripes[1], test_y, M1, M4)
+    pin("TEST", M4, mt.stripes[1], test_y, edge)
 
     # gates
     bar = md.gate([0], "top", reach=0.5)
     tm_x, tm_y = (bar[0] + bar[2]) / 2, bar[3] - 0.16
-    via(tm_x, tm_y, M1, M4_)
+    via(tm_x, tm_y, M1, M4)
 
     # TM drives one 0.5 um gate, so its route is the narrowest Metal4 to keep the antenna ratio below 200
-    pin("TM", M4_, tm_x, tm_y, edge, width=0.2)
+    pin("TM", M4, tm_x, tm_y, edge, width=0.2)
     inj_track, injb_track = row + 4.1, row + 3.3
     gates = []
     for device_ in (mt, inverter_n, inverter_p):
         bar = device_.gate([0], "top", reach=inj_track + 0.15 - (device_.top + 0.44))
         gates.append((bar[0] + bar[2]) / 2)
-        via(gates[-1], inj_track, M1, M2_)
-    hwire(M2_, gates[0], gates[-1], inj_track)
+        via(gates[-1], inj_track, M1, M2)
+    hwire(M2, gates[0], gates[-1], inj_track)
     inj_x_pin = (gates[0] + gates[1]) / 2
-    via(inj_x_pin, inj_track, M2_, M4_)
-    pin("INJ", M4_, inj_x_pin, inj_track, edge)
+    via(inj_x_pin, inj_track, M2, M4)
+    pin("INJ", M4, inj_x_pin, inj_track, edge)
     bar = mg.gate([0], "top", reach=injb_track + 0.15 - (mg.top + 0.44))
-    via((bar[0] + bar[2]) / 2, injb_track, M1, M2_)
+    via((bar[0] + bar[2]) / 2, injb_track, M1, M2)
     for device_ in (inverter_n, inverter_p):
         device_.via(0, row + 0.15)
-        vwire(M2_, device_.stripes[0], row + 0.15, injb_track)
-    hwire(M2_, (bar[0] + bar[2]) / 2, inverter_p.stripes[0], injb_track)
+        vwire(M2, device_.stripes[0], row + 0.15, injb_track)
+    hwire(M2, (bar[0] + bar[2]) / 2, inverter_p.stripes[0], injb_track)
 
     # inverter PMOS well and supply
     well_tap = inverter_p.x1 + 0.6
     tap(well_tap, row - 0.3, well_tap + 0.7, row + 1.1, well=True)
     box(NWELL, inverter_p.x0 - 0.6, row - 1.0, well_tap + 1.0, row + 1.5 + 0.9)
     box(M1, inverter_p.stripes[1] - 0.08, row, well_tap + 0.35, row + 0.3)
-    via(well_tap + 0.35, row + 0.4, M1, M3_, cuts=2)
-    vwire(M3_, well_tap + 0.35, row + 0.4, rows["top_route"])
-    via(well_tap + 0.35, rows["top_route"], M2_, M3_, cuts=2, along="x")
-    hwire(M2_, 11.5, well_tap + 0.35, rows["top_route"])
+    via(well_tap + 0.35, row + 0.4, M1, M3, cuts=2)
+    vwire(M3, well_tap + 0.35, row + 0.4, rows["top_route"])
+    via(well_tap + 0.35, rows["top_route"], M2, M3, cuts=2, along="x")
+    hwire(M2, 11.5, well_tap + 0.35, rows["top_route"])
     return dict(dummy_right=dummy_right, inj_right=inj_x + CINJ_SIDE + 0.6, cap_top=cap_y + CDUMMY_SIDE + 1.2)
 
 
@@ -787,7 +786,7 @@ def place_passives(cells, frame, rows):
     cf_left = cf_right - 0.6 - CF_UNIT_SIDE
     for k in range(len(CF_UNITS)):
         top.add(gdstk.Reference(cells["cf"], (cf_left, cf_bottom + 0.6 + k * cf_pitch)))
-    box(M5_, cf_right - CF_UNIT_SIDE - 1.2, cf_bottom, cf_right, frame["top"])
+    box(M5, cf_right - CF_UNIT_SIDE - 1.2, cf_bottom, cf_right, frame["top"])
     cf_top_right = cf_left + cf_top[2]
 
     # join the top plates (VDDF) across each seam
@@ -796,7 +795,7 @@ def place_passives(cells, frame, rows):
         below = cf_bottom + 0.6 + (k - 1) * cf_pitch + cf_top[3]
         above = cf_bottom + 0.6 + k * cf_pitch + cf_top[1]
         box(TM1, cf_middle - 2.0, below - 0.5, cf_middle + 2.0, above + 0.5)
-    box(M5_, cf_right, 10.0, -1.5, 12.0)
+    box(M5, cf_right, 10.0, -1.5, 12.0)
 
     # RF and RD, standing; VDDF heads at the bottom, tops grow upwards
     rd_x, rf_x = -7.0, -9.5
@@ -813,15 +812,15 @@ def place_passives(cells, frame, rows):
     rd_top = 1.0 + RD["l"] + 0.28
     rf_top = 1.0 + RF["l"] + 0.28
     rdn_x, vdd_x = rd_x + 0.25, rf_x + 0.25
-    via(rdn_x, rd_top, M1, M3_, cuts=2)
-    pin("RDN", M3_, rdn_x, rd_top, frame["top"])
-    via(rdn_x, rows["rdn_track"], M2_, M3_, cuts=2)
-    hwire(M2_, rdn_x, 39.65, rows["rdn_track"])
-    via(vdd_x, rf_top, M1, M3_, cuts=2)
-    vwire(M3_, vdd_x, rf_top, rows["vdd_rail"])
-    via(vdd_x, rows["vdd_rail"], M2_, M3_, cuts=2)
-    hwire(M2_, vdd_x, 12.6, rows["vdd_rail"])
-    via(12.6, rows["vdd_rail"], M1, M2_, cuts=2, along="x")
+    via(rdn_x, rd_top, M1, M3, cuts=2)
+    pin("RDN", M3, rdn_x, rd_top, frame["top"])
+    via(rdn_x, rows["rdn_track"], M2, M3, cuts=2)
+    hwire(M2, rdn_x, 39.65, rows["rdn_track"])
+    via(vdd_x, rf_top, M1, M3, cuts=2)
+    vwire(M3, vdd_x, rf_top, rows["vdd_rail"])
+    via(vdd_x, rows["vdd_rail"], M2, M3, cuts=2)
+    hwire(M2, vdd_x, 12.6, rows["vdd_rail"])
+    via(12.6, rows["vdd_rail"], M1, M2, cuts=2, along="x")
 
 
 def keep_fill_out(frame, injector):
