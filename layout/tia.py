@@ -238,19 +238,30 @@ if missing:
 
 
 def make_devices():
-    os.makedirs(DEVICE_FOLDER, exist_ok=True)
+    # KLayout can fail to load the kit's library and still exit with 0, so old device
+    # files are removed first and every new one must exist afterwards. The kit's PCell
+    # library writes fixed file names into the temporary folder, so each build gets its own.
+    scratch = os.path.abspath(os.path.join(DEVICE_FOLDER, "tmp"))
+    os.makedirs(scratch, exist_ok=True)
+    for name in os.listdir(DEVICE_FOLDER):
+        if name.endswith(".gds"):
+            os.remove(os.path.join(DEVICE_FOLDER, name))
     spec = os.path.join(DEVICE_FOLDER, "devices.json")
     with open(spec, "w") as handle:
         json.dump(DEVICES, handle, indent=1)
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    environment["TMPDIR"] = scratch
     here = os.path.dirname(os.path.abspath(__file__))
     subprocess.run(["klayout", "-zz", "-r", os.path.join(here, "pcells.py"),
                     "-rd", f"spec={spec}", "-rd", f"out={DEVICE_FOLDER}"],
                    check=True, env=environment)
     cells = {}
     for name in DEVICES:
-        source = gdstk.read_gds(os.path.join(DEVICE_FOLDER, f"{name}.gds"))
+        path = os.path.join(DEVICE_FOLDER, f"{name}.gds")
+        if not os.path.exists(path):
+            raise SystemExit(f"tia: the PCell run wrote no {path}")
+        source = gdstk.read_gds(path)
         cell = source.top_level()[0]
         cell.name = f"tia_{name}"
         library.add(cell)
