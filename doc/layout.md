@@ -116,7 +116,7 @@ fill, which is what the markers ensure on the chip.
 
 ## Checks and results
 
-The figures come from `signoff run signoff/tia.toml` at commit dadf7db (KLayout DRC, Magic
+The figures come from `signoff run signoff/tia.toml` at commit aec65f3 (KLayout DRC, Magic
 extraction, netgen LVS, the ac bench at five corners and the planted faults), run on the
 extracted layout. The run takes about a minute.
 
@@ -174,6 +174,6 @@ same run:
 
 The limit is 120 kOhm.
 
-On the same extracted core at tt, `signoff sim signoff/channel.toml headroom --corner tt -j 1` gives
+On the extracted core of commit dadf7db, which draws the same geometry, `signoff sim signoff/channel.toml headroom --corner tt -j 1` gives
 91.5 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release --corner
 tt -j 1` gives an S drift of -0.36 mV after release (within 3 mV).
