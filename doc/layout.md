@@ -174,6 +174,7 @@ same run:
 
 The limit is 120 kOhm.
 
-On the extracted core of commit dadf7db, which draws the same geometry, `signoff sim signoff/channel.toml headroom --corner tt -j 1` gives
-91.5 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release --corner
-tt -j 1` gives an S drift of -0.36 mV after release (within 3 mV).
+On the extracted core of commit dadf7db, which draws the same geometry, `signoff sim
+signoff/channel.toml headroom --corner tt -j 1` gives 91.5 mV of input headroom (at least 50 mV),
+and `signoff sim signoff/channel.toml release --corner tt -j 1` gives an S drift of -0.36 mV after
+release (within 3 mV).
