@@ -30,7 +30,7 @@ def schematic():
 @pytest.fixture(scope="module")
 def layout():
     print("test_layout: make layout")
-    subprocess.run(["make", "layout"], cwd=ROOT, check=True, capture_output=True)
+    subprocess.run(["make", "layout"], cwd=ROOT, check=True)
     assert GDS.exists(), f"{GDS} was not built"
     cell = gdstk.read_gds(str(GDS)).top_level()[0]
     shapes = {}
