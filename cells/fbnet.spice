@@ -54,18 +54,20 @@ XM5B MID MID S VSS sg13_lv_nmos w=5u l=8u
 * reset switch
 * NMOS alone: IN sits near 0.42 V, where a PMOS is off at ss 1.08 V.
 * 2.5u/0.13u is 3.7 kOhm at ss 0 C (switch tables), so the 60 ns window
-* closes IN on S. The half-size dummy, on from RST_B, takes back the channel
-* charge that the switch leaves on IN; without it S moves 19 mV at ff 0 C.
+* closes IN on S. Its channel charge left on IN would put S 10 to 20 mV
+* above IN after release (ss to ff). The smallest MIM (2.1 fF) from RST_B
+* returns about that charge as RST_B rises. Use no NMOS dummy here: on,
+* its gate leaks tens of pA into IN at ff and M5 turns that into 18 mV.
 XMRN IN RST S VSS sg13_lv_nmos w=2.5u l=0.13u
-XMRD IN RST_B IN VSS sg13_lv_nmos w=1.25u l=0.13u
+XCRI IN RST_B cap_cmim w=1.14u l=1.14u
 
 * M5 midpoint reset
 * MID carries 100 fF of M5 gate and leaks to IN and S through picoamps; left
 * behind at wake, it charges from IN for microseconds and S drifts tens of
 * mV. Tied to S while RST = 1, it starts at its own level. Same switch and
-* half-size dummy as IN's, so MID keeps no charge to leak into IN.
+* compensating MIM as IN's, so the release leaves MID within a few mV of S.
 XMMN MID RST S VSS sg13_lv_nmos w=2.5u l=0.13u
-XMMD MID RST_B MID VSS sg13_lv_nmos w=1.25u l=0.13u
+XCRM MID RST_B cap_cmim w=1.14u l=1.14u
 
 * sleep clamps
 * short channel: off leakage low when awake; G clamp small to spare C_G
@@ -76,7 +78,7 @@ XMCS S EN_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 * minimum 0.13u devices, 2:1 for equal edges; EN_B drives the two clamps
 XMIN EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMIP EN_B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* RST_B drives the two dummies, 2.5u of gate
+* RST_B drives the two compensating MIMs, 2 fF each
 XMRIN RST_B RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRIP RST_B RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends fbnet

@@ -83,6 +83,8 @@ CF_UNITS = group("fbnet", "XCF", "cap_cmim")
 CF_UNIT_SIDE = square(CF_UNITS[0], "XCF")
 CINJ_SIDE = square(device("injector", "XCI", "cap_cmim"), "XCI")
 CDUMMY_SIDE = square(device("injector", "XCD", "cap_cmim"), "XCD")
+CRI_SIDE = square(device("fbnet", "XCRI", "cap_cmim"), "XCRI")
+CRM_SIDE = square(device("fbnet", "XCRM", "cap_cmim"), "XCRM")
 RF = device("fbnet", "XRF", "rppd")
 RD = device("fbnet", "XRD", "rppd")
 M5_UNITS = group("fbnet", "XM5", "sg13_lv_nmos")
@@ -215,9 +217,9 @@ DEVICES = {
     "en_n": mos_cell("fbnet", "XMIN"),
     "en_p": mos_cell("fbnet", "XMIP", PMOS),
     "mrn": mos_cell("fbnet", "XMRN"),
-    "mrd": mos_cell("fbnet", "XMRD"),
     "mmn": mos_cell("fbnet", "XMMN"),
-    "mmd": mos_cell("fbnet", "XMMD"),
+    "cri": capacitor(CRI_SIDE),
+    "crm": capacitor(CRM_SIDE),
     "rst_n": mos_cell("fbnet", "XMRIN"),
     "rst_p": mos_cell("fbnet", "XMRIP", PMOS),
     "m2": mos_cell("core_amp", "XM2", extra=2),
@@ -611,9 +613,9 @@ def place_devices(cells, frame):
     via(s_x, m5_y, M2, M3, cuts=2)
     via(in_x, m5_y, M2, M3, cuts=2)
 
-    # reset row: RST inverter in its own well, then the midpoint switch and its dummy, and the
-    # reset switch and its dummy next to the IN spine
-    width = {name: active(cells[name])[2] for name in ("rst_n", "rst_p", "mmn", "mmd", "mrn", "mrd")}
+    # reset row: RST inverter in its own well, the midpoint switch, and the reset switch next
+    # to the IN spine
+    width = {name: active(cells[name])[2] for name in ("rst_n", "rst_p", "mmn", "mrn")}
     mmn_x = m5_bar[0] + 0.1
     well_right = mmn_x - 0.8
     tap_x = well_right - 0.6 - 0.7
@@ -621,31 +623,24 @@ def place_devices(cells, frame):
     well_left = rst_p.x0 - 0.6
     rst_n = Mos(cells["rst_n"], well_left - 0.8 - width["rst_n"], row_d)
     mmn = Mos(cells["mmn"], mmn_x, row_d)
-    mmd = Mos(cells["mmd"], mmn.x1 + 0.9, row_d)
-    mrn = Mos(cells["mrn"], mmd.x1 + 1.2, row_d)
-    mrd = Mos(cells["mrd"], mrn.x1 + 0.9, row_d)
-    row = (rst_n, rst_p, mmn, mmd, mrn, mrd)
+    mrn = Mos(cells["mrn"], mmn.x1 + 1.2, row_d)
+    row = (rst_n, rst_p, mmn, mrn)
     tall = max(device_.top for device_ in row) - row_d
     tap_top = row_d + max(rst_p.top - row_d, 1.0)
     tap(tap_x, row_d - 0.4, tap_x + 0.7, tap_top, well=True)
     box(NWELL, well_left, row_d - 1.0, well_right, tap_top + 0.6)
-    if mrd.stripes[1] > in_x - 1.5:
+    if mrn.stripes[1] > in_x - 1.5:
         raise SystemExit("tia: the reset row has grown into the IN spine")
     rst_track, rst_b_track = row_d + tall + 0.9, row_d + tall + 1.6
     top_route = rst_b_track + 1.8
     in_track, s_track = row_d - 0.5, row_d - 1.6
 
-    # IN below the row: the switch and both sides of its dummy on one Metal1 bar, two cuts at every level
+    # IN and S below the row, two cuts at every level
     mrn.extend(1, in_track)
-    for index in (0, 1):
-        mrd.extend(index, in_track)
-    box(M1, mrn.stripes[1] - 0.08, in_track - 0.15, mrd.stripes[1] + 0.08, in_track + 0.15)
-    mrd.via(1, in_track, cuts=2)
-    hwire(M2, mrd.stripes[1], in_x, in_track)
+    mrn.via(1, in_track, cuts=2)
+    hwire(M2, mrn.stripes[1], in_x, in_track)
     via(in_x, in_track, M2, M3, cuts=2)
     pin("IN", M3, in_x, stack_y, edge)
-
-    # S below the row
     for device_ in (mmn, mrn):
         device_.extend(0, s_track)
         device_.via(0, s_track, cuts=2)
@@ -655,8 +650,6 @@ def place_devices(cells, frame):
 
     # MID drops straight onto the gate bar of M5
     mmn.extend(1, m5.top + 0.3)
-    for index in (0, 1):
-        mmd.extend(index, m5.top + 0.3)
 
     # inverter: VSS down to the tap row, VDD to the well tap, RST_B up a Metal3 jumper
     rst_n.extend(0, row_b + 8.0)
@@ -671,16 +664,35 @@ def place_devices(cells, frame):
 
     # RST and RST_B run as a pair over the whole row
     gates = {}
-    for device_, track in ((rst_n, rst_track), (rst_p, rst_track), (mmn, rst_track), (mrn, rst_track),
-                           (mmd, rst_b_track), (mrd, rst_b_track)):
-        bar = device_.gate([0], "top", reach=track + 0.15 - (device_.top + 0.44))
+    for device_ in row:
+        bar = device_.gate([0], "top", reach=rst_track + 0.15 - (device_.top + 0.44))
         gates[device_] = (bar[0] + bar[2]) / 2
-        via(gates[device_], track, M1, M2)
+        via(gates[device_], rst_track, M1, M2)
     rst_x = rst_n.x0 - 0.8
     hwire(M2, rst_x, max(gates.values()), rst_track)
-    hwire(M2, rst_x, max(gates.values()), rst_b_track)
     via(rst_x, rst_track, M2, M4)
     pin("RST", M4, rst_x, rst_track, edge)
+
+    # compensating capacitors right of the IN spine, bottom plates on RST_B
+    # The IN one takes its top plate from the spine on TopMetal1; the MID one from the
+    # gate bar of M5 through a Metal1 run under the spine and a stack below the capacitor.
+    middle_y = row_d + 1.0
+    cri_x = in_x + 2.2 + CRI_SIDE / 2
+    crm_x = cri_x + max(3.6, (CRI_SIDE + CRM_SIDE) / 2 + 2.4)
+    for name, side, x in (("cri", CRI_SIDE, cri_x), ("crm", CRM_SIDE, crm_x)):
+        top.add(gdstk.Reference(cells[name], (x - side / 2, middle_y - side / 2)))
+        box(TM1, x - 0.82, middle_y - 0.82, x + 0.82, middle_y + 0.82)
+    via(in_x, middle_y, M3, TM1, cuts=2)
+    box(TM1, in_x, middle_y - 0.82, cri_x, middle_y + 0.82)
+    mid_y = m5.top + 0.31
+    box(M1, m5_bar[2], mid_y - 0.13, crm_x, mid_y + 0.13)
+    via(crm_x, mid_y, M1, TM1, cuts=2)
+    box(TM1, crm_x - 0.82, mid_y, crm_x + 0.82, middle_y)
+    bridge_x = (cri_x + crm_x) / 2
+    box(M5, cri_x, middle_y - 0.5, crm_x, middle_y + 0.5)
+    box(M5, bridge_x - 0.31, middle_y, bridge_x + 0.31, rst_b_track)
+    hwire(M2, rst_x, bridge_x, rst_b_track)
+    via(bridge_x, rst_b_track, M2, M5)
 
     # well tap to the supply route over the top
     well_x = tap_x + 0.35

@@ -33,16 +33,20 @@ at its left edge. Between the spines are four rows:
   bar runs on Metal2 above the top ends of M2's gates, clear of the gate area.
 - The PMOS well with M4, the sleep switch MS and the enable inverters' PMOS.
 - The pseudo-resistor M5 (one two-finger cell, S, MID and IN from left to right).
-- The reset row: the RST inverter with its PMOS in a small well, the midpoint switch MMN and its
-  half-size dummy MMD, and the reset switch MRN and its dummy MRD next to the IN spine.
+- The reset row: the RST inverter with its PMOS in a small well, the midpoint switch MMN, and the
+  reset switch MRN next to the IN spine.
 
 The reset row holds its own RST inverter, so RST and RST_B stay within the row. They run as a pair
-of Metal2 tracks over the whole row, above the devices, while IN and S reach the switches on
-Metal2 tracks below them. One Metal1 bar below the row joins the IN side of MRN and both sides of
-MRD, and IN leaves it through one two-cut stack. MID drops straight from the gate bar of M5 to MMN
-and to both sides of MMD. The row is placed from the device widths that the schematic gives, and
-its tracks from the tallest device, so the switches can change size without a change of the
-script.
+of Metal2 tracks over the row, above the devices, while IN and S reach the switches on Metal2
+tracks below them. MID drops straight from the gate bar of M5 to MMN. The row is placed from the
+device widths that the schematic gives, and its tracks from the tallest device, so the switches
+can change size without a change of the script.
+
+The two compensating capacitors (XCRI from RST_B to IN, XCRM from RST_B to MID) sit right of the
+IN spine at the height of the reset row, with their bottom plates joined on Metal5 and tied to the
+RST_B track through one stack. XCRI takes its top plate from the IN spine on TopMetal1. XCRM takes
+its top plate from the gate bar of M5 through a Metal1 run that passes under the IN spine and a
+stack below the capacitor.
 
 The dummy element and Cinj sit right of the IN exit with their top plates on the IN TopMetal1, and
 the injector switches and their inverter lie further right, away from IN.
