@@ -56,17 +56,18 @@ XM5B MID MID S VSS sg13_lv_nmos w=5u l=8u
 * 2.5u/0.13u is 3.7 kOhm at ss 0 C (switch tables), so the 60 ns window
 * closes IN on S. Its channel charge left on IN would put S 10 to 20 mV
 * above IN after release (ss to ff). The smallest MIM (2.1 fF) from RST_B
-* returns about that charge as RST_B rises. Use no NMOS dummy here: on,
-* its gate leaks tens of pA into IN at ff and M5 turns that into 18 mV.
-XMRN IN RST S VSS sg13_lv_nmos w=2.5u l=0.13u
+* returns that charge at ff, where M5 would turn any rest into a drift of S,
+* and leaves S 5 mV below IN at ss. Use no NMOS dummy here: on, its gate
+* leaks 37 pA into IN at ff 0 C and M5 turns that into 18 mV.
+XMRN IN RST_D S VSS sg13_lv_nmos w=2.5u l=0.13u
 XCRI IN RST_B cap_cmim w=1.14u l=1.14u
 
 * M5 midpoint reset
 * MID carries 100 fF of M5 gate and leaks to IN and S through picoamps; left
 * behind at wake, it charges from IN for microseconds and S drifts tens of
 * mV. Tied to S while RST = 1, it starts at its own level. Same switch and
-* compensating MIM as IN's, so the release leaves MID within a few mV of S.
-XMMN MID RST S VSS sg13_lv_nmos w=2.5u l=0.13u
+* compensating MIM as IN's, so the release leaves MID within 12 mV of S.
+XMMN MID RST_D S VSS sg13_lv_nmos w=2.5u l=0.13u
 XCRM MID RST_B cap_cmim w=1.14u l=1.14u
 
 * sleep clamps
@@ -78,7 +79,18 @@ XMCS S EN_B VSS VSS sg13_lv_nmos w=1u l=0.13u
 * minimum 0.13u devices, 2:1 for equal edges; EN_B drives the two clamps
 XMIN EN_B EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMIP EN_B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-* RST_B drives the two compensating MIMs, 2 fF each
-XMRIN RST_B RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMRIP RST_B RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+
+* reset switch drivers
+* The switches' gates take RST through two local inverters, so their edge
+* and the split of their channel charge don't follow the RST line's load.
+* RST_B comes one stage later and rises once the switches are off: a MIM
+* charge that lands while a switch still conducts flows on into S.
+* Minimum input stage; the middle stage twice it for the 5u of switch gate;
+* minimum last stage for the two MIMs.
+XMRIN RST_N RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRIP RST_N RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMRDN RST_D RST_N VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XMRDP RST_D RST_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XMRBN RST_B RST_D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRBP RST_B RST_D VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 .ends fbnet

@@ -222,6 +222,10 @@ DEVICES = {
     "crm": capacitor(CRM_SIDE),
     "rst_n": mos_cell("fbnet", "XMRIN"),
     "rst_p": mos_cell("fbnet", "XMRIP", PMOS),
+    "rst_d_n": mos_cell("fbnet", "XMRDN"),
+    "rst_d_p": mos_cell("fbnet", "XMRDP", PMOS),
+    "rst_b_n": mos_cell("fbnet", "XMRBN"),
+    "rst_b_p": mos_cell("fbnet", "XMRBP", PMOS),
     "m2": mos_cell("core_amp", "XM2", extra=2),
     "m3": mos_cell("core_amp", "XM3"),
     "m4": mos_cell("core_amp", "XM4", PMOS),
@@ -613,27 +617,55 @@ def place_devices(cells, frame):
     via(s_x, m5_y, M2, M3, cuts=2)
     via(in_x, m5_y, M2, M3, cuts=2)
 
-    # reset row: RST inverter in its own well, the midpoint switch, and the reset switch next
-    # to the IN spine
-    width = {name: active(cells[name])[2] for name in ("rst_n", "rst_p", "mmn", "mrn")}
-    mmn_x = m5_bar[0] + 0.1
-    well_right = mmn_x - 0.8
-    tap_x = well_right - 0.6 - 0.7
-    rst_p = Mos(cells["rst_p"], tap_x - 0.6 - width["rst_p"], row_d)
-    well_left = rst_p.x0 - 0.6
-    rst_n = Mos(cells["rst_n"], well_left - 0.8 - width["rst_n"], row_d)
-    mmn = Mos(cells["mmn"], mmn_x, row_d)
+    # reset row: the switch drivers, the midpoint switch, and the reset switch next to the IN spine
+    mmn = Mos(cells["mmn"], m5_bar[0] + 0.1, row_d)
     mrn = Mos(cells["mrn"], mmn.x1 + 1.2, row_d)
-    row = (rst_n, rst_p, mmn, mrn)
-    tall = max(device_.top for device_ in row) - row_d
-    tap_top = row_d + max(rst_p.top - row_d, 1.0)
-    tap(tap_x, row_d - 0.4, tap_x + 0.7, tap_top, well=True)
-    box(NWELL, well_left, row_d - 1.0, well_right, tap_top + 0.6)
     if mrn.stripes[1] > in_x - 1.5:
         raise SystemExit("tia: the reset row has grown into the IN spine")
-    rst_track, rst_b_track = row_d + tall + 0.9, row_d + tall + 1.6
-    top_route = rst_b_track + 1.8
+    tall = max(mmn.top, mrn.top) - row_d
     in_track, s_track = row_d - 0.5, row_d - 1.6
+
+    # driver chain RST -> RST_N -> RST_D -> RST_B: NMOS on the row, PMOS above in one well
+    stages = [("rst_n", "rst_p"), ("rst_d_n", "rst_d_p"), ("rst_b_n", "rst_b_p")]
+    n_tall = max(active(cells[n])[3] for n, _ in stages)
+    p_tall = max(active(cells[p])[3] for _, p in stages)
+    row_p = row_d + n_tall + 1.6
+    gate_y = (row_d + n_tall + row_p) / 2
+    vdd_y = row_p + p_tall + 0.5
+    rst_b_track = max(vdd_y + 0.8, row_d + tall + 0.9)
+    rst_d_track = rst_b_track + 0.7
+    pitch_x = 2.6
+    first_x = mmn.x0 - 2.0 - 0.7 - 0.6 - 0.81 - (len(stages) - 1) * pitch_x
+    drivers = []
+    for k, (n_name, p_name) in enumerate(stages):
+        x = first_x + k * pitch_x
+        n, p = Mos(cells[n_name], x, row_d), Mos(cells[p_name], x, row_p)
+        n_bar = n.gate([0], "top", reach=row_p - 0.44 - (n.top + 0.44))
+        p.gate([0], "bottom")
+        box(M1, x - 0.6 - 0.15, gate_y - 0.15, n_bar[2], gate_y + 0.15)
+        via(x - 0.6, gate_y, M1, M2)
+        n.extend(0, row_b + 8.0)
+        p.extend(0, vdd_y)
+        n.via(1, row_d + 0.15)
+        p.via(1, row_p + 0.15)
+        drivers.append((x, n, p))
+    tap_x = drivers[-1][2].x1 + 0.6
+    tap(tap_x, row_p, tap_x + 0.7, row_p + max(p_tall, 1.0), well=True)
+    box(NWELL, first_x - 0.6, row_p - 0.6, tap_x + 1.0, vdd_y + 0.6)
+    box(M1, first_x - 0.2, vdd_y - 0.2, tap_x + 0.55, vdd_y + 0.2)
+    box(M1, tap_x + 0.15, row_p, tap_x + 0.55, vdd_y)
+
+    # outputs: each stage's drains on a Metal2 column, across to the next gate; RST_D and
+    # RST_B leave upwards on their own tracks, which do not cross
+    for k, (x, n, p) in enumerate(drivers):
+        out_x = n.stripes[1]
+        top_y = {1: rst_d_track, 2: rst_b_track}.get(k, row_p + 0.15)
+        vwire(M2, out_x, row_d + 0.15, top_y)
+        if k + 1 < len(drivers):
+            hwire(M2, out_x, drivers[k + 1][0] - 0.6, gate_y)
+    rst_x = first_x - 0.6
+    via(rst_x, gate_y, M2, M4)
+    pin("RST", M4, rst_x, gate_y, edge)
 
     # IN and S below the row, two cuts at every level
     mrn.extend(1, in_track)
@@ -651,27 +683,13 @@ def place_devices(cells, frame):
     # MID drops straight onto the gate bar of M5
     mmn.extend(1, m5.top + 0.3)
 
-    # inverter: VSS down to the tap row, VDD to the well tap, RST_B up a Metal3 jumper
-    rst_n.extend(0, row_b + 8.0)
-    box(M1, rst_p.stripes[1] - 0.08, row_d, tap_x + 0.35, row_d + 0.3)
-    rst_n.via(1, row_d + 0.15)
-    rst_p.via(0, row_d + 0.15)
-    hwire(M2, rst_n.stripes[1], rst_p.stripes[0], row_d + 0.15)
-    jumper_x = rst_n.x1 + 0.4
-    via(jumper_x, row_d + 0.15, M2, M3)
-    vwire(M3, jumper_x, row_d + 0.15, rst_b_track)
-    via(jumper_x, rst_b_track, M2, M3)
-
-    # RST and RST_B run as a pair over the whole row
-    gates = {}
-    for device_ in row:
-        bar = device_.gate([0], "top", reach=rst_track + 0.15 - (device_.top + 0.44))
-        gates[device_] = (bar[0] + bar[2]) / 2
-        via(gates[device_], rst_track, M1, M2)
-    rst_x = rst_n.x0 - 0.8
-    hwire(M2, rst_x, max(gates.values()), rst_track)
-    via(rst_x, rst_track, M2, M4)
-    pin("RST", M4, rst_x, rst_track, edge)
+    # RST_D to the switch gates and RST_B beside it to the capacitors
+    gates = []
+    for device_ in (mmn, mrn):
+        bar = device_.gate([0], "top", reach=rst_d_track + 0.15 - (device_.top + 0.44))
+        gates.append((bar[0] + bar[2]) / 2)
+        via(gates[-1], rst_d_track, M1, M2)
+    hwire(M2, drivers[1][1].stripes[1], gates[-1], rst_d_track)
 
     # compensating capacitors right of the IN spine, bottom plates on RST_B
     # The IN one takes its top plate from the spine on TopMetal1; the MID one from the
@@ -691,13 +709,14 @@ def place_devices(cells, frame):
     bridge_x = (cri_x + crm_x) / 2
     box(M5, cri_x, middle_y - 0.5, crm_x, middle_y + 0.5)
     box(M5, bridge_x - 0.31, middle_y, bridge_x + 0.31, rst_b_track)
-    hwire(M2, rst_x, bridge_x, rst_b_track)
+    hwire(M2, drivers[2][1].stripes[1], bridge_x, rst_b_track)
     via(bridge_x, rst_b_track, M2, M5)
 
     # well tap to the supply route over the top
+    top_route = rst_d_track + 1.8
     well_x = tap_x + 0.35
-    via(well_x, row_d + 0.3, M1, M3, cuts=2)
-    vwire(M3, well_x, row_d + 0.3, top_route)
+    via(well_x, vdd_y, M1, M3, cuts=2, along="x")
+    vwire(M3, well_x, vdd_y, top_route)
     via(well_x, top_route, M2, M3, cuts=2, along="x")
 
     # supply route over the top, down to the injector well
