@@ -33,14 +33,18 @@ at its left edge. Between the spines are four rows:
   bar runs on Metal2 above the top ends of M2's gates, clear of the gate area.
 - The PMOS well with M4, the sleep switch MS and the enable inverters' PMOS.
 - The pseudo-resistor M5 (one two-finger cell, S, MID and IN from left to right).
-- The reset row: the RST inverter with its PMOS in a small well, the midpoint switch MMN, and the
-  reset switch MRN next to the IN spine.
+- The reset row: the switch driver, the midpoint switch MMN, and the reset switch MRN next to the
+  IN spine.
 
-The reset row holds its own RST inverter, so RST and RST_B stay within the row. They run as a pair
-of Metal2 tracks over the row, above the devices, while IN and S reach the switches on Metal2
-tracks below them. MID drops straight from the gate bar of M5 to MMN. The row is placed from the
-device widths that the schematic gives, and its tracks from the tallest device, so the switches
-can change size without a change of the script.
+The switch driver is a chain of three inverters (RST to RST_N, RST_D and RST_B), drawn as one block
+at the left end of the reset row with the NMOS on the row and the PMOS above them in one well.
+Each stage's drains share a Metal2 column, which crosses to the next stage's gate. RST comes
+straight down from the top edge onto the first gate, so it never runs near IN. RST_D and RST_B
+leave the block upwards on two Metal2 tracks that run as a pair over the switches, RST_D to the
+gates of MMN and MRN and RST_B on to the compensating capacitors. IN and S reach the switches on
+Metal2 tracks below the row, and MID drops straight from the gate bar of M5 to MMN. The row is
+placed from the device widths that the schematic gives, and its tracks from the tallest device,
+so the switches and the driver can change size without a change of the script.
 
 The two compensating capacitors (XCRI from RST_B to IN, XCRM from RST_B to MID) sit right of the
 IN spine at the height of the reset row, with their bottom plates joined on Metal5 and tied to the
@@ -71,7 +75,7 @@ y = -2.5 um.
 | RDN | Metal3 | top | -6.75 |
 | VDD | Metal3 | top | 11.50 |
 | EN | Metal4 | top | 14.41 |
-| RST | Metal4 | top | 33.17 |
+| RST | Metal4 | top | 26.07 |
 | VBNF | Metal4 | top | 34.92 |
 | VCAS | Metal4 | top | 44.04 |
 | VBPF | Metal4 | top | 46.03 |
@@ -101,12 +105,12 @@ their minimums, since chip fill supplies them outside the no-fill areas.
 |---|---|---|
 | Activ | 1.77% | 35% to 55% |
 | GatPoly | 0.68% | at least 15% |
-| Metal1 | 0.89% | 35% to 60% |
-| Metal2 | 0.72% | 35% to 60% |
-| Metal3 | 0.72% | 35% to 60% |
+| Metal1 | 0.92% | 35% to 60% |
+| Metal2 | 0.77% | 35% to 60% |
+| Metal3 | 0.71% | 35% to 60% |
 | Metal4 | 0.54% | 35% to 60% |
-| Metal5 | 59.67% | 35% to 60% |
-| TopMetal1 | 50.18% | 25% to 70% |
+| Metal5 | 59.75% | 35% to 60% |
+| TopMetal1 | 50.27% | 25% to 70% |
 | TopMetal2 | 0% | 25% to 70% |
 
 The no-fill markers (Activ to TopMetal2, datatype 23 of the kit's layer map) cover the array and
@@ -120,21 +124,25 @@ fill, which is what the markers ensure on the chip.
 
 ## Checks and results
 
-The figures come from `signoff run signoff/tia.toml` at commit aec65f3 (KLayout DRC, Magic
+The figures come from `signoff run signoff/tia.toml` at commit 6b88c5e (KLayout DRC, Magic
 extraction, netgen LVS, the ac bench at five corners and the planted faults), run on the
 extracted layout. The run takes about a minute.
 
+The two DRC errors come from the schematic. XCRI and XCRM are drawn at its 1.14 um x 1.14 um,
+which is 1.2996 um² against the kit's minimum of 1.30 um² for one MIM device (MIM.f). Drawn from a
+schematic with 1.15 um x 1.15 um, the same script gives a clean DRC, and the run passes.
+
 | Check | Result |
 |---|---|
-| DRC | no violation |
-| LVS | 43 devices and 12 ports match |
+| DRC | 2 errors of MIM.f, at XCRI and XCRM |
+| LVS | 47 devices and 12 ports match |
 | Antenna deck (`make antenna`) | no violation |
 | Layout test (`tests/test_layout.py`) | 5 passed |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
 | Planted fault `tests/faults/c2_unit_moved.patch` | caught by the layout test (C2 centroid 1.282 um off C1), while DRC and LVS pass |
 | Planted fault `tests/faults/rd_long.patch` | caught by the layout test and by LVS |
 | Cell area | 20002 um² |
-| Wiring capacitance, whole cell | 193.8 fF |
+| Wiring capacitance, whole cell | 199.7 fF |
 
 `tests/test_layout.py` runs `make layout` and reads `build/gds/tia.gds` with gdstk. It finds the
 nets of the MIM plates from Metal5, TopVia1 and TopMetal1 and checks that the array holds C1 and
@@ -148,20 +156,20 @@ netlist of that run (`build/signoff/tia/netlists/tia.spice`):
 
 | Net | Extracted name | Wiring capacitance | Largest part |
 |---|---|---|---|
-| IN | IN | 21.1 fF | 15.1 fF to VSS |
+| IN | IN | 22.3 fF | 15.6 fF to VSS |
 | G | g | 6.5 fF | 2.3 fF to the source of M4 |
-| S | xfb_s | 42.2 fF | 35.0 fF to VSS |
-| MID | xfb_mid | 12.8 fF | 10.6 fF to VSS |
+| S | xfb_s | 42.2 fF | 35.1 fF to VSS |
+| MID | xfb_mid | 14.7 fF | 12.1 fF to VSS |
 | RDN | RDN | 10.3 fF | 7.7 fF to VSS |
 | VDDF | xfb_vddf | 26.0 fF | 25.6 fF to VSS |
 
-The IN figure is 15.1 fF to VSS, 3.2 fF to S, 1.0 fF to the dummy element's plate, 0.6 fF to D2,
-0.5 fF to MID, 0.23 fF to the injector's plate and less than 0.25 fF to any other net. The Metal3
-spine that carries IN to the top edge adds about 1 fF. IN couples 0.05 fF to RST and 0.10 fF to
-RST_B, nearly all of it at the reset switch and its dummy, where the IN stripes run beside the
-gate bars. No RST or RST_B track runs beside an IN track. The S and VDDF figures are
-small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Nearly all of the MID
-figure comes with the cell of M5.
+The IN figure is 15.6 fF to VSS, 3.2 fF to S, 1.0 fF to the dummy element's plate, 0.8 fF to
+MID, 0.6 fF to D2, 0.6 fF to RST_B, 0.23 fF to the injector's plate and less than 0.1 fF to any
+other net. The Metal3 spine that carries IN to the top edge adds about 1 fF. Nearly all of the
+0.6 fF to RST_B lies at XCRI, whose own plates Magic also joins by edge coupling, so it adds to the
+2.1 fF of the capacitor in the extracted netlist. IN couples 0.04 fF to RST_D and nothing to RST.
+The S and VDDF figures are small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with
+them. Most of the MID figure comes with the cell of M5, and the rest with the Metal1 run to XCRM.
 
 The testbenches include `cells/channel.spice`, which places tia at the top level of each deck, so
 signoff maps probes such as `v(xtia.xfb.s)` onto the flat extracted netlist (`xtia.xfb_s`). The ac
@@ -170,15 +178,14 @@ same run:
 
 | Corner | zt at 20 MHz |
 |---|---|
-| tt | 183.0 kOhm |
-| ss_cold | 185.9 kOhm |
-| ss_hot | 152.0 kOhm |
-| ff_cold | 170.8 kOhm |
-| ff_hot | 199.8 kOhm |
+| tt | 183.3 kOhm |
+| ss_cold | 186.2 kOhm |
+| ss_hot | 152.5 kOhm |
+| ff_cold | 170.9 kOhm |
+| ff_hot | 200.2 kOhm |
 
 The limit is 120 kOhm.
 
-On the extracted core of commit dadf7db, which draws the same geometry, `signoff sim
-signoff/channel.toml headroom --corner tt -j 1` gives 91.5 mV of input headroom (at least 50 mV),
-and `signoff sim signoff/channel.toml release --corner tt -j 1` gives an S drift of -0.36 mV after
-release (within 3 mV).
+On the extracted core of the same commit, `signoff sim signoff/channel.toml headroom --corner tt -j
+1` gives 90.5 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release
+--corner tt -j 1` gives an S drift of -0.97 mV after release (within 3 mV).
