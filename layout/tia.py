@@ -635,7 +635,8 @@ def place_devices(cells, frame):
     rst_b_track = max(vdd_y + 0.8, row_d + tall + 0.9)
     rst_d_track = rst_b_track + 0.7
     pitch_x = 2.6
-    first_x = mmn.x0 - 2.0 - 0.7 - 0.6 - 0.81 - (len(stages) - 1) * pitch_x
+    last_width = max(active(cells[name])[2] for name in stages[-1])
+    first_x = mmn.x0 - 2.0 - 0.7 - 0.6 - last_width - (len(stages) - 1) * pitch_x
     drivers = []
     for k, (n_name, p_name) in enumerate(stages):
         x = first_x + k * pitch_x
