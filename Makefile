@@ -107,8 +107,8 @@ signoff: all
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# everything that CI runs
-check: signoff test
+# everything that CI runs, with the kit's antenna deck on the drawn core
+check: signoff antenna test
 
 clean:
 	rm -rf build

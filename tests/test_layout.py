@@ -148,3 +148,35 @@ def test_resistor_bodies(layout):
         print(f"test_layout: {name} body {width:.3f} um x {length:.3f} um")
         assert abs(width / want["w"] - 1) <= 1e-3 and abs(length / want["l"] - 1) <= 1e-3, \
             f"rppd body {name} drawn {width:.3f} um x {length:.3f} um, cells/fbnet.spice {want['w']:g} um x {want['l']:g} um"
+
+
+NOFILL_GDS = ROOT / "build" / "gds" / "tia_nofill.gds"
+METALS_NOFILL = [(8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23)]
+
+
+def test_nofill_covers_array_and_input(layout, array):
+    assert NOFILL_GDS.exists(), f"{NOFILL_GDS} was not built"
+    markers = {}
+    for polygon in gdstk.read_gds(str(NOFILL_GDS)).top_level()[0].get_polygons():
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        markers.setdefault((polygon.layer, polygon.datatype), []).append((x0, y0, x1, y1))
+
+    # every capacitor unit with its ring, the dummy element, Cinj and the IN pin's column
+    units = [u["mim"] for u in array["units"]]
+    box = (min(r[0] for r in units), min(r[1] for r in units), max(r[2] for r in units), max(r[3] for r in units))
+    ring = [rect for rect in layout[METAL5]
+            if (rect[2] - rect[0] > 0.9 * (box[2] - box[0]) or rect[3] - rect[1] > 0.9 * (box[3] - box[1])) and inside(rect, (
+                box[0] - 6, box[1] - 6, box[2] + 6, box[3] + 6)) and not inside(rect, box)]
+    assert len(ring) >= 4, f"{len(ring)} Metal5 ring sides found around the capacitor array"
+    injector = [rect for rect in layout[MIM] if 1.5 < rect[2] - rect[0] < 9.0]
+    assert len(injector) == 2, f"{len(injector)} MIMs of the dummy element and Cinj found"
+    pins = sorted(layout.get((30, 2), []), key=lambda rect: rect[0])
+    assert pins, "no Metal3 pin shapes"
+    guarded = units + ring + injector + [pins[-1]]
+    for layer in METALS_NOFILL:
+        areas = markers.get(layer, [])
+        assert areas, f"no no-fill marker on layer {layer[0]}/{layer[1]}"
+        for rect in guarded:
+            assert any(inside(rect, area) for area in areas), \
+                f"layer {layer[0]}/{layer[1]}: ({rect[0]:.2f}, {rect[1]:.2f}) to ({rect[2]:.2f}, {rect[3]:.2f}) is open to fill"
+    print(f"test_layout: {len(guarded)} shapes under no-fill on {len(METALS_NOFILL)} metals")
