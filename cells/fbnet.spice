@@ -55,12 +55,13 @@ XM5B MID MID S VSS sg13_lv_nmos w=5u l=8u
 * NMOS alone: IN sits near 0.42 V, where a PMOS is off at ss 1.08 V.
 * 2.5u/0.13u is 3.7 kOhm at ss 0 C (switch tables), so the 60 ns window
 * closes IN on S. Its channel charge left on IN would put S 10 to 20 mV
-* above IN after release (ss to ff). The smallest MIM (2.1 fF) from RST_B
-* returns that charge at ff, where M5 would turn any rest into a drift of S,
+* above IN after release (ss to ff). The smallest MIM that rule MIM.f
+* allows (1.15u, 2.2 fF), driven from RST_B, returns that charge at ff,
+* where M5 would turn any rest into a drift of S,
 * and leaves S 5 mV below IN at ss. Use no NMOS dummy here: on, its gate
 * leaks 37 pA into IN at ff 0 C and M5 turns that into 18 mV.
 XMRN IN RST_D S VSS sg13_lv_nmos w=2.5u l=0.13u
-XCRI IN RST_B cap_cmim w=1.14u l=1.14u
+XCRI IN RST_B cap_cmim w=1.15u l=1.15u
 
 * M5 midpoint reset
 * MID carries 100 fF of M5 gate and leaks to IN and S through picoamps; left
@@ -68,7 +69,7 @@ XCRI IN RST_B cap_cmim w=1.14u l=1.14u
 * mV. Tied to S while RST = 1, it starts at its own level. Same switch and
 * compensating MIM as IN's, so the release leaves MID within 12 mV of S.
 XMMN MID RST_D S VSS sg13_lv_nmos w=2.5u l=0.13u
-XCRM MID RST_B cap_cmim w=1.14u l=1.14u
+XCRM MID RST_B cap_cmim w=1.15u l=1.15u
 
 * sleep clamps
 * short channel: off leakage low when awake; G clamp small to spare C_G
