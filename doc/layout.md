@@ -124,17 +124,13 @@ fill, which is what the markers ensure on the chip.
 
 ## Checks and results
 
-The figures come from `signoff run signoff/tia.toml` at commit 6b88c5e (KLayout DRC, Magic
+The figures come from `signoff run signoff/tia.toml` at commit 83ece1e (KLayout DRC, Magic
 extraction, netgen LVS, the ac bench at five corners and the planted faults), run on the
 extracted layout. The run takes about a minute.
 
-The two DRC errors come from the schematic. XCRI and XCRM are drawn at its 1.14 um x 1.14 um,
-which is 1.2996 um² against the kit's minimum of 1.30 um² for one MIM device (MIM.f). Drawn from a
-schematic with 1.15 um x 1.15 um, the same script gives a clean DRC, and the run passes.
-
 | Check | Result |
 |---|---|
-| DRC | 2 errors of MIM.f, at XCRI and XCRM |
+| DRC | no violation |
 | LVS | 47 devices and 12 ports match |
 | Antenna deck (`make antenna`) | no violation |
 | Layout test (`tests/test_layout.py`) | 5 passed |
@@ -167,7 +163,7 @@ The IN figure is 15.6 fF to VSS, 3.2 fF to S, 1.0 fF to the dummy element's plat
 MID, 0.6 fF to D2, 0.6 fF to RST_B, 0.23 fF to the injector's plate and less than 0.1 fF to any
 other net. The Metal3 spine that carries IN to the top edge adds about 1 fF. Nearly all of the
 0.6 fF to RST_B lies at XCRI, whose own plates Magic also joins by edge coupling, so it adds to the
-2.1 fF of the capacitor in the extracted netlist. IN couples 0.04 fF to RST_D and nothing to RST.
+2.2 fF of the capacitor in the extracted netlist. IN couples 0.04 fF to RST_D and nothing to RST.
 The S and VDDF figures are small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with
 them. Most of the MID figure comes with the cell of M5, and the rest with the Metal1 run to XCRM.
 
@@ -187,5 +183,5 @@ same run:
 The limit is 120 kOhm.
 
 On the extracted core of the same commit, `signoff sim signoff/channel.toml headroom --corner tt -j
-1` gives 90.5 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release
---corner tt -j 1` gives an S drift of -0.97 mV after release (within 3 mV).
+1` gives 90.4 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release
+--corner tt -j 1` gives an S drift of -1.00 mV after release (within 3 mV).
