@@ -55,22 +55,23 @@ XM5B MID MID S VSS sg13_lv_nmos w=5u l=8u
 
 * reset switch
 * NMOS alone: IN sits near 0.42 V, where a PMOS is off at ss 1.08 V.
-* 2.5u/0.13u is 3.7 kOhm at ss 0 C (switch tables), so the 60 ns window
-* closes IN on S. Its channel charge left on IN would put S 10 to 20 mV
-* above IN after release (ss to ff). The smallest MIM that rule MIM.f
-* allows (1.15u, 2.2 fF), driven from RST_B, returns that charge at ff,
-* where M5 would turn any rest into a drift of S,
-* and leaves S 5 mV below IN at ss. Use no NMOS dummy here: on, its gate
-* leaks 37 pA into IN at ff 0 C and M5 turns that into 18 mV.
-XMRN IN RST_D S VSS sg13_lv_nmos w=2.5u l=0.13u
+* 4.5u/0.13u is about 2 kOhm at ss 0 C (switch tables), so the 60 ns window
+* closes IN on S. Its channel charge left on IN would put S tens of mV above
+* IN after release. The smallest MIM that rule MIM.f allows (1.15u, 2.2 fF),
+* driven from RST_B, and the 0.6 fF of RST_B wiring beside IN in the drawn
+* core return that charge: S ends within 1 mV of IN at ff, where M5 would
+* turn any rest into a drift of S, and 4 mV below it at ss (reset bench,
+* extracted). The width sets that balance. Use no NMOS dummy here: on, its
+* gate leaks 37 pA into IN at ff 0 C and M5 turns that into 18 mV.
+XMRN IN RST_D S VSS sg13_lv_nmos w=4.5u l=0.13u
 XCRI IN RST_B cap_cmim w=1.15u l=1.15u
 
 * M5 midpoint reset
 * MID carries 100 fF of M5 gate and leaks to IN and S through picoamps; left
 * behind at wake, it charges from IN for microseconds and S drifts tens of
 * mV. Tied to S while RST = 1, it starts at its own level. Same switch and
-* compensating MIM as IN's, so the release leaves MID within 12 mV of S.
-XMMN MID RST_D S VSS sg13_lv_nmos w=2.5u l=0.13u
+* compensating MIM as IN's, so the release leaves MID near S as well.
+XMMN MID RST_D S VSS sg13_lv_nmos w=4.5u l=0.13u
 XCRM MID RST_B cap_cmim w=1.15u l=1.15u
 
 * sleep clamps
@@ -88,7 +89,7 @@ XMIP EN_B EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * and the split of their channel charge don't follow the RST line's load.
 * RST_B comes one stage later and rises once the switches are off: a MIM
 * charge that lands while a switch still conducts flows on into S.
-* Minimum input stage; the middle stage twice it for the 5u of switch gate;
+* Minimum input stage; the middle stage twice it for the 9 um of switch gate;
 * minimum last stage for the two MIMs.
 XMRIN RST_N RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRIP RST_N RST VDD VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -20,7 +20,8 @@ MODEL = "model, parameters from extracted tia and schematic blocks"
 # Rows of the characteristics table: spec row, label, netlist
 ROWS = [
     ("zt", "Transimpedance at 20 MHz", EXTRACTED),
-    ("bw", "-3 dB bandwidth", EXTRACTED),
+    ("bw", "-3 dB bandwidth from the 5 MHz level", EXTRACTED),
+    ("bw_1mhz", "-3 dB bandwidth from the 1 MHz level", EXTRACTED),
     ("peaking", "Peaking", EXTRACTED),
     ("noise", "Input noise at 20 MHz", EXTRACTED),
     ("stability", "Least loop phase margin", BLOCKS),
@@ -31,12 +32,16 @@ ROWS = [
     ("testread", "Test-mode read error", EXTRACTED),
     ("psrr", "Supply sensitivity at 20 MHz", EXTRACTED),
     ("headroom_echo", "Least saturation margin over a 50 nA echo", REPLICAS),
+    ("reset_offset", "S minus IN 0.2 us after the reset", EXTRACTED),
     ("model_gain", "Model mid-band transimpedance against the transistors", MODEL),
     ("model_snr", "Model A-scan SNR against the noise equation", MODEL),
 ]
 MISMATCH = [
     ("zt_mismatch", "Transimpedance at 20 MHz"),
+    ("bw_mismatch", "-3 dB bandwidth from the 1 MHz level"),
+    ("noise_mismatch", "Input noise at 20 MHz"),
     ("testread_mismatch", "Test-mode read error"),
+    ("reset_offset_mismatch", "S minus IN 0.2 us after the reset"),
 ]
 # Printed figures that no row judges: bench, figure, label, unit, netlist
 FIGURES = [
@@ -204,16 +209,22 @@ def characteristics(values, limits, figures, run):
         cells = [number(found[corner][name]) if name in found.get(corner, {}) else "" for corner in CORNERS]
         lines.append(f"| {label} ({unit}) |  | " + " | ".join(cells) + f" |  | {netlist} |")
 
-    # mismatch at typical
+    # mismatch samples, a line for each corner that a row samples
     sampled = [(row, label) for row, label in MISMATCH if any("sample" in where for where in values.get(row, {}))]
     if sampled:
-        lines += ["", "| Parameter, mismatch at tt | Limit | Samples | Least | Greatest | Met |", "|---|---|---|---|---|---|"]
+        lines += ["", "| Parameter, mismatch | Limit | Corner | Samples | Least | Greatest | Met |",
+                  "|---|---|---|---|---|---|---|"]
         for row, label in sampled:
             spec = limits[row]
-            samples = [value for where, (value, _) in values[row].items() if "sample" in where]
-            met = "yes" if all(meets(spec, value) for value in samples) else "no"
-            lines.append(f"| {label} ({spec.get('unit', '')}) | {limit_text(spec)} | {len(samples)} | "
-                         f"{number(min(samples))} | {number(max(samples))} | {met} |")
+            by_corner = {}
+            for where, (value, _) in values[row].items():
+                if "sample" in where:
+                    by_corner.setdefault(where.split()[0], []).append(value)
+            for corner in sorted(by_corner, key=lambda name: CORNERS.index(name) if name in CORNERS else len(CORNERS)):
+                samples = by_corner[corner]
+                met = "yes" if all(meets(spec, value) for value in samples) else "no"
+                lines.append(f"| {label} ({spec.get('unit', '')}) | {limit_text(spec).split(' at ')[0]} | {corner} | "
+                             f"{len(samples)} | {number(min(samples))} | {number(max(samples))} | {met} |")
     return "\n".join(lines)
 
 

@@ -23,7 +23,7 @@ def write(path, text):
 
 def full_values(tmp_path, psrr=2.5, sleep_tt=0.01, sleep_ff_hot=0.5):
     """A values.csv with every row of the characteristics table at every corner."""
-    figures = {"zt": 183.7, "bw": 53.5, "peaking": 0.0, "noise": 250.0, "stability": 60.0, "power": 0.63,
+    figures = {"zt": 183.7, "bw": 53.5, "bw_1mhz": 50.1, "reset_offset": -4.2, "peaking": 0.0, "noise": 250.0, "stability": 60.0, "power": 0.63,
                "wake": 79.0, "function": 183.6, "testread": 0.47, "psrr": psrr, "headroom_echo": 90.0,
                "model_gain": 0.01, "model_snr": 0.1}
     lines = [HEADER]
@@ -145,8 +145,22 @@ def test_mismatch_range(tmp_path):
         handle.write("testread_mismatch,tt sample 3,0.38,dB,schematic\n")
     values = datasheet_table.read_values([path])
     text = datasheet_table.characteristics(values, datasheet_table.read_limits(), {}, "run")
-    line = [row for row in text.splitlines() if row.startswith("| Test-mode read error (dB) | +-1.5 dB | 3 |")]
-    assert line == ["| Test-mode read error (dB) | +-1.5 dB | 3 | -1.6 | 0.52 | no |"]
+    line = [row for row in text.splitlines() if row.startswith("| Test-mode read error (dB) | +-1.5 dB | tt |")]
+    assert line == ["| Test-mode read error (dB) | +-1.5 dB | tt | 3 | -1.6 | 0.52 | no |"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_range_by_corner(tmp_path, order):
+    path = full_values(tmp_path)
+    records = [("ss_cold", 1, -10.4), ("ss_cold", 2, -21.0), ("ss_hot", 1, -6.1), ("ss_hot", 2, -4.4)][::order]
+    with open(path, "a") as handle:
+        for corner, sample, value in records:
+            handle.write(f"reset_offset_mismatch,{corner} sample {sample},{value},mV,schematic\n")
+    values = datasheet_table.read_values([path])
+    text = datasheet_table.characteristics(values, datasheet_table.read_limits(), {}, "run")
+    lines = [row for row in text.splitlines() if row.startswith("| S minus IN 0.2 us after the reset (mV) | +-20 mV | ss_")]
+    assert lines == ["| S minus IN 0.2 us after the reset (mV) | +-20 mV | ss_cold | 2 | -21 | -10.4 | no |",
+                     "| S minus IN 0.2 us after the reset (mV) | +-20 mV | ss_hot | 2 | -6.1 | -4.4 | yes |"]
 
 
 def test_read_figures_from_post_logs(tmp_path):
