@@ -15,7 +15,8 @@ REPLICAS = "extracted tia, VDSsat of schematic replicas"
 MODEL = "model, parameters from extracted tia and schematic blocks"
 ROWS = [
     ("zt", "Transimpedance at 20 MHz", ">= 120 kOhm", EXTRACTED),
-    ("bw", "-3 dB bandwidth", ">= 30 MHz", EXTRACTED),
+    ("bw", "-3 dB bandwidth from the 5 MHz level", ">= 30 MHz", EXTRACTED),
+    ("bw_1mhz", "-3 dB bandwidth from the 1 MHz level", ">= 30 MHz", EXTRACTED),
     ("peaking", "Peaking", "<= 1 dB", EXTRACTED),
     ("noise", "Input noise at 20 MHz", "<= 350 fA/rtHz", EXTRACTED),
     ("stability", "Least loop phase margin", ">= 45 deg", BLOCKS),
@@ -31,10 +32,12 @@ ROWS = [
     ("peaking_test", "Peaking in test mode", "<= 1 dB", EXTRACTED),
     ("psrr", "Supply sensitivity at 20 MHz", "<= 1 nA/mV", EXTRACTED),
     ("release_drift", "Drift of S after release", "+-3 mV", EXTRACTED),
+    ("reset_offset", "S minus IN 0.2 us after release", "+-20 mV", EXTRACTED),
     ("bias_release_margin", "Wake boosts off before RST falls", ">= 10 ns", EXTRACTED),
     ("bias_driver_overshoot", "VBN overshoot at wake", "<= 20 %", EXTRACTED),
     ("bias_startup", "Worst bias line 1 us after wake", "<= 2 mV", EXTRACTED),
     ("headroom_echo", "Least saturation margin over a 50 nA echo", ">= 50 mV", REPLICAS),
+    ("headroom_bias", "Least saturation margin of the bias mirrors", ">= 50 mV", EXTRACTED),
     ("model_gain", "Model mid-band transimpedance against the transistors", "+-1 dB", MODEL),
     ("model_snr", "Model A-scan SNR against the noise equation (stretch)", "+-1 dB", MODEL),
 ]
@@ -48,8 +51,11 @@ LOGIC = [
     ("hold_fast", "Hold slack, fast corner, 5% derate", ">= 0 ns"),
 ]
 MISMATCH = [
-    ("zt_mismatch", "Transimpedance at 20 MHz, 16 mismatch samples", ">= 120 kOhm"),
-    ("testread_mismatch", "Test-mode read error, 16 mismatch samples", "+-1.5 dB"),
+    ("zt_mismatch", "Transimpedance at 20 MHz", ">= 120 kOhm"),
+    ("testread_mismatch", "Test-mode read error", "+-1.5 dB"),
+    ("bw_mismatch", "-3 dB bandwidth from the 1 MHz level", ">= 30 MHz"),
+    ("noise_mismatch", "Input noise at 20 MHz", "<= 350 fA/rtHz"),
+    ("reset_offset_mismatch", "S minus IN 0.2 us after release", "+-20 mV"),
 ]
 
 
@@ -78,15 +84,20 @@ def main(path):
         reference = values["zt"][corner][0]
         print(f"| {corner} | {echo:.4g} | {reference:.4g} | {20 * math.log10(echo / reference):+.2f} |")
 
-    # mismatch ranges
+    # mismatch ranges, 16 samples at each corner that a row samples
     print()
-    print("| Row | Limit | Least | Greatest |")
-    print("|---|---|---|---|")
+    print("| Row | Limit | Corner | Samples | Least | Greatest |")
+    print("|---|---|---|---|---|---|")
     for row, label, limit in MISMATCH:
-        samples = [value for where, (value, _) in values.get(row, {}).items() if "sample" in where]
-        if not samples:
+        by_corner = {}
+        for where, (value, _) in values.get(row, {}).items():
+            if "sample" in where:
+                by_corner.setdefault(where.split()[0], []).append(value)
+        if not by_corner:
             raise SystemExit(f"no mismatch samples of {row} in {path}")
-        print(f"| {label} | {limit} | {min(samples):.4g} | {max(samples):.4g} |")
+        for corner in [name for name in CORNERS if name in by_corner]:
+            samples = by_corner[corner]
+            print(f"| {label} | {limit} | {corner} | {len(samples)} | {min(samples):.4g} | {max(samples):.4g} |")
 
     # sequencer, judged once
     print()

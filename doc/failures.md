@@ -91,3 +91,36 @@ The model's passives deck prints the resistances of its first AC run after a sec
 
 ## Whole-channel transient with the sequencer's transistors
 With the synthesised sequencer on the kit's transistor cells (about 1,400 PSP devices beside the analog blocks), the channel bench at its 0.1 ns step and reltol 1e-4 ran 24 minutes at ff_hot (schematic bias and buffer, extracted tia), against about 1.5 minutes with the sequencer in d_cosim. Each time step costs about 50 ms of device evaluation, and every clock edge forces short steps. Fix: the bench relaxes reltol to 1e-3 in its control section and takes a 1 ns step. Over the first 700 ns at ff_hot the sleep current moved by 0.4%, OUT by 0.1 mV and the wake by 0.5 ns against the strict settings, and the run takes about 8 minutes at tt. An .options line in the deck did not shorten the run, because the sign-off header sets reltol as well, so the setting goes in the control section.
+
+## Reset unfinished at the slow corners
+The minimum complementary reset switch (0.3u/0.13u) is about 31 kOhm from its NMOS alone at IN's 0.42 V at ss_cold, and its PMOS is off there. On the reset bench (schematic) S - IN was 28.6 mV just before release and +13.1 mV 0.2 us after it, and -7.1 to +46.7 mV over 16 mismatch samples at ss_cold, which M5 then holds for the whole record. Fix: an NMOS switch alone, now 4.5u/0.13u (about 2 kOhm at ss_cold), for IN and for MID.
+
+## Channel charge of a wide reset switch
+A 2.5u/0.13u NMOS without compensation left S +9.9 mV (ss_cold) to +20.4 mV (ff_hot) above IN after release (reset bench, schematic), and at ff_hot M5 (about 20 Mohm) relaxed that into a drift of S of -16.1 mV over 5 us. Half-size NMOS dummies on RST_B cancelled the charge within 0.5 mV, but once on, each leaked gate current into IN (37 pA at ff 0 C, 58 pA at ff 85 C for 1.25u/0.13u), so the awake offset at ff_cold fell to -18.5 mV. A minimum MIM from RST_B has no DC path and served instead, but its charge follows VDD rather than the channel charge, so it nulls one corner and leaves a few mV at the other. With the switch gates on the RST pin, a 1 ns fall of RST moved S - IN at ff_hot from -0.4 to -4.1 mV, because the split of the channel charge follows the edge. Fix: the switches and the MIMs are driven through three local inverters, RST_B one stage after the switches' gate line.
+
+## Compensating MIMs under the kit's minimum
+The first compensating capacitors were drawn at 1.14 um x 1.14 um, 1.2996 um^2 against the 1.30 um^2 that rule MIM.f allows for one MIM device, and DRC of the drawn tia reported two errors. Fix: 1.15 um x 1.15 um (2.2 fF).
+
+## Reset balance moved by the drawn wiring
+On the extracted tia, the 2.5u switches that left S within 0.4 mV of IN at ff_hot on the schematic left it 10.4 mV below IN, and the release bench's drift of S at ff_hot reached 8.8 mV against 3 mV. Cause: the drawn core adds 0.59 fF from RST_B to IN and 0.29 fF to MID, about 27% more compensating charge than the MIMs alone, besides the wiring on IN. Fix: both switches widened to 4.5u/0.13u, whose larger channel charge balances the MIM and the wiring at ff (extracted: S - IN +0.6 mV at ff_hot, -4.2 mV at ss_cold; drift -0.8 mV at ff_hot).
+
+## VBNF copied through the M4 diode
+The M1 sink's reference came through a 3u/0.15u PMOS copy of the 3u/0.15u M4 diode, at another VSD and behind an extra source drop, so the copy ran -11% to +12% over the corners (-7.3% at ss_hot in an operating point of the ac netlist). With a 110 fF element, IBIAS at 9 uA and one mismatch sample the bandwidth at ss_hot fell to 29.3 MHz. Fix: VBNF from its own leg of the reference's unit (within 4.1% of it) and an 8u/1u PMOS pair (copy within 3.4%), into eight 1u/2u units, so the sink carries 3.7 uA at ss_hot and 4.1 uA at ff_cold (schematic bias, extracted tia).
+
+## Bandwidth measured on the rail filter's shelf
+From a 1 MHz reference the ss_hot bandwidth was 29.65 MHz nominal and 27.1 MHz in the worst of 16 mismatch samples (ac bench, extracted tia), although the 5 MHz figure read 34.7 MHz, because RD's rail filter raises Zt by 0.55 to 0.78 dB between 1 and 5 MHz. Fix: the larger M1 sink current above, which gave 35.8 MHz nominal and 34.0 MHz in the worst sample, and the bandwidth judged from 1 MHz as well.
+
+## Bias leg near triode
+The 1u/0.13u enable switch under Xleg dropped 125 to 170 mV, which left the leg 47 mV above VDSsat at ss_hot (schematic). Fix: a 4u/0.13u enable, 138 mV at ss_hot and 117 mV with 11 uA into IBIAS; the headroom bench now judges every mirror of the bias block.
+
+## VBNF filter device outside the model's range
+The VBNF filter was one 0.15u/15u NMOS, longer than the 10 um that the model is validated for. Fix: two 0.15u/7.5u devices in series, with the same channel charge (0.30 to 0.86 Mohm over the corners, schematic).
+
+## No-fill markers inside tia.gds
+With the kit's no-fill markers (datatype 23) drawn inside tia, Magic read them as obstructions. The Activ and GatPoly markers split every multi-finger gate, so LVS saw 27 NMOS against 17; with the metal markers alone the extraction dropped IN from 20.8 to 2.6 fF and S from 42.8 to 5.5 fF, and the sign-off still passed on that netlist. Fix: the markers are written to build/gds/tia_nofill.gds, placed over tia at assembly, and a layout test checks that they cover the array, its ring, the injector's capacitors and the IN pin's column.
+
+## Antenna ratio on TM and Metal5 density
+After the RST fix the kit's antenna deck reported Ant.b on TM (36 um of 0.4 um Metal4 on one 0.5u/0.13u gate), and the density deck put Metal5 at 63.2% against 60%. Fix: TM routed on 0.2 um Metal4, and the array's Metal5 bridges and ring narrowed to 1 um with no bridges between outer plates (59.75%).
+
+## A planted layout fault that escaped
+One sign-off run let the long-RD fault pass. signoff builds faults in parallel, and the kit's cell generator writes fixed file names in /tmp, so one KLayout run failed to load it but still exited 0; the layout script then reused the previous build's device cells and drew RD at 40 um. Fix: each build generates its device cells in a folder of its own, deletes old ones first, and stops when one is missing.
