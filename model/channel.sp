@@ -19,6 +19,10 @@ RINJ INJS INJ 100
 VTM TMS 0 0
 RTM TMS TM 100
 
+* input level
+* IN hangs on the gigaohms of M5, so the operating point starts it near its awake level
+.nodeset v(IN)=0.45
+
 
 .control
 set wr_singlescale

@@ -132,6 +132,17 @@ A row that the specification judges at fewer corners shows the others as its ben
 The tables come from the whole sign-off run that CI makes (`make check`), written here by `make
 datasheet-from-run`. Transimpedance is untrimmed and given at OUT into 2 pF. Noise is input-referred with the element attached, from `.noise`.
 
+The -3 dB bandwidth is given against two references. The first is the transimpedance at 5 MHz,
+which the specification's row uses. Zt is not flat below the echo band, because RD hangs from a
+rail that a 3 kOhm rppd and 10 pF filter from VDD: below the filter's corner (about 5 MHz) RD's
+signal current returns through RF as well, and Zt at 1 MHz is 0.55 to 0.8 dB above its 5 MHz
+level. The second figure therefore takes the 1 MHz level as its reference, and the channel holds
+30 MHz from both, nominal and under mismatch at ss_hot.
+
+The reset row gives S minus IN 0.2 us after the reset switch opens, from a wake out of sleep with
+EN, TM and RST timed as the sequencer drives them. M5 holds that offset for the whole record, so it
+must stay within the 20 mV that the awake DC point allows.
+
 The supply power and the sleep current are those of the whole channel. The channel bench runs the
 sequencer as the flow's synthesised netlist on the kit's transistor cells, with its four output
 buffers, and the rows below the limits give its own share. Neither figure counts the 10 uA into
