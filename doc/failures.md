@@ -124,3 +124,6 @@ After the RST fix the kit's antenna deck reported Ant.b on TM (36 um of 0.4 um M
 
 ## A planted layout fault that escaped
 One sign-off run let the long-RD fault pass. signoff builds faults in parallel, and the kit's cell generator writes fixed file names in /tmp, so one KLayout run failed to load it but still exited 0; the layout script then reused the previous build's device cells and drew RD at 40 um. Fix: each build generates its device cells in a folder of its own, deletes old ones first, and stops when one is missing.
+
+## Planted sink fault voided by a failed operating point
+With the new VBNF branch, the planted fault that puts the M1 sink on VBN no longer let the model's channel deck find its operating point at ss_cold: gmin and source stepping failed, the model refused ngspice's transient fallback, and sign-off counted the fault as not caught, although the model's gain error reached 4.4 dB at tt and 12.8 dB at ss_hot (clean-clone CI run at d62c8bb). The fallback put IN 124 mV below S, a state that IN's gigaohms of M5 allow in DC but no wake through the reset switch reaches. Fix: the deck starts IN near its awake level with a nodeset (model gain error at ss_cold -0.010 dB against -0.011 dB before on the design; 41.7 dB under the fault).
