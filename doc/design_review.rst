@@ -169,3 +169,208 @@ in the README (clean-clone CI at commit 327506d).
      - logic_bench row with TEST_EN edges at every phase of the clock; flow rows; the window
        (0.99 ns setup before the rising edge) in the datasheet. Met.
 
+
+Review of the drawn core and of the revised plan
+------------------------------------------------
+
+The channel with its drawn core, every locked row met on the extracted tia at five corners, was
+read block by block: the circuits with simulations of their own, the layout with the GDS, the
+kit's own decks and the extracted netlist, the model, the datasheet and the tester procedure.
+Its findings are D1 to D17. The plan was then revised (a core for supply rejection, and a
+four-channel group), and that revision was read by hand calculation alone; its findings are P1 to
+P9. Results now are those of the CI run named in the README (clean-clone CI at commit efaa0ba).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result now
+   * - D1
+     - Supply sensitivity 2.4 to 3.2 nA/mV at 20 MHz against 1 nA/mV at every corner: M4's
+       output conductance sets A0 and passes supply ripple into G, VBPF misses 2% of VDD, and
+       RD's 3 kOhm rail filter passes the rest.
+     - serious
+     - None that fits: the core revision planned for it was withdrawn after P1 to P4. The row
+       stays on the pending list with its analysis, and the datasheet asks for a supply that is
+       quiet in the echo band.
+     - psrr row at every corner. Not met: 2.26 to 3.10 nA/mV. On the pending list with its analysis.
+   * - D2
+     - The 0.3u complementary reset switch is about 40 kOhm at ss_cold, so the reset did not
+       finish in 60 ns: S - IN after release +17.9 mV at ss_cold and up to 31 mV under
+       mismatch, held for the whole record by M5.
+     - serious
+     - The reset and midpoint switches are single NMOS of 4.5u/0.13u (about 2 kOhm at ss_cold),
+       driven through three local inverters; a 2.2 fF MIM from RST_B onto IN and onto MID, with
+       the drawn core's RST_B wiring, returns their channel charge. A short reset bench
+       drives EN, TM and RST as the sequencer does.
+     - reset_offset row (reset bench) at every corner: -4.2 to +1.0 mV; reset_offset_mismatch, 16
+       samples each, -4.5 to -4.0 mV at ss_cold and -4.2 to -3.7 mV at ss_hot; release_drift -0.2
+       to -0.8 mV; wake 68 to 84 ns. Met.
+   * - D3
+     - 110 fF element, IBIAS 9 uA and one mismatch sample gave 29.3 MHz at ss_hot; from a 1 MHz
+       reference the nominal ss_hot bandwidth was 29.6 MHz, because VBNF came through a
+       short-channel PMOS copy of the M4 diode and Zt has a shelf below 5 MHz.
+     - serious
+     - VBNF from its own leg of the reference's unit and an 8u/1u PMOS pair (copy within 4%),
+       eight units so that the M1 sink carries 3.7 uA at ss_hot; the bandwidth is also taken
+       from the 1 MHz level.
+     - bw_1mhz row at every corner, least 34.5 MHz at ss_hot; bw_mismatch 33.0 to 35.3 MHz and
+       noise_mismatch 313 to 323 fA/rtHz in 16 samples at ss_hot. ``make tolerances``
+       (``doc/crossings.md``): 30.6 MHz and 346.1 fA/rtHz in the slowest case under mismatch. Met.
+   * - D4
+     - The kit's antenna deck reported Ant.b on RST (ratio 249.6 against 200); signoff runs no
+       antenna rules on a drawn analog block.
+     - serious
+     - RST now reaches one inverter at the top edge and never runs beside IN; TM runs on 0.2 um
+       Metal4. ``make antenna`` runs the kit's antenna deck on tia in CI (make check) and fails
+       on any violation, a crash or a missing report; a 'tool:' row on the pending list says why.
+     - ``make antenna`` in CI: no violation.
+   * - D5
+     - Metal5 density 63.2% against the kit's 60% maximum, and no no-fill shapes, so chip fill
+       would land in the array's gaps and beside IN, unextracted.
+     - serious
+     - Metal5 bridges and ring narrowed to 1 um. No-fill markers of the kit (datatype 23) over the
+       array, its ring, the core between the S and IN spines and the IN route, in
+       ``build/gds/tia_nofill.gds``, because Magic reads them as obstructions inside tia
+       ('tool:' row on the pending list).
+     - ``make density``: Metal5 59.75%. ``tests/test_layout.py`` checks that the markers cover the
+       array, its ring, the dummy element, Cinj and the IN pin. The markers stay outside
+       tia.gds (pending list, tia_nofill).
+   * - D6
+     - IN, M2's gate and S hung on single via cuts.
+     - serious
+     - Two cuts at every via level of IN, S, G, RDN, VDD and VSS, and at the dummy-plate ties and
+       C1's tabs. G lands on the 0.3 um clamp MCG with one contact, which its diffusion allows.
+     - Drawn by ``layout/tia.py``; DRC and LVS pass. No test counts the cuts.
+   * - D7
+     - A C2 unit moved off the common centroid, M2 at another finger count or C1 drawn as a long
+       plate passed DRC and LVS.
+     - moderate
+     - ``tests/test_layout.py`` reads the built GDS: eleven C2 units, their centroid on C1 within
+       0.01 um, every active unit's eight neighbours, equal unit cells, and each rppd body against
+       the schematic within 0.1%. The layout script takes every size from ``cells/``.
+     - ``tests/test_layout.py`` (6 passed); planted cases c2_unit_moved (caught by the test) and
+       rd_long (caught by the test and LVS) in ``signoff/tia.toml``.
+   * - D8
+     - Test-mode read off-centre, +1.24 dB at ss_cold and up to 1.31 dB under mismatch, partly
+       from an extraction fringe that the MIM model already holds.
+     - moderate
+     - Open: the read equation's nominal Cinj is to become the drawn core's effective value,
+       with the read under mismatch at ss_cold. Not changed in this revision.
+     - testread rows at every corner and 16 samples at tt. +1.30 dB at ss_cold against 1.5 dB; 0.35 to 0.56 dB in 16 samples at tt.
+   * - D9
+     - The tester procedure states no load at OUT, no sampling, averaging, window, guard band or
+       error budget, and the simulated read is noiseless.
+     - serious
+     - Open: a procedure with the load, coherent sampling, averaging, the window in clocks, an
+       error budget and test limits is still to be written.
+     - None yet.
+   * - D10
+     - The model's gain row passes a wrong model (equation 1, infinite loop gain, G = C2/C1, the
+       rail left out, A0 halved all within 1 dB at 5 MHz); model/blocks.sp is a hand copy.
+     - moderate
+     - Open: blocks from the channel's own netlist, the model judged over 2 to 100 MHz and on
+       its noise at 20 MHz.
+     - model_gain row only. Open.
+   * - D11
+     - The A-scan SNR is a window's mean square over mostly out-of-band noise, and no sleep
+       interval is simulated.
+     - serious
+     - Open: SNR as envelope peak over in-band rms noise, records with their sleep intervals,
+       a dead-zone figure. Listed on the pending list (model_ascan_cycles).
+     - model_snr stretch row only. Open.
+   * - D12
+     - One signal under several names (BIAS_EN, EN, EN_Q), state names that differ between the
+       RTL and the documents, Cinj in three files.
+     - moderate
+     - Open: the names are to be unified through the hierarchy and the documents.
+     - Open.
+   * - D13
+     - Size comments that simulation contradicts (A0, the VBNF copy, the VBPF filter), and a
+       0.15u/15u device outside the model's validated length.
+     - minor
+     - Comments rewritten from operating-point runs at the five corners; the VBNF filter is two
+       0.15u/7.5u devices in series.
+     - The comments of bias.spice and core_amp.spice were read against operating-point runs of
+       the ac netlist at the five corners, fbnet.spice's against the sizing tables and the reset
+       bench; buffer.spice's were not read again.
+   * - D14
+     - A capital letter in the checkout's path breaks d_cosim, since ngspice lowercases sim_args.
+     - minor
+     - Open.
+     - Open.
+   * - D15
+     - Xleg kept 47 mV above VDSsat at ss_hot (26 mV with IBIAS +10%), behind a 1u/0.13u enable
+       switch.
+     - minor
+     - The enable at 4u/0.13u; the bias block's mirrors in the headroom bench.
+     - headroom_bias row at every corner, least 97.5 mV at ff_hot; Xleg keeps 117.5 mV at ss_hot
+       with 11 uA (``make tolerances``). Met.
+   * - D16
+     - Zt rises 1.5 to 1.9 times below 1 MHz, megohms at DC, with no explanation.
+     - minor
+     - Open: the curve from 10 kHz and its explanation go into the datasheet.
+     - Open.
+   * - D17
+     - RST ran 4 um beside IN without RST_B, the D2 bar crossed M2's gates, and ports sat inside
+       the cell on small pads with no pin shapes.
+     - minor
+     - RST_D and RST_B run as a pair from the local driver to the switches, away from IN; the D2
+       bar runs above M2's gates; every port reaches the cell's edge with a pin shape and label.
+     - Extracted: IN couples 0.04 fF to RST_D, 0.6 fF to RST_B (counted in the reset balance) and
+       nothing to RST. Ports in ``doc/layout.md``.
+   * - P1
+     - A long M4 for A0 against VSS adds 80 to 120 fF at G: the core pole falls to about
+       150 MHz against the 280 MHz that the element-absent loop needs.
+     - serious
+     - The core revision was withdrawn.
+     - ``doc/failures.md``; psrr stays pending.
+   * - P2
+     - A matched PMOS source for RD's current sits in triode across RF and must be about 300 ohm
+       to carry 97% of I1, which moves the rail corner to 53 MHz.
+     - serious
+     - Withdrawn with the core revision.
+     - ``doc/failures.md``.
+   * - P3
+     - At wake C2's charge comes out of CF: a 76 mV dip of the rail, 28 mV after 150 ns.
+     - serious
+     - Withdrawn with the core revision; the 3 kOhm rail stays.
+     - wake row at every corner. Met.
+   * - P4
+     - A larger rail filter raises the Zt shelf, 2.9 dB at 1 MHz for 10 kOhm and 10 pF.
+     - serious
+     - The rail stays at 3 kOhm and 10 pF, and the bandwidth is also judged from 1 MHz.
+     - bw_1mhz row at every corner. 34.5 to 65.6 MHz. Met.
+   * - P5
+     - A gated fan-out line for the four-channel group cannot both draw nothing in sleep and
+       settle in 20 ns.
+     - serious
+     - Open: the group is not built yet (pending list, outmux).
+     - Open.
+   * - P6
+     - A 5 kOhm reset NMOS alone injects about 5 fC at ff_cold, 35 mV on S.
+     - minor
+     - Charge compensation by a minimum MIM from RST_B rather than a half-size NMOS, whose gate
+       leaked tens of pA into IN at ff; the switch width sets the balance on the drawn core.
+     - reset_offset +1.0 mV at ff_cold and +0.6 mV at ff_hot; release_drift -0.8 mV at ff_hot.
+       Met.
+   * - P7
+     - 400 ohm of multiplexer gate into 2.3 pF with the buffer's output resistance puts a pole
+       near 96 MHz.
+     - minor
+     - Open: the group is not built yet; the gate is budgeted at 300 ohm or less.
+     - Open.
+   * - P8
+     - Four channel sequencers would take about 34 flops and 1.2 uA in sleep.
+     - minor
+     - Open: the group sequencer decodes four channels from shared registers.
+     - Open.
+   * - P9
+     - Sixty four-channel wake runs take 11 to 19 minutes.
+     - minor
+     - Open: CI is to run one chained sequence a corner, all pairs as a make target.
+     - Open.

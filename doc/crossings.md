@@ -13,43 +13,43 @@ each crossing, with no mismatch, on the extracted tia, and writes `build/crossin
 | ss_passives_bcs | ss | 1.08 V | 85 C | bcs, bcs |
 | ff_passives_wcs | ff | 1.32 V | 0 C | wcs, wcs |
 
-The figures below come from `make crossings` at commit b8d10d3 (extracted tia, schematic bias
+The figures below come from `make crossings` at commit efaa0ba (extracted tia, schematic bias
 and buffer). Every block works at every crossing and every figure meets the row that the same
 figure has at the five corners, so no crossing was added as a row.
 
 ## ac
 
-| Crossing | S minus IN (mV) | Zt at 20 MHz (kOhm) | Bandwidth (MHz) | Peaking (dB) | Peaking in test mode (dB) |
-|---|---|---|---|---|---|
-| ss_cold_high | 10.48 | 205.0 | 57.4 | 0 | 0 |
-| ff_hot_low | 0.10 | 159.9 | 43.9 | 0 | 0 |
-| ss_passives_bcs | -0.02 | 153.7 | 36.3 | 0 | 0 |
-| ff_passives_wcs | 4.30 | 208.6 | 67.2 | 0 | 0 |
+| Crossing | S minus IN (mV) | Zt at 20 MHz (kOhm) | Bandwidth from 5 MHz (MHz) | Bandwidth from 1 MHz (MHz) | Peaking (dB) | Peaking in test mode (dB) |
+|---|---|---|---|---|---|---|
+| ss_cold_high | 10.80 | 206.7 | 63.5 | 53.7 | 0 | 0 |
+| ff_hot_low | 0.14 | 162.4 | 49.4 | 40.0 | 0 | 0 |
+| ss_passives_bcs | 0.17 | 157.3 | 42.4 | 36.4 | 0 | 0 |
+| ff_passives_wcs | 4.67 | 209.6 | 70.8 | 59.9 | 0 | 0 |
 
-The least bandwidth, 36.3 MHz against 30 MHz, comes with slow transistors and low-resistance
+The least bandwidth, 36.4 MHz from the 1 MHz level (42.4 MHz from 5 MHz) against 30 MHz, comes with slow transistors and low-resistance
 passives at 85 C, where the core amplifier's gain and RD are both at their lowest. The largest
-offset of IN from S, 10.5 mV against 20 mV, comes with slow transistors at 0 C and high supply,
+offset of IN from S, 10.8 mV against 20 mV, comes with slow transistors at 0 C and high supply,
 where M5 is slowest.
 
 ## headroom
 
-Saturation margins in mV (limits 50 mV, buffer sink 60 mV).
+Saturation margins in mV (limits 50 mV, buffer sink 60 mV, bias mirrors 50 mV).
 
-| Crossing | M2 | M3 | M4 | M1 | M1 sink | Buffer sink |
-|---|---|---|---|---|---|---|
-| ss_cold_high | 111.6 | 451.9 | 336.4 | 676.1 | 295.2 | 376.3 |
-| ff_hot_low | 88.4 | 86.3 | 366.3 | 568.6 | 102.4 | 218.2 |
-| ss_passives_bcs | 135.9 | 246.3 | 190.1 | 488.9 | 197.1 | 129.8 |
-| ff_passives_wcs | 65.1 | 292.4 | 512.2 | 754.5 | 201.0 | 461.6 |
+| Crossing | M2 | M3 | M4 | M1 | M1 sink | Buffer sink | Least bias mirror |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | 113.0 | 457.1 | 328.9 | 656.4 | 281.8 | 358.2 | 259.8 |
+| ff_hot_low | 91.0 | 97.6 | 351.9 | 548.9 | 92.7 | 204.7 | 95.8 |
+| ss_passives_bcs | 139.2 | 260.7 | 171.8 | 464.8 | 182.2 | 112.4 | 121.1 |
+| ff_passives_wcs | 66.2 | 295.2 | 507.4 | 740.1 | 191.3 | 448.0 | 170.8 |
 
 ## bias_wake
 
 | Crossing | Wake window (ns) | Boosts off before RST (ns) | Worst line 1 us after wake (mV) | VBN overshoot |
 |---|---|---|---|---|
-| ss_cold_high | 33.9 | 26.1 | 1.23 | 5.3% |
-| ff_hot_low | 24.2 | 35.8 | 0.11 | 8.1% |
-| ss_passives_bcs | 25.8 | 34.2 | 0.78 | 4.3% |
-| ff_passives_wcs | 33.0 | 27.0 | 0.34 | 8.2% |
+| ss_cold_high | 33.9 | 26.1 | 0.97 | 5.4% |
+| ff_hot_low | 24.2 | 35.8 | 0.20 | 8.3% |
+| ss_passives_bcs | 25.7 | 34.3 | 0.34 | 4.7% |
+| ff_passives_wcs | 33.0 | 27.0 | 0.33 | 8.4% |
 
 The wake window is an RC delay of an rppd and a cap_cmim, so it follows the passives' corner and
 not the transistors'. No run needed ngspice's transient fallback.
@@ -70,35 +70,37 @@ The benches take the two values as the parameters `element_capacitance` (ac and 
 own, and ngspice keeps the last definition of a parameter, so the corner's value replaces the
 default. The corners of `signoff/channel.toml` set neither parameter and run with the defaults.
 
-The figures below come from `make tolerances` at commit daf9af7 (extracted tia, schematic bias and
+The figures below come from `make tolerances` at commit efaa0ba (extracted tia, schematic bias and
 buffer). Every case meets the rows that its figures have at the five corners, so no case stands
 on the pending list.
 
 | Case | Zt at 20 MHz (kOhm) | Bandwidth from 5 MHz (MHz) | Bandwidth from 1 MHz (MHz) | Peaking (dB) | Noise at 20 MHz (fA/rtHz) |
 |---|---|---|---|---|---|
-| ss_hot, 70 fF, 9 uA | 160.4 | 43.0 | 37.0 | 0 | 300.6 |
-| ss_hot, 70 fF, 11 uA | 160.0 | 45.1 | 38.5 | 0 | 291.1 |
-| ss_hot, 110 fF, 9 uA | 155.8 | 38.7 | 33.1 | 0 | 332.8 |
-| ss_hot, 110 fF, 11 uA | 155.7 | 40.6 | 34.6 | 0 | 321.5 |
-| ff_cold, 70 fF, 9 uA | 173.1 | 81.0 | 70.9 | 0 | 216.6 |
-| ff_cold, 70 fF, 11 uA | 173.3 | 87.2 | 75.4 | 0 | 212.2 |
-| ff_cold, 110 fF, 9 uA | 170.3 | 73.0 | 63.3 | 0 | 238.6 |
-| ff_cold, 110 fF, 11 uA | 170.7 | 78.9 | 67.6 | 0 | 232.9 |
-| ss_hot, 110 fF, 9 uA, 16 mismatch samples | 153.9 to 157.9 | 36.7 to 40.1 | 31.4 to 34.3 | 0 | 329.8 to 344.1 |
+| ss_hot, 70 fF, 9 uA | 159.7 | 41.5 | 35.6 | 0 | 307.3 |
+| ss_hot, 70 fF, 11 uA | 159.3 | 43.5 | 37.0 | 0 | 297.4 |
+| ss_hot, 110 fF, 9 uA | 155.0 | 37.5 | 32.0 | 0 | 339.6 |
+| ss_hot, 110 fF, 11 uA | 154.9 | 39.4 | 33.4 | 0 | 327.9 |
+| ff_cold, 70 fF, 9 uA | 172.9 | 77.2 | 67.1 | 0 | 220.8 |
+| ff_cold, 70 fF, 11 uA | 173.2 | 83.0 | 71.2 | 0 | 216.0 |
+| ff_cold, 110 fF, 9 uA | 170.2 | 69.8 | 60.2 | 0 | 242.9 |
+| ff_cold, 110 fF, 11 uA | 170.6 | 75.4 | 64.1 | 0 | 236.8 |
+| ss_hot, 110 fF, 9 uA, 16 mismatch samples | 152.3 to 157.4 | 35.7 to 38.3 | 30.6 to 32.7 | 0 | 334.8 to 346.1 |
 
 The larger element loads IN, which lowers the loop gain and raises the core amplifier's noise
 term, so 110 fF sets both the least bandwidth and the greatest noise. Less bias current lowers the
-M1 sink's current in proportion, and with it M1's gm and the follower pole.
+M1 sink's current in proportion, and with it M1's gm and the follower pole. The slowest case under
+mismatch keeps the least margin of all: 30.6 MHz from the 1 MHz level against 30 MHz, and 346.1
+fA/rtHz against 350 fA/rtHz.
 
 The element does not enter the DC point, so the headroom bench gives the same margins for 70 and
 110 fF. Saturation margins in mV (limits 50 mV, buffer sink 60 mV, bias mirrors 50 mV):
 
 | Case | Least of the signal path | Buffer sink | Least bias mirror |
 |---|---|---|---|
-| ss_hot, 9 uA | 131.5 (M2) | 141.3 | 143.5 (VCAS copy) |
-| ss_hot, 11 uA | 84.7 (buffer sink) | 84.7 | 100.2 (VCAS copy) |
-| ff_cold, 9 uA | 64.9 (M2) | 488.8 | 167.5 (VBNF diode) |
-| ff_cold, 11 uA | 77.5 (M2) | 440.5 | 173.8 (VBNF diode) |
+| ss_hot, 9 uA | 130.8 (M2) | 141.4 | 143.4 (VCAS copy) |
+| ss_hot, 11 uA | 84.9 (buffer sink) | 84.9 | 100.2 (VCAS copy) |
+| ff_cold, 9 uA | 64.7 (M2) | 488.8 | 167.5 (VBNF diode) |
+| ff_cold, 11 uA | 77.3 (M2) | 440.6 | 173.8 (VBNF diode) |
 
 The bias leg Xleg keeps 117.5 mV above VDSsat at ss_hot with 11 uA, the case that left it
 closest to triode before its enable switch was widened.

@@ -99,14 +99,16 @@ the edge, which keeps its cumulative ratio below the limit of 200.
 
 `make density` runs the kit's density deck into `build/density/` and reports without gating.
 Metal5 is held under its maximum by the 1 um bridges and ring. The lower metals lie far under
-their minimums, since chip fill supplies them outside the no-fill areas.
+their minimums, since chip fill supplies them outside the no-fill areas, and the deck reports
+those minimum rules (M1.j to M4.j, TM2.c, AFil.g, GFil.g) on the cell alone. The table comes from
+`make density` on the GDS of commit efaa0ba.
 
 | Layer | Density | Kit's window |
 |---|---|---|
-| Activ | 1.77% | 35% to 55% |
+| Activ | 1.78% | 35% to 55% |
 | GatPoly | 0.68% | at least 15% |
 | Metal1 | 0.92% | 35% to 60% |
-| Metal2 | 0.77% | 35% to 60% |
+| Metal2 | 0.78% | 35% to 60% |
 | Metal3 | 0.71% | 35% to 60% |
 | Metal4 | 0.54% | 35% to 60% |
 | Metal5 | 59.75% | 35% to 60% |
@@ -124,16 +126,17 @@ fill, which is what the markers ensure on the chip.
 
 ## Checks and results
 
-The figures come from `signoff run signoff/tia.toml` at commit 83ece1e (KLayout DRC, Magic
-extraction, netgen LVS, the ac bench at five corners and the planted faults), run on the
-extracted layout. The run takes about a minute.
+The figures come from `signoff run signoff/tia.toml` in the clean-clone CI run (`.ci/run`) at
+commit efaa0ba (KLayout DRC, Magic extraction, netgen LVS, the ac bench at five corners and the
+planted faults), run on the extracted layout, and from `make antenna` and `tests/test_layout.py`
+in the same run. The sign-off of tia takes under half a minute.
 
 | Check | Result |
 |---|---|
 | DRC | no violation |
-| LVS | 47 devices and 12 ports match |
+| LVS | 48 devices and 12 ports match (netgen, after merging parallel devices) |
 | Antenna deck (`make antenna`) | no violation |
-| Layout test (`tests/test_layout.py`) | 5 passed |
+| Layout test (`tests/test_layout.py`) | 6 passed |
 | Planted fault `tests/faults/m2_gate_via.patch` | caught by LVS |
 | Planted fault `tests/faults/c2_unit_moved.patch` | caught by the layout test (C2 centroid 1.282 um off C1), while DRC and LVS pass |
 | Planted fault `tests/faults/rd_long.patch` | caught by the layout test and by LVS |
@@ -152,20 +155,21 @@ netlist of that run (`build/signoff/tia/netlists/tia.spice`):
 
 | Net | Extracted name | Wiring capacitance | Largest part |
 |---|---|---|---|
-| IN | IN | 22.3 fF | 15.6 fF to VSS |
+| IN | IN | 22.6 fF | 15.7 fF to VSS |
 | G | g | 6.5 fF | 2.3 fF to the source of M4 |
-| S | xfb_s | 42.2 fF | 35.1 fF to VSS |
-| MID | xfb_mid | 14.7 fF | 12.1 fF to VSS |
+| S | xfb_s | 42.8 fF | 35.2 fF to VSS |
+| MID | xfb_mid | 15.0 fF | 12.1 fF to VSS |
 | RDN | RDN | 10.3 fF | 7.7 fF to VSS |
 | VDDF | xfb_vddf | 26.0 fF | 25.6 fF to VSS |
 
-The IN figure is 15.6 fF to VSS, 3.2 fF to S, 1.0 fF to the dummy element's plate, 0.8 fF to
+The IN figure is 15.7 fF to VSS, 3.5 fF to S, 1.0 fF to the dummy element's plate, 0.8 fF to
 MID, 0.6 fF to D2, 0.6 fF to RST_B, 0.23 fF to the injector's plate and less than 0.1 fF to any
 other net. The Metal3 spine that carries IN to the top edge adds about 1 fF. Nearly all of the
 0.6 fF to RST_B lies at XCRI, whose own plates Magic also joins by edge coupling, so it adds to the
-2.2 fF of the capacitor in the extracted netlist. IN couples 0.04 fF to RST_D and nothing to RST.
-The S and VDDF figures are small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with
-them. Most of the MID figure comes with the cell of M5, and the rest with the Metal1 run to XCRM.
+2.2 fF of the capacitor in the extracted netlist. The reset switches are sized with that wiring
+counted (`cells/fbnet.spice`). IN couples 0.04 fF to RST_D and nothing to RST. The S and VDDF
+figures are small next to C2 (1.6 pF) and CF (10 pF), which lie in parallel with them. Most of the
+MID figure comes with the cell of M5, and the rest with the Metal1 run to XCRM.
 
 The testbenches include `cells/channel.spice`, which places tia at the top level of each deck, so
 signoff maps probes such as `v(xtia.xfb.s)` onto the flat extracted netlist (`xtia.xfb_s`). The ac
@@ -174,14 +178,14 @@ same run:
 
 | Corner | zt at 20 MHz |
 |---|---|
-| tt | 183.3 kOhm |
-| ss_cold | 186.2 kOhm |
-| ss_hot | 152.5 kOhm |
-| ff_cold | 170.9 kOhm |
-| ff_hot | 200.2 kOhm |
+| tt | 185.6 kOhm |
+| ss_cold | 190.0 kOhm |
+| ss_hot | 157.4 kOhm |
+| ff_cold | 171.8 kOhm |
+| ff_hot | 202.5 kOhm |
 
 The limit is 120 kOhm.
 
-On the extracted core of the same commit, `signoff sim signoff/channel.toml headroom --corner tt -j
-1` gives 90.4 mV of input headroom (at least 50 mV), and `signoff sim signoff/channel.toml release
---corner tt -j 1` gives an S drift of -1.00 mV after release (within 3 mV).
+In the same run, the channel's headroom bench on the extracted core gives 93.6 mV of input
+headroom at tt (at least 50 mV), and its release bench an S drift of -0.23 mV after release
+(within 3 mV). The README has every corner.
