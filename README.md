@@ -24,8 +24,8 @@ injector so that a production tester can read its gain with no transducer attach
 ```
 
 The element current flows through C1 into S while the loop holds IN at virtual ground, so M1
-carries (1 + C2/C1) = 12 times the input current into RD. The reset switch ties IN to S at every
-wake. The pseudo-resistor M5, two diode-connected NMOS back to back, then holds IN within a few
+carries (1 + C2/C1) = 12 times the input current into RD. The reset switch, an NMOS whose
+channel charge a minimum MIM from RST_B returns, ties IN to S at every wake. The pseudo-resistor M5, two diode-connected NMOS back to back, then holds IN within a few
 millivolts of S for as long as the channel stays awake, against M2's gate current. RD hangs from a
 local rail that a 3 kOhm rppd and 10 pF filter from VDD.
 
@@ -42,47 +42,60 @@ local rail that a 3 kOhm rppd and 10 pF filter from VDD.
 
 ## Results
 
-Figures of the clean-clone CI run (`.ci/run`, which runs `make check`) at commit 327506d; the
-run at be72c32, after the benches took the reset window from the sequencer's parameters, gave the
-same figures in 21 minutes. Every
-bench of `signoff/channel.toml` simulates tia as extracted from its layout (capacitance only), with
-the schematic bias and buffer; the loop bench alone joins the schematic blocks with tia's extracted
-wire loads, because the loop can't be opened inside the extracted cell. The channel bench runs the
-sequencer as the flow's synthesised netlist on the kit's transistor cells, so the power and sleep
-figures count the logic. The tables are written by `python3 doc/results_table.py` from
+Figures of the clean-clone CI run (`.ci/run`, which runs `make check` with `make channel` beside
+it) at commit efaa0ba, which took 17 minutes on 8 cores. Every bench of `signoff/channel.toml`
+simulates tia as extracted from its layout (capacitance only), with the schematic bias and buffer.
+The loop bench alone joins the schematic blocks with tia's extracted wire loads, because the loop
+can't be opened inside the extracted cell. The channel bench runs the sequencer as the flow's
+synthesised netlist on the kit's transistor cells, so the power and sleep figures count the logic.
+The tables are written by `python3 doc/results_table.py` from
 `build/signoff/channel/spec/values.csv`. Power is judged at typical and sleep current at ff_hot
 only, as the specification gives them.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 20 MHz | >= 120 kOhm | 183.7 | 187.1 | 153.3 | 171.1 | 200.8 | extracted tia |
-| -3 dB bandwidth | >= 30 MHz | 53.55 | 38.64 | 34.66 | 72.59 | 50.68 | extracted tia |
+| Transimpedance at 20 MHz | >= 120 kOhm | 185.6 | 190 | 157.4 | 171.8 | 202.5 | extracted tia |
+| -3 dB bandwidth from the 5 MHz level | >= 30 MHz | 59.85 | 44.27 | 40.49 | 76.36 | 53.98 | extracted tia |
+| -3 dB bandwidth from the 1 MHz level | >= 30 MHz | 50.9 | 36.72 | 34.54 | 65.63 | 43.1 | extracted tia |
 | Peaking | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
-| Input noise at 20 MHz | <= 350 fA/rtHz | 249.6 | 250.5 | 311.2 | 224 | 281.6 | extracted tia |
-| Least loop phase margin | >= 45 deg | 59.71 | 75.75 | 67.36 | 55.06 | 60.49 | schematic blocks |
-| Active power | <= 2.3 mW | 0.6707 |  |  |  |  | extracted tia |
-| Sleep current | <= 2 uA |  |  |  |  | 1.204 | extracted tia |
-| Wake to 5 mV | <= 150 ns | 76.82 | 87.47 | 89.23 | 69.85 | 71.59 | extracted tia |
-| Echo transimpedance | >= 120 kOhm | 183.6 | 185.8 | 154 | 171 | 200.6 | extracted tia |
-| Test-mode read error | +-1.5 dB | 0.4704 | 1.238 | 1.193 | -0.3352 | -0.3117 | extracted tia |
-| M4 saturation margin | >= 50 mV | 336.3 | 113.6 | 190.8 | 513.1 | 590.5 | extracted tia, VDSsat of schematic replicas |
-| M1 sink saturation margin | >= 50 mV | 216.3 | 288.6 | 196.5 | 199.9 | 107.8 | extracted tia, VDSsat of schematic replicas |
-| Buffer sink margin at signal peak | >= 60 mV | 307 | 169 | 129.8 | 474.6 | 415.1 | extracted tia |
-| S minus IN, awake DC point | +-20 mV | 1.417 | 8.382 | -0.02453 | 4.197 | 0.108 | extracted tia |
+| Input noise at 20 MHz | <= 350 fA/rtHz | 255.3 | 257.1 | 317.5 | 228.8 | 287.2 | extracted tia |
+| Least loop phase margin | >= 45 deg | 66.41 | 72.66 | 71.92 | 62.77 | 67.23 | schematic blocks |
+| Active power | <= 2.3 mW | 0.6817 |  |  |  |  | extracted tia |
+| Sleep current | <= 2 uA |  |  |  |  | 1.229 | extracted tia |
+| Wake to 5 mV | <= 150 ns | 77.68 | 83.82 | 67.62 | 69.75 | 71.86 | extracted tia |
+| Echo transimpedance | >= 120 kOhm | 185.6 | 191.7 | 157.3 | 171.7 | 202.3 | extracted tia |
+| Test-mode read error | +-1.5 dB | 0.4573 | 1.295 | 1.175 | -0.345 | -0.3259 | extracted tia |
+| M4 saturation margin | >= 50 mV | 326.1 | 100.3 | 174.9 | 506.2 | 580.4 | extracted tia, VDSsat of schematic replicas |
+| M1 sink saturation margin | >= 50 mV | 204.5 | 273 | 179.6 | 193.3 | 100.3 | extracted tia, VDSsat of schematic replicas |
+| Buffer sink margin at signal peak | >= 60 mV | 290.8 | 145.7 | 112.5 | 464.2 | 402.3 | extracted tia |
+| S minus IN, awake DC point | +-20 mV | 1.502 | 8.376 | 0.1687 | 4.568 | 0.1691 | extracted tia |
 | Peaking in test mode | <= 1 dB | 0 | 0 | 0 | 0 | 0 | extracted tia |
-| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.757 | 3.17 | 3.234 | 2.918 | 2.446 | extracted tia |
-| Drift of S after release | +-3 mV | 0.2142 | -0.8082 | 1.74 | -0.2955 | -2.324 | extracted tia |
-| Wake boosts off before RST falls | >= 10 ns | 31.21 | 23.3 | 29.23 | 37.28 | 31.94 | extracted tia |
-| VBN overshoot at wake | <= 20 % | 7.543 | 3.06 | 3.21 | 10.16 | 10.35 | extracted tia |
-| Worst bias line 1 us after wake | <= 2 mV | 0.05451 | 1.58 | 0.6603 | 0.08415 | 0.2373 | extracted tia |
-| Least saturation margin over a 50 nA echo | >= 50 mV | 90.67 | 103.5 | 134.4 | 69.04 | 76.25 | extracted tia, VDSsat of schematic replicas |
-| Model mid-band transimpedance against the transistors | +-1 dB | 0.001739 | 0.01457 | 0.02181 | -0.01506 | -0.001628 | model, parameters from extracted tia and schematic blocks |
-| Model A-scan SNR against the noise equation (stretch) | +-1 dB | 0.1372 | 0.03532 | -0.09853 | 0.2249 | 0.1112 | model, parameters from extracted tia and schematic blocks |
+| Supply sensitivity at 20 MHz | <= 1 nA/mV | 2.567 | 3.085 | 3.097 | 2.731 | 2.261 | extracted tia |
+| Drift of S after release | +-3 mV | -0.2319 | -0.828 | -0.7262 | -0.3365 | -0.8226 | extracted tia |
+| S minus IN 0.2 us after release | +-20 mV | -1.688 | -4.201 | -3.927 | 0.9632 | 0.6434 | extracted tia |
+| Wake boosts off before RST falls | >= 10 ns | 31.26 | 23.4 | 29.33 | 37.32 | 31.98 | extracted tia |
+| VBN overshoot at wake | <= 20 % | 7.712 | 3.177 | 4.161 | 10.39 | 10.61 | extracted tia |
+| Worst bias line 1 us after wake | <= 2 mV | 0.1025 | 1.537 | 0.318 | 0.1191 | 0.2114 | extracted tia |
+| Least saturation margin over a 50 nA echo | >= 50 mV | 92.63 | 92.61 | 124.9 | 70.44 | 85.09 | extracted tia, VDSsat of schematic replicas |
+| Least saturation margin of the bias mirrors | >= 50 mV | 190.9 | 174.4 | 121.1 | 170.8 | 97.49 | extracted tia |
+| Model mid-band transimpedance against the transistors | +-1 dB | -0.02561 | -0.01038 | -0.004762 | -0.04502 | -0.03178 | model, parameters from extracted tia and schematic blocks |
+| Model A-scan SNR against the noise equation (stretch) | +-1 dB | 0.2323 | 0.1461 | -0.001956 | 0.2988 | 0.1878 | model, parameters from extracted tia and schematic blocks |
 
-| Row | Limit | Least | Greatest |
-|---|---|---|---|
-| Transimpedance at 20 MHz, 16 mismatch samples | >= 120 kOhm | 181.1 | 185 |
-| Test-mode read error, 16 mismatch samples | +-1.5 dB | 0.3854 | 0.5161 |
+The bandwidth is given from two references. The specification's row takes the 5 MHz level, which
+sits on the shelf that RD's rail filter adds between 1 and 5 MHz, so the project's own row takes the
+1 MHz level as well. The reset row gives S minus IN 0.2 us after the reset switch opens, on a short
+bench that drives EN, TM and RST as the sequencer does from the sleep operating point.
+
+Mismatch runs use 16 fixed-seed samples at the corner that each row names:
+
+| Row | Limit | Corner | Samples | Least | Greatest |
+|---|---|---|---|---|---|
+| Transimpedance at 20 MHz | >= 120 kOhm | tt | 16 | 183.3 | 188 |
+| Test-mode read error | +-1.5 dB | tt | 16 | 0.3491 | 0.5633 |
+| -3 dB bandwidth from the 1 MHz level | >= 30 MHz | ss_hot | 16 | 33 | 35.29 |
+| Input noise at 20 MHz | <= 350 fA/rtHz | ss_hot | 16 | 313.2 | 323.2 |
+| S minus IN 0.2 us after release | +-20 mV | ss_cold | 16 | -4.524 | -3.962 |
+| S minus IN 0.2 us after release | +-20 mV | ss_hot | 16 | -4.216 | -3.672 |
 
 The sequencer, judged once (its testbench and reset test in Icarus, its routed netlist at the
 flow's slow and fast corners with a 5% derate):
@@ -98,17 +111,20 @@ flow's slow and fast corners with a 5% derate):
 | Hold slack, fast corner, 5% derate | >= 0 ns | 0.114 |
 
 Every locked row is met at every corner and under mismatch, the model rows included, and so is
-every row of the project's own but one. The stretch goal of 250 fA/rtHz of input noise, which
-gates nothing, is missed at ss_cold (250.5), ss_hot (311.2) and ff_hot (281.6) and stands on the
-pending list. The supply sensitivity misses its 1 nA/mV by about three
-times at every corner: the core amplifier's load conducts the supply into G, and the rail filter of
-RD is held small by the wake time (`doc/failures.md`). It is the only failing row on the pending list, so
-the verdict is SIGNOFF OPEN. Every planted fault is caught (a bias clamp on the wrong enable, the
-M1 sink on the wrong bias line, which moves the model's gain, TEST_MODE dropped too early in the
-sequencer, and a missing via in the layout). `signoff/tia.toml`, the drawn core alone, ends SIGNOFF
-PASS: no DRC error, an LVS match of 43 devices and 12 ports, and its ac row met at every corner
-(`doc/layout.md`). The datasheet (`doc/datasheet.md`) gives the same run's figures with the linear
-range, the pin levels, the RX_EN window and the tester procedure.
+every row of the project's own but one. The supply sensitivity misses its 1 nA/mV by about three
+times at every corner, because the core amplifier's load conducts the supply into G and the rail
+filter of RD is held small by the wake time (`doc/failures.md`). It is the only failing row on the
+pending list, so the verdict is SIGNOFF OPEN. The stretch goal of 250 fA/rtHz of input noise, which
+gates nothing, is missed at tt (255.3), ss_cold (257.1), ss_hot (317.5) and ff_hot (287.2) and
+stands on the pending list. Every planted fault is caught: a bias clamp on the wrong enable, the M1
+sink on the wrong bias line (which moves the model's gain), TEST_MODE dropped too early in the
+sequencer, and in the layout a missing via, a C2 unit moved off the common centroid and RD drawn
+2% long. `signoff/tia.toml`, the drawn core alone, ends SIGNOFF PASS: no DRC error, an LVS match
+of 48 devices and 12 ports, and its ac row met at every corner. The kit's antenna deck finds no
+violation on tia (`make antenna`, part of `make check`), and `tests/test_layout.py` checks the
+capacitor array, the resistor bodies and the no-fill markers in the built GDS (`doc/layout.md`).
+The datasheet (`doc/datasheet.md`) gives the same run's figures with the linear range, the pin
+levels, the RX_EN window and the tester procedure.
 
 After a wake the bias filters hold the levels of their own lines, so the woken channel has the
 gain that the AC bench finds on the DC operating point. The echo of the whole-channel transient
@@ -116,25 +132,30 @@ against the AC figure at 20 MHz, in the same run:
 
 | Corner | Echo, channel bench (kOhm) | AC at 20 MHz (kOhm) | Difference (dB) |
 |---|---|---|---|
-| tt | 183.6 | 183.7 | -0.01 |
-| ss_cold | 185.8 | 187.1 | -0.06 |
-| ss_hot | 154 | 153.3 | +0.04 |
-| ff_cold | 171 | 171.1 | -0.00 |
-| ff_hot | 200.6 | 200.8 | -0.01 |
+| tt | 185.6 | 185.6 | -0.00 |
+| ss_cold | 191.7 | 190 | +0.08 |
+| ss_hot | 157.3 | 157.4 | -0.01 |
+| ff_cold | 171.7 | 171.8 | -0.00 |
+| ff_hot | 202.3 | 202.5 | -0.01 |
 
 The test-mode read is about 0.39 dB higher on the extracted core than on the schematic, because
-the extraction adds 0.23 fF between IN and the injector's plate to the 5.15 fF of Cinj; the read
+the extraction adds 0.23 fF between IN and the injector's plate to the 5.15 fF of Cinj, and the read
 equation keeps the drawn Cinj. With the slow corners' larger MIM capacitance this puts the read at
-+1.24 dB at ss_cold against 1.5 dB.
++1.30 dB at ss_cold against 1.5 dB.
 
 No operating point of any bench at any corner in that run needed ngspice's transient fallback
-(the loop bench at ff_hot needed source stepping); the sleep points rest on nodesets of the nodes
-that hang on gigaohms in sleep.
+(the loop bench at ff_cold and ff_hot needed source stepping). The sleep points rest on nodesets
+of the nodes that hang on gigaohms in sleep.
+
+The element's capacitance (70 and 110 fF) and the bias current (9 and 11 uA) are checked outside
+CI at ss_hot and ff_cold by `make tolerances`, and the crossings of the ranges by `make crossings`
+(`doc/crossings.md`, both at efaa0ba). Every case meets its rows. The slowest, 110 fF and 9 uA at
+ss_hot under mismatch, keeps 30.6 MHz from the 1 MHz level and 346.1 fA/rtHz.
 
 ![Whole channel from sleep at typical](doc/channel_tt.png)
 
 `doc/channel_tt.png` is drawn by `doc/plot_channel.py` (as `make channel` does) from the channel
-bench at tt of the clean-clone CI run at commit 327506d (extracted tia, the sequencer on the kit's
+bench at tt of the clean-clone CI run at commit efaa0ba (extracted tia, the sequencer on the kit's
 transistor cells): supply current and OUT from sleep through the wake at 402 ns to the 20 MHz echo
 at 1.6 us.
 
@@ -177,21 +198,26 @@ estimated wire loads (`cparasitic`), and tia, once drawn, its extracted wiring.
 
 You need the sign-off tool `signoff` (installed on the design machines; `signoff help`), ngspice 45
 with the kit's OSDI models, Icarus Verilog 13, OpenROAD-flow-scripts under `FLOW_HOME` (with
-OpenROAD, Yosys and KLayout) and the ihp-sg13g2 kit under `PDK_ROOT`. The last
+OpenROAD, Yosys and KLayout), the ihp-sg13g2 kit under `PDK_ROOT`, and Python 3 with numpy,
+matplotlib, gdstk and pytest (`.ci/run` installs them). The last
 line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that every failure is on the pending list `signoff/pending`.
 
-Run the whole channel from sleep at typical, print its figures and write `doc/channel_tt.png`:
+Run the whole channel from sleep at typical, print its figures and write `doc/channel_tt.png`
+(it builds the sequencer, its synthesised netlist and the layout of tia first):
 
     make channel
 
 Build everything from source, the layout of tia included, run `signoff run` on every
 configuration in `signoff/` (`channel.toml` for the channel, `tia.toml` for the drawn core), and
-pass the tests (this is what CI runs):
+run the kit's antenna deck on the drawn core and pass the tests (this is what CI runs, with
+`make channel` beside it):
 
     make check
 
-The crossings of the ranges run outside CI, with `make crossings` (`doc/crossings.md`).
+The crossings of the ranges and the tolerances of the element and the bias current run outside
+CI, with `make crossings` and `make tolerances` (`doc/crossings.md`). `make density` prints the
+kit's density figures of the drawn core (`doc/layout.md`).
 
 Write the datasheet's tables and curves (`doc/datasheet.md`) from a whole sign-off run, such as the
 one `make check` leaves in `build/signoff/channel`:
@@ -206,9 +232,9 @@ alone took about 8 minutes at tt on this machine, so expect hours.
 | Folder | Contents |
 |---|---|
 | `cells/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks (ac, noise, loop, headroom, linear, psrr, bias_wake, channel, release, testread), the command benches of the sequencer and the test-mode read, and the figure extraction |
-| `layout/` | the gdstk script that draws tia from the kit's PCells |
-| `crossings/` | the configuration of the crossing corners |
+| `benches/` | ngspice decks (ac, noise, loop, headroom, linear, psrr, bias_wake, channel, release, reset, testread), the command benches of the sequencer and the test-mode read, and the figure extraction |
+| `layout/` | the gdstk script that draws tia from the kit's PCells at the sizes of `cells/`, and its no-fill markers |
+| `crossings/` | the configurations of the crossing corners and of the tolerance cases |
 | `rtl/` | the sequencer, its build for ngspice's d_cosim, its testbench and reset test (`rtl/tb/`) |
 | `flow/` | the stock OpenROAD flow of the sequencer, and its synthesised netlist on the kit's transistor cells |
 | `model/` | the Python model of the transfer function, the noise equation and the A-scan (`model/README.md`) |
