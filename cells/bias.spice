@@ -159,7 +159,7 @@ XbypassCP cascode RST_B VCAS VDD sg13_lv_pmos w=4u l=0.2u
 * VBNF is within 6 mV of its level when RST falls at ss_cold. Eight 1u/2u
 * units take the 10 uA, so the M1 sink carries 3.7 uA at ss_hot, sized for
 * the bandwidth there, and 4.1 uA at ff_cold, where the reset loop keeps
-* 53 deg of phase margin. The leg's enable is the same 4u/0.13u switch as
+* 63 deg of phase margin (loop bench). The leg's enable is the same 4u/0.13u switch as
 * Xleg's; in sleep it opens and a minimum PMOS pulls the pair's gates to VDD.
 XvbnfLeg vbnf_leg IBIAS VSS VSS sg13_lv_nmos w=1u l=2u
 XvbnfLegEnable vbnf_gate EN vbnf_leg VSS sg13_lv_nmos w=4u l=0.13u

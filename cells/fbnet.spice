@@ -5,7 +5,7 @@
 * 3u/1u at 3.7 to 4.2 uA over the corners, 1.3 A/m: gm/ID 14 to 19, weak
 * inversion and the low Vth of a long device give VGS 0.33 V at tt and 0.39 V
 * at ss 0 C with its source at 0.4 V (tables), for the headroom of G; gm1
-* about 66 uS at tt, cgg 18 fF
+* 52 uS at ss_hot, 65 uS at tt and 75 uS at ff_cold (model bench), cgg 18 fF
 XM1 RDN G S VSS sg13_lv_nmos w=3u l=1u
 
 * M1 sink

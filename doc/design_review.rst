@@ -296,7 +296,7 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
      - Comments rewritten from operating-point runs at the five corners; the VBNF filter is two
        0.15u/7.5u devices in series.
      - The comments of bias.spice and core_amp.spice were read against operating-point runs of
-       the ac netlist at the five corners, fbnet.spice's against the sizing tables and the reset
+       the ac netlist at the five corners, fbnet.spice's against the sizing tables, the model bench's gm1 and the reset
        bench; buffer.spice's were not read again.
    * - D14
      - A capital letter in the checkout's path breaks d_cosim, since ngspice lowercases sim_args.
