@@ -42,7 +42,7 @@ XREPA rep_in rep_g rep_vbpf rep_vcas rep_en rep_vdd 0 core_amp
 save v(vdd) v(out) v(rdn) v(xtia.g) v(xtia.xfb.s) v(xtia.xamp.d2) v(xtia.xamp.src4)
 save @n.xrepa.xm2.nsg13_lv_nmos[vdss] @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 save @n.xrepa.xm4.nsg13_lv_pmos[vdss] @n.xrepf.xm1.nsg13_lv_nmos[vdss]
-save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xbuf.xmk.nsg13_lv_nmos[vdss]
+save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xbuf.xsink.nsg13_lv_nmos[vdss]
 
 * bias mirrors, schematic
 save v(ibias) v(xbias.leg) v(xbias.pdiode) v(xbias.pdiode_source) v(xbias.vbnf_leg) v(xbias.vbnf_gate)
@@ -66,7 +66,7 @@ let vdsat_m3 = @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 let vdsat_m4 = @n.xrepa.xm4.nsg13_lv_pmos[vdss]
 let vdsat_m1 = @n.xrepf.xm1.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xrepf.xmk.nsg13_lv_nmos[vdss]
-let vdsat_buffer_sink = @n.xbuf.xmk.nsg13_lv_nmos[vdss]
+let vdsat_buffer_sink = @n.xbuf.xsink.nsg13_lv_nmos[vdss]
 let reference_drain = v(ibias)
 let leg_drain = v(xbias.leg)
 let pdiode = v(xbias.pdiode)

@@ -50,7 +50,7 @@ XREPA rep_in rep_g rep_vbpf rep_vcas rep_en rep_vdd 0 core_amp
 save v(vdd) v(out) v(rdn) v(xtia.g) v(xtia.xfb.s) v(xtia.xamp.d2) v(xtia.xamp.src4) i(vem)
 save @n.xrepa.xm2.nsg13_lv_nmos[vdss] @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 save @n.xrepa.xm4.nsg13_lv_pmos[vdss] @n.xrepf.xm1.nsg13_lv_nmos[vdss]
-save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xbuf.xmk.nsg13_lv_nmos[vdss]
+save @n.xrepf.xmk.nsg13_lv_nmos[vdss] @n.xbuf.xsink.nsg13_lv_nmos[vdss]
 tran 0.2n 5.6u 0 0.2n
 set wr_singlescale
 set wr_vecnames
@@ -67,7 +67,7 @@ let vdsat_m3 = @n.xrepa.xm3.nsg13_lv_nmos[vdss]
 let vdsat_m4 = @n.xrepa.xm4.nsg13_lv_pmos[vdss]
 let vdsat_m1 = @n.xrepf.xm1.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xrepf.xmk.nsg13_lv_nmos[vdss]
-let vdsat_buffer_sink = @n.xbuf.xmk.nsg13_lv_nmos[vdss]
+let vdsat_buffer_sink = @n.xbuf.xsink.nsg13_lv_nmos[vdss]
 wrdata linear.dat supply output drain_rd gate_m1 source_m1 drain_m2 source_m4 element_current vdsat_m2 vdsat_m3 vdsat_m4 vdsat_m1 vdsat_sink vdsat_buffer_sink
 .endc
 .end

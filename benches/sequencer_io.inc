@@ -1,6 +1,6 @@
 * Sequencer mixed-signal harness
 
-.subckt sequencer_io CLK RST_N RX_EN TEST_EN BIAS_EN M5_RST INJ TEST_MODE VDD VSS
+.subckt sequencer_io CLK RST_N RX_EN TEST_EN EN RST INJ TM VDD VSS
 
 * Input thresholds
 * One threshold at half supply: a band between two thresholds passes X, and
@@ -14,22 +14,30 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(RX_EN VSS) %vd(TEST_EN VSS)]
 * Logic in Icarus
 * Vector order is the port order of module sequencer.
 alogic [clk_d rst_n_d rx_en_d test_en_d]
-+ [bias_en_d m5_rst_d inj_d test_mode_d] sequencer_logic
++ [en_d rst_d inj_d tm_d] sequencer_logic
 .model sequencer_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=10p
++ sim_args=["sequencer.vvp"] delay=10p
 
 * Flop outputs
-aout [bias_en_d m5_rst_d inj_d test_mode_d]
-+ [%vd(bias_en_q VSS) %vd(m5_rst_q VSS) %vd(inj_q VSS) %vd(test_mode_q VSS)]
+aout [en_d rst_d inj_d tm_d]
++ [%vd(en_q VSS) %vd(rst_q VSS) %vd(inj_q VSS) %vd(tm_q VSS)]
 + sequencer_out
 .model sequencer_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=10p t_fall=10p)
 
 * Output buffers
 * Kit buffers drive the ports as placed logic would.
-xbias_en    BIAS_EN   bias_en_q   VDD VSS sg13g2_buf_2
-xm5_rst     M5_RST    m5_rst_q    VDD VSS sg13g2_buf_2
-xinj        INJ       inj_q       VDD VSS sg13g2_buf_2
-xtest_mode  TEST_MODE test_mode_q VDD VSS sg13g2_buf_2
+xen   EN  en_q  VDD VSS sg13g2_buf_2
+xrst  RST rst_q VDD VSS sg13g2_buf_2
+xinj  INJ inj_q VDD VSS sg13g2_buf_2
+xtm   TM  tm_q  VDD VSS sg13g2_buf_2
 
 .ends sequencer_io
+
+* Logic image
+* ngspice lowercases the strings of a .model line, which breaks an absolute
+* sim_args path in a checkout whose path holds capitals. The image is linked
+* into the run folder instead, by a shell line, which keeps its case.
+.control
+shell ln -sf $ROOT/build/rtl/sequencer.vvp sequencer.vvp
+.endc

@@ -42,7 +42,7 @@ tia; the README's table has the figures at every corner.
    * - R4
      - Slow injector edges and the element's absence moved the test-mode read by up to 2.2 dB.
      - serious
-     - A 90 fF on-chip dummy element switched onto IN while TEST_MODE = 1; NMOS plate switches
+     - A 90 fF on-chip dummy element switched onto IN while TM = 1; NMOS plate switches
        with a plate time constant of about 20 ps; TEST level 0.1 V.
      - testread row at every corner and 16 mismatch samples.
    * - R5
@@ -57,8 +57,8 @@ tia; the README's table has the figures at every corner.
        0.4 V, and closing its switch took 36 fC from IN, which threw the loop out of range
        for tens of microseconds, long after the burst had started.
      - serious
-     - The sequencer asserts TEST_MODE through the whole WAKE state, while M5_RST holds IN at
-       S, so the dummy's plate starts every record at VSS and a later TEST_MODE rise moves no
+     - The sequencer asserts TM through the whole WAKE state, while RST holds IN at
+       S, so the dummy's plate starts every record at VSS and a later TM rise moves no
        charge.
      - testread bench raises TEST_EN 400 ns after RX_EN, in RUN; testread rows.
    * - C2
@@ -133,13 +133,13 @@ in the README (clean-clone CI at commit 327506d).
      - bias_wake bench (release margin, lines 1 us after wake) and the echo transimpedance
        against the AC figure per corner (README table).
    * - L6
-     - TEST_MODE fell on the edge that released M5_RST, so the dummy's turn-off charge moved S
+     - TM fell on the edge that released RST, so the dummy's turn-off charge moved S
        by 13 mV and its leak drifted S by -10 mV at ff_hot.
      - moderate
-     - The sequencer drops TEST_MODE one clock before M5_RST; the dummy switch at 0.5u moves
+     - The sequencer drops TM one clock before RST; the dummy switch at 0.5u moves
        the floating plate a quarter as far; M5 at 5u/8u, slow enough hot that the release step
        of S does not relax within the record.
-     - release bench: drift of S over 5 us after release, and the lead of TEST_MODE, at every
+     - release bench: drift of S over 5 us after release, and the lead of TM, at every
        corner.
    * - L7
      - Saturation was judged at DC only; 1 dB compression near 0.5 uA of echo.
@@ -156,9 +156,9 @@ in the README (clean-clone CI at commit 327506d).
      - pytest cases with a response that dips and recovers and a loop gain that crosses unity
        twice.
    * - L9
-     - TEST_MODE dropped while INJ still pulsed when TEST_EN fell mid-burst.
+     - TM dropped while INJ still pulsed when TEST_EN fell mid-burst.
      - minor
-     - TEST_MODE held to the end of the ending period.
+     - TM held to the end of the ending period.
      - logic_bench row (cycle model checks every output at every clock); the planted fault
        test_mode_drop is caught. Met.
    * - L10

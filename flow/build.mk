@@ -26,6 +26,6 @@ $(SYNTH_NETLIST): rtl/sequencer.sv flow/config.mk flow/sequencer.sdc flow/build.
 $(SEQUENCER_CELLS): $(SYNTH_NETLIST) flow/verilog2spice.py $(KIT_SPICE)
 	mkdir -p $(dir $@)
 	python3 flow/verilog2spice.py $(SYNTH_NETLIST) $(KIT_SPICE) $@ --name sequencer_cells \
-		--ports "CLK RST_N RX_EN TEST_EN BIAS_EN M5_RST INJ TEST_MODE"
+		--ports "CLK RST_N RX_EN TEST_EN EN RST INJ TM"
 
 .DEFAULT_GOAL := $(NETLIST_DEFAULT_GOAL)

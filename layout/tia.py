@@ -42,7 +42,7 @@ def read_schematics():
                         raise SystemExit(f"tia: {path}:{number}: cannot read {word} of {words[0]}")
                     number_value = float(match.group(1))
                     sizes[key] = int(number_value) if key == "ng" else number_value * SCALE[match.group(2)]
-                devices[(block, words[0].upper())] = sizes
+                devices[(block, words[0])] = sizes
     return devices
 
 
@@ -93,7 +93,7 @@ M2_NG = device("core_amp", "XM2", "sg13_lv_nmos")["ng"]
 MK_NG = device("fbnet", "XMK", "sg13_lv_nmos")["ng"]
 M3_NG = device("core_amp", "XM3", "sg13_lv_nmos")["ng"]
 M4_NG = device("core_amp", "XM4", "sg13_lv_pmos")["ng"]
-MS_NG = device("core_amp", "XMS", "sg13_lv_pmos")["ng"]
+MS_NG = device("core_amp", "XsleepSwitch", "sg13_lv_pmos")["ng"]
 M1_L = device("fbnet", "XM1", "sg13_lv_nmos")["l"]
 GROWTH = 1.3
 RING_IN, RING_OUT = 1.5, 2.5
@@ -212,31 +212,31 @@ DEVICES = {
     "m5": ["nmos", {"w": um(len(M5_UNITS) * M5_W), "l": um(M5_L), "ng": len(M5_UNITS)}],
     "m1": mos_cell("fbnet", "XM1"),
     "mk": mos_cell("fbnet", "XMK"),
-    "mcs": mos_cell("fbnet", "XMCS"),
-    "mcg": mos_cell("fbnet", "XMCG"),
-    "en_n": mos_cell("fbnet", "XMIN"),
-    "en_p": mos_cell("fbnet", "XMIP", PMOS),
-    "mrn": mos_cell("fbnet", "XMRN"),
-    "mmn": mos_cell("fbnet", "XMMN"),
+    "mcs": mos_cell("fbnet", "XsourceClamp"),
+    "mcg": mos_cell("fbnet", "XgateClamp"),
+    "en_n": mos_cell("fbnet", "XenableN"),
+    "en_p": mos_cell("fbnet", "XenableP", PMOS),
+    "mrn": mos_cell("fbnet", "XresetSwitch"),
+    "mmn": mos_cell("fbnet", "XmidpointSwitch"),
     "cri": capacitor(CRI_SIDE),
     "crm": capacitor(CRM_SIDE),
-    "rst_n": mos_cell("fbnet", "XMRIN"),
-    "rst_p": mos_cell("fbnet", "XMRIP", PMOS),
-    "rst_d_n": mos_cell("fbnet", "XMRDN"),
-    "rst_d_p": mos_cell("fbnet", "XMRDP", PMOS),
-    "rst_b_n": mos_cell("fbnet", "XMRBN"),
-    "rst_b_p": mos_cell("fbnet", "XMRBP", PMOS),
+    "rst_n": mos_cell("fbnet", "XresetInputN"),
+    "rst_p": mos_cell("fbnet", "XresetInputP", PMOS),
+    "rst_d_n": mos_cell("fbnet", "XresetDriveN"),
+    "rst_d_p": mos_cell("fbnet", "XresetDriveP", PMOS),
+    "rst_b_n": mos_cell("fbnet", "XresetBarN"),
+    "rst_b_p": mos_cell("fbnet", "XresetBarP", PMOS),
     "m2": mos_cell("core_amp", "XM2", extra=2),
     "m3": mos_cell("core_amp", "XM3"),
     "m4": mos_cell("core_amp", "XM4", PMOS),
-    "ms": mos_cell("core_amp", "XMS", PMOS),
-    "amp_n": mos_cell("core_amp", "XMIN"),
-    "amp_p": mos_cell("core_amp", "XMIP", PMOS),
-    "mt": mos_cell("injector", "XMT"),
-    "mg": mos_cell("injector", "XMG"),
-    "md": mos_cell("injector", "XMD"),
-    "inj_n": mos_cell("injector", "XMIN"),
-    "inj_p": mos_cell("injector", "XMIP", PMOS),
+    "ms": mos_cell("core_amp", "XsleepSwitch", PMOS),
+    "amp_n": mos_cell("core_amp", "XenableN"),
+    "amp_p": mos_cell("core_amp", "XenableP", PMOS),
+    "mt": mos_cell("injector", "XplateTest"),
+    "mg": mos_cell("injector", "XplateGround"),
+    "md": mos_cell("injector", "XdummySwitch"),
+    "inj_n": mos_cell("injector", "XinjectN"),
+    "inj_p": mos_cell("injector", "XinjectP", PMOS),
 }
 missing = sorted(name for key in SCHEMATIC if key not in drawn for name in [f"{key[1]} ({SCHEMATICS[key[0]]})"])
 if missing:
@@ -625,7 +625,7 @@ def place_devices(cells, frame):
     tall = max(mmn.top, mrn.top) - row_d
     in_track, s_track = row_d - 0.5, row_d - 1.6
 
-    # driver chain RST -> RST_N -> RST_D -> RST_B: NMOS on the row, PMOS above in one well
+    # driver chain RST -> RST_I -> RST_D -> RST_B: NMOS on the row, PMOS above in one well
     stages = [("rst_n", "rst_p"), ("rst_d_n", "rst_d_p"), ("rst_b_n", "rst_b_p")]
     n_tall = max(active(cells[n])[3] for n, _ in stages)
     p_tall = max(active(cells[p])[3] for _, p in stages)

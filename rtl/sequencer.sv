@@ -11,10 +11,10 @@ module sequencer #(
     input  logic RST_N,
     input  logic RX_EN,
     input  logic TEST_EN,
-    output logic BIAS_EN,
-    output logic M5_RST,
+    output logic EN,
+    output logic RST,
     output logic INJ,
-    output logic TEST_MODE
+    output logic TM
 );
 
     // Injection period, as the ring below draws it
@@ -94,7 +94,7 @@ module sequencer #(
         if (!reset_n) begin
             awake <= 1'b1;
         end else begin
-            awake <= BIAS_EN;
+            awake <= EN;
         end
     end
 
@@ -103,7 +103,7 @@ module sequencer #(
     // ring: a tree of small gates, which leaks less than a case statement's.
     logic [2:0]             ring, ring_next, ring_step;
     logic [COUNT_WIDTH-1:0] count, count_next, count_step;
-    logic                   bias_next, reset_next, mode_next;
+    logic                   en_next, rst_next, tm_next;
 
     assign INJ        = ring[2];
     assign ring_step  = {~(ring[1] & ring[0]), ring[2], ring[1]};
@@ -113,23 +113,23 @@ module sequencer #(
     // Each flop leaks 20 to 30 nA at ff_hot, so the state is held in the
     // output flops, the injection ring and the counter:
     //
-    //   state    BIAS_EN  M5_RST  TEST_MODE    ring  count
-    //   SLEEP    0        1       0            000   0
-    //   WAKE     1        1       1, 0 last    000   clocks since the wake
-    //   IDLE     1        0       0            000   0
-    //   SETTLE   1        0       1            000   clocks since TEST_EN
-    //   BURST    1        0       1            ring  periods
-    //   ENDING   1        0       1            ring  MARK
-    //   DONE     1        0       1            000   MARK
+    //   state    EN  RST  TM         ring  count
+    //   SLEEP    0   1    0          000   0
+    //   WAKE     1   1    1, 0 last  000   clocks since the wake
+    //   IDLE     1   0    0          000   0
+    //   SETTLE   1   0    1          000   clocks since TEST_EN
+    //   BURST    1   0    1          ring  periods
+    //   ENDING   1   0    1          ring  MARK
+    //   DONE     1   0    1          000   MARK
     //
     // The ring runs 100 110 111 011 001, so that its first flop is INJ,
     // three clocks high and two low.
     logic in_sleep, in_wake, in_idle, in_held, in_burst;
-    assign in_sleep = !BIAS_EN;
-    assign in_wake  = BIAS_EN & M5_RST;
-    assign in_idle  = BIAS_EN & !M5_RST & !TEST_MODE;
-    assign in_held  = BIAS_EN & !M5_RST & TEST_MODE & !in_burst;  // SETTLE or DONE
-    assign in_burst = |ring;                                       // BURST or ENDING
+    assign in_sleep = !EN;
+    assign in_wake  = EN & RST;
+    assign in_idle  = EN & !RST & !TM;
+    assign in_held  = EN & !RST & TM & !in_burst;  // SETTLE or DONE
+    assign in_burst = |ring;                       // BURST or ENDING
 
     // Counts
     logic wake_last, wake_lead, settle_last, burst_last, marked, boundary;
@@ -159,14 +159,14 @@ module sequencer #(
         ring_start  = in_held & test_enable & settle_last;
         ring_stop   = !RX_EN | (boundary & (!test_enable | marked | burst_last));
 
-        bias_next   = RX_EN;
-        // M5_RST held through the wake, released after its last clock
-        reset_next  = !RX_EN | (M5_RST & !(in_wake & wake_last));
-        // TEST_MODE: high through the wake but for its last clock, so that
+        en_next  = RX_EN;
+        // RST held through the wake, released after its last clock
+        rst_next = !RX_EN | (RST & !(in_wake & wake_last));
+        // TM: high through the wake but for its last clock, so that
         // the dummy switch's turn-off charge lands while IN is still tied to
         // S; then TEST_EN, held to the end of an ENDING period so that its
         // last pulse is a test charge like the rest
-        mode_next   = RX_EN & (test_enable
+        tm_next  = RX_EN & (test_enable
                     | (in_sleep & (WAKE_LAST != '0))
                     | (in_wake & !wake_last & !wake_lead)
                     | (in_burst & !boundary));
@@ -184,17 +184,17 @@ module sequencer #(
     // State and output registers
     always_ff @(posedge clock_gated or negedge reset_n) begin
         if (!reset_n) begin
-            BIAS_EN   <= 1'b0;
-            M5_RST    <= 1'b1;
-            TEST_MODE <= 1'b0;
-            ring      <= RING_OFF;
-            count     <= '0;
+            EN    <= 1'b0;
+            RST   <= 1'b1;
+            TM    <= 1'b0;
+            ring  <= RING_OFF;
+            count <= '0;
         end else begin
-            BIAS_EN   <= bias_next;
-            M5_RST    <= reset_next;
-            TEST_MODE <= mode_next;
-            ring      <= ring_next;
-            count     <= count_next;
+            EN    <= en_next;
+            RST   <= rst_next;
+            TM    <= tm_next;
+            ring  <= ring_next;
+            count <= count_next;
         end
     end
 

@@ -9,7 +9,7 @@ module sequencer_reset_tb;
     localparam int  CLOCKS  = 400;    // per case, from the assertion
 
     logic [CASES-1:0] clk, rst_n, rx_en, test_en;
-    logic [CASES-1:0] bias_en, m5_rst, inj, test_mode;
+    logic [CASES-1:0] en, rst, inj, tm;
     logic [CASES-1:0] running;        // clock of each case
     logic [CASES-1:0] asserted;       // RST_N has been asserted
     int unknowns = 0;
@@ -19,7 +19,7 @@ module sequencer_reset_tb;
     for (genvar c = 0; c < CASES; c++) begin : dut
         sequencer sequencer (
             .CLK(clk[c]), .RST_N(rst_n[c]), .RX_EN(rx_en[c]), .TEST_EN(test_en[c]),
-            .BIAS_EN(bias_en[c]), .M5_RST(m5_rst[c]), .INJ(inj[c]), .TEST_MODE(test_mode[c])
+            .EN(en[c]), .RST(rst[c]), .INJ(inj[c]), .TM(tm[c])
         );
 
         // clock: rising edges at 5 ns + k * PERIOD while running
@@ -43,7 +43,7 @@ module sequencer_reset_tb;
 
     task automatic sample(input int c);
         logic [3:0] outputs;
-        outputs = {bias_en[c], m5_rst[c], inj[c], test_mode[c]};
+        outputs = {en[c], rst[c], inj[c], tm[c]};
         samples++;
         for (int bit_index = 0; bit_index < 4; bit_index++) begin
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin

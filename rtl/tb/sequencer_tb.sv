@@ -5,7 +5,7 @@
 module sequencer_tb;
 
     // The cycle model keeps its own clock gate: an edge of CLK passes while
-    // RX_EN is high or the model is awake, and the awake flag follows BIAS_EN
+    // RX_EN is high or the model is awake, and the awake flag follows EN
     // at the falling edge. While RST_N is low the gate is open, so that the
     // release can pass the reset synchroniser.
 
@@ -30,11 +30,11 @@ module sequencer_tb;
     logic rst_n   = 1'b0;
     logic rx_en   = 1'b0;
     logic test_en = 1'b0;
-    logic bias_en, m5_rst, inj, test_mode;
+    logic en, rst, inj, tm;
 
     sequencer dut (
         .CLK(clk), .RST_N(rst_n), .RX_EN(rx_en), .TEST_EN(test_en),
-        .BIAS_EN(bias_en), .M5_RST(m5_rst), .INJ(inj), .TEST_MODE(test_mode)
+        .EN(en), .RST(rst), .INJ(inj), .TM(tm)
     );
 
     // the design's own parameters, read from the instance
@@ -87,7 +87,7 @@ module sequencer_tb;
     int        m_phase;            // clock within the period, 0 to 4
 
     // expected outputs
-    logic      e_bias_en, e_m5_rst, e_inj, e_test_mode;
+    logic      e_en, e_rst, e_inj, e_tm;
 
     // counts
     int failures = 0;
@@ -113,14 +113,14 @@ module sequencer_tb;
 
     // Outputs of the specification for the present model state
     function automatic void model_outputs();
-        e_bias_en = (m_mode != M_SLEEP);
-        e_m5_rst = (m_mode != M_RUN);
+        e_en = (m_mode != M_SLEEP);
+        e_rst = (m_mode != M_RUN);
         e_inj = (m_mode == M_RUN)
               && (m_activity == A_BURST || m_activity == A_ENDING)
               && (m_phase < HIGH_CLOCKS);
         // high through the wake but for its last clock; in RUN it follows
         // the synchronised TEST_EN, held to the end of an ending period
-        e_test_mode = ((m_mode == M_WAKE) && (m_wake_clock < reset_cycles))
+        e_tm = ((m_mode == M_WAKE) && (m_wake_clock < reset_cycles))
                     || ((m_mode != M_SLEEP) && m_test_used)
                     || ((m_mode == M_RUN) && (m_activity == A_ENDING));
     endfunction
@@ -316,23 +316,23 @@ module sequencer_tb;
                 released = (dut.reset_sync[0] === 1'b1);
             end
             model_edge(edge_rx, test_sample, released);
-            // the awake flag takes BIAS_EN at this falling edge, once the
+            // the awake flag takes EN at this falling edge, once the
             // reset has passed the synchroniser
-            m_awake = (m_reset_clocks >= 2) ? e_bias_en : 1'b1;
+            m_awake = (m_reset_clocks >= 2) ? e_en : 1'b1;
         end
         check_outputs("clock");
     end
 
     task automatic check_outputs(input string where);
         checks++;
-        if (bias_en !== e_bias_en || m5_rst !== e_m5_rst
-            || inj !== e_inj || test_mode !== e_test_mode) begin
+        if (en !== e_en || rst !== e_rst
+            || inj !== e_inj || tm !== e_tm) begin
             failures++;
             if (failures <= 20) begin
-                $display("%t: %s check at clock %0d, model %0d/%0d: BIAS_EN %b/%b M5_RST %b/%b INJ %b/%b TEST_MODE %b/%b",
+                $display("%t: %s check at clock %0d, model %0d/%0d: EN %b/%b RST %b/%b INJ %b/%b TM %b/%b",
                          $realtime, where, cycle, m_mode, m_activity,
-                         bias_en, e_bias_en, m5_rst, e_m5_rst,
-                         inj, e_inj, test_mode, e_test_mode);
+                         en, e_en, rst, e_rst,
+                         inj, e_inj, tm, e_tm);
             end
         end
     endtask

@@ -8,11 +8,11 @@ module sequencer_timing;
     logic rst_n = 1'b0;
     logic rx_en = 1'b0;
     logic test_en = 1'b0;
-    logic bias_en, m5_rst, inj, test_mode;
+    logic en, rst, inj, tm;
 
     sequencer dut (
         .CLK(clk), .RST_N(rst_n), .RX_EN(rx_en), .TEST_EN(test_en),
-        .BIAS_EN(bias_en), .M5_RST(m5_rst), .INJ(inj), .TEST_MODE(test_mode)
+        .EN(en), .RST(rst), .INJ(inj), .TM(tm)
     );
 
     initial begin

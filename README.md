@@ -38,7 +38,92 @@ local rail that a 3 kOhm rppd and 10 pF filter from VDD.
 | gated bias mirror | `cells/bias.spice` | IBIAS EN RST VBN VBNF VBPF VCAS VDD VSS |
 | source-follower buffer | `cells/buffer.spice` | RDN OUT VBN VDD VSS |
 | channel, top level for the testbenches | `cells/channel.spice` | IN OUT IBIAS TEST EN RST INJ TM VDD, VSS on node 0 |
-| sequencer | `rtl/sequencer.sv` | CLK RST_N RX_EN TEST_EN, BIAS_EN M5_RST INJ TEST_MODE |
+| sequencer | `rtl/sequencer.sv` | CLK RST_N RX_EN TEST_EN, EN RST INJ TM |
+
+## Commands
+
+You need the sign-off tool `signoff` (installed on the design machines; `signoff help`), ngspice 45
+with the kit's OSDI models, Icarus Verilog 13, OpenROAD-flow-scripts under `FLOW_HOME` (with
+OpenROAD, Yosys and KLayout), the ihp-sg13g2 kit under `PDK_ROOT`, and Python 3 with numpy,
+matplotlib, gdstk and pytest (`.ci/run` installs them). The last
+line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every failure is on the pending list `signoff/pending`.
+
+Run the whole channel from sleep at typical, print its figures and write `doc/channel_tt.png`
+(it builds the sequencer, its synthesised netlist and the layout of tia first):
+
+    make channel
+
+Build everything from source, the layout of tia included, run `signoff run` on every
+configuration in `signoff/` (`channel.toml` for the channel, `tia.toml` for the drawn core), and
+run the kit's antenna deck on the drawn core and pass the tests (this is what CI runs, with
+`make channel` beside it):
+
+    make check
+
+The crossings of the ranges and the tolerances of the element and the bias current run outside
+CI, with `make crossings` and `make tolerances` (`doc/crossings.md`). `make density` prints the
+kit's density figures of the drawn core (`doc/layout.md`).
+
+Write the datasheet's tables and curves (`doc/datasheet.md`) from a whole sign-off run, such as the
+one `make check` leaves in `build/signoff/channel`:
+
+    make datasheet-from-run RUN=build/signoff/channel RUN_NAME="the run's name"
+
+`make datasheet` runs the benches it quotes itself, one ngspice at a time. The channel bench
+alone took about 8 minutes at tt on this machine, so expect hours.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | hand-written SPICE subcircuits, one block a file |
+| `benches/` | ngspice decks (ac, noise, loop, headroom, linear, psrr, bias_wake, channel, release, reset, testread), the command benches of the sequencer and the test-mode read, and the figure extraction |
+| `layout/` | the gdstk script that draws tia from the kit's PCells at the sizes of `cells/`, and its no-fill markers |
+| `crossings/` | the configurations of the crossing corners and of the tolerance cases |
+| `rtl/` | the sequencer, its build for ngspice's d_cosim, its testbench and reset test (`rtl/tb/`) |
+| `flow/` | the stock OpenROAD flow of the sequencer, and its synthesised netlist on the kit's transistor cells |
+| `model/` | the Python model of the transfer function, the noise equation and the A-scan (`model/README.md`) |
+| `sizing/` | gm/ID, switch and cell-delay sweeps of the kit |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | datasheet with the tester procedure, design review, design failures, layout, crossings, plots |
+| `tests/` | pytest tests of the measurements and the tables; planted faults in `tests/faults/` |
+
+## Operation
+
+The sequencer runs on a 100 MHz clock and drives the channel through kit buffers
+(sg13g2_buf_2). Its outputs are registered. Its 16 flip-flops run on CLK through one AND gate,
+which is open while RX_EN is high or the channel is awake, so RX_EN must change only while CLK is
+low. TEST_EN may come asynchronously from a tester and passes a two-flop synchroniser, and RST_N
+is asserted at once and released through two more flip-flops.
+
+| State | EN | RST | TM | INJ | Leaves when |
+|---|---|---|---|---|---|
+| SLEEP | 0 | 1 | 0 | 0 | RX_EN is high at a clock edge |
+| WAKE | 1 | 1 | 1, 0 in the last clock | 0 | RESET_CYCLES (6) clocks have passed |
+| IDLE | 1 | 0 | 0 | 0 | TEST_EN rises (to SETTLE) |
+| SETTLE | 1 | 0 | 1 | 0 | SETTLE_CYCLES (20) clocks have passed (to BURST) |
+| BURST | 1 | 0 | 1 | 3 clocks high, 2 low | BURST_PERIODS (16) periods have passed (to DONE), or TEST_EN falls (to ENDING) |
+| ENDING | 1 | 0 | 1 | to the end of the period | the period ends (to IDLE) |
+| DONE | 1 | 0 | 1 | 0 | TEST_EN falls (to IDLE) |
+
+RX_EN low returns every state to SLEEP at the next edge. TEST_EN low ends a burst at the end of
+its current period, with TM held to that end. TM follows TEST_EN on the third rising
+edge of CLK, after the synchroniser. In sleep, G and S are clamped to VSS, the bias lines are pulled to their off
+rails, and IBIAS keeps flowing in its reference diode. TM is high through WAKE but for its
+last clock, so that the 90 fF dummy element's plate starts every record at VSS and the dummy
+switch's turn-off charge lands while the reset switch still ties IN to S; a later rise of TEST_EN
+then moves no charge into IN.
+
+For the production read you leave the element off, apply 0.1 V to TEST, raise RX_EN and then
+TEST_EN, and take the 20 MHz bin of OUT over ten burst periods after the first two. The injected
+fundamental is 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi), 39 nA for the nominal 5.15 fF.
+
+Device sizes come from the gm/ID, switch and delay tables that `python3 -m sizing` sweeps from
+the kit's models into `build/sizing/`; each device carries its reason beside it. The schematics
+leave as, ad, ps and pd to the kit's own formula of w and ng, which counts the diffusion that
+fingers share; the drawn tia takes them from its extraction. Every schematic block carries
+estimated wire loads (`cparasitic`), and tia, once drawn, its extracted wiring.
 
 ## Results
 
@@ -158,87 +243,3 @@ ss_hot under mismatch, keeps 30.6 MHz from the 1 MHz level and 346.1 fA/rtHz.
 bench at tt of the clean-clone CI run at commit efaa0ba (extracted tia, the sequencer on the kit's
 transistor cells): supply current and OUT from sleep through the wake at 402 ns to the 20 MHz echo
 at 1.6 us.
-
-## Operation
-
-The sequencer runs on a 100 MHz clock and drives the channel through kit buffers
-(sg13g2_buf_2). Its outputs are registered. Its 16 flip-flops run on CLK through one AND gate,
-which is open while RX_EN is high or the channel is awake, so RX_EN must change only while CLK is
-low. TEST_EN may come asynchronously from a tester and passes a two-flop synchroniser, and RST_N
-is asserted at once and released through two more flip-flops.
-
-| State | BIAS_EN | M5_RST | TEST_MODE | INJ | Leaves when |
-|---|---|---|---|---|---|
-| SLEEP | 0 | 1 | 0 | 0 | RX_EN is high at a clock edge |
-| WAKE | 1 | 1 | 1, 0 in the last clock | 0 | RESET_CYCLES (6) clocks have passed |
-| RUN, receive | 1 | 0 | TEST_EN | 0 | TEST_EN rises (to settle) |
-| RUN, settle | 1 | 0 | 1 | 0 | SETTLE_CYCLES (20) clocks have passed |
-| RUN, burst | 1 | 0 | 1 | 3 clocks high, 2 low | BURST_PERIODS (16) periods have passed |
-| RUN, ending | 1 | 0 | 1 | to the end of the period | the period ends after TEST_EN fell |
-
-RX_EN low returns every state to SLEEP at the next edge. TEST_EN low ends a burst at the end of
-its current period, with TEST_MODE held to that end. TEST_MODE follows TEST_EN on the third rising
-edge of CLK, after the synchroniser. In sleep, G and S are clamped to VSS, the bias lines are pulled to their off
-rails, and IBIAS keeps flowing in its reference diode. TEST_MODE is high through WAKE but for its
-last clock, so that the 90 fF dummy element's plate starts every record at VSS and the dummy
-switch's turn-off charge lands while the reset switch still ties IN to S; a later rise of TEST_EN
-then moves no charge into IN.
-
-For the production read you leave the element off, apply 0.1 V to TEST, raise RX_EN and then
-TEST_EN, and take the 20 MHz bin of OUT over ten burst periods after the first two. The injected
-fundamental is 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi), 39 nA for the nominal 5.15 fF.
-
-Device sizes come from the gm/ID, switch and delay tables that `python3 -m sizing` sweeps from
-the kit's models into `build/sizing/`; each device carries its reason beside it. The schematics
-leave as, ad, ps and pd to the kit's own formula of w and ng, which counts the diffusion that
-fingers share; the drawn tia takes them from its extraction. Every schematic block carries
-estimated wire loads (`cparasitic`), and tia, once drawn, its extracted wiring.
-
-## Commands
-
-You need the sign-off tool `signoff` (installed on the design machines; `signoff help`), ngspice 45
-with the kit's OSDI models, Icarus Verilog 13, OpenROAD-flow-scripts under `FLOW_HOME` (with
-OpenROAD, Yosys and KLayout), the ihp-sg13g2 kit under `PDK_ROOT`, and Python 3 with numpy,
-matplotlib, gdstk and pytest (`.ci/run` installs them). The last
-line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failure is on the pending list `signoff/pending`.
-
-Run the whole channel from sleep at typical, print its figures and write `doc/channel_tt.png`
-(it builds the sequencer, its synthesised netlist and the layout of tia first):
-
-    make channel
-
-Build everything from source, the layout of tia included, run `signoff run` on every
-configuration in `signoff/` (`channel.toml` for the channel, `tia.toml` for the drawn core), and
-run the kit's antenna deck on the drawn core and pass the tests (this is what CI runs, with
-`make channel` beside it):
-
-    make check
-
-The crossings of the ranges and the tolerances of the element and the bias current run outside
-CI, with `make crossings` and `make tolerances` (`doc/crossings.md`). `make density` prints the
-kit's density figures of the drawn core (`doc/layout.md`).
-
-Write the datasheet's tables and curves (`doc/datasheet.md`) from a whole sign-off run, such as the
-one `make check` leaves in `build/signoff/channel`:
-
-    make datasheet-from-run RUN=build/signoff/channel RUN_NAME="the run's name"
-
-`make datasheet` runs the benches it quotes itself, one ngspice at a time. The channel bench
-alone took about 8 minutes at tt on this machine, so expect hours.
-
-## Repository
-
-| Folder | Contents |
-|---|---|
-| `cells/` | hand-written SPICE subcircuits, one block a file |
-| `benches/` | ngspice decks (ac, noise, loop, headroom, linear, psrr, bias_wake, channel, release, reset, testread), the command benches of the sequencer and the test-mode read, and the figure extraction |
-| `layout/` | the gdstk script that draws tia from the kit's PCells at the sizes of `cells/`, and its no-fill markers |
-| `crossings/` | the configurations of the crossing corners and of the tolerance cases |
-| `rtl/` | the sequencer, its build for ngspice's d_cosim, its testbench and reset test (`rtl/tb/`) |
-| `flow/` | the stock OpenROAD flow of the sequencer, and its synthesised netlist on the kit's transistor cells |
-| `model/` | the Python model of the transfer function, the noise equation and the A-scan (`model/README.md`) |
-| `sizing/` | gm/ID, switch and cell-delay sweeps of the kit |
-| `signoff/` | the configurations, the locked limits and the pending list |
-| `doc/` | datasheet with the tester procedure, design review, design failures, layout, crossings, plots |
-| `tests/` | pytest tests of the measurements and the tables; planted faults in `tests/faults/` |

@@ -12,7 +12,7 @@ With M5 at 0.3u/1u, about 4 pA of gate current of M2 dropped 0.29 V across M5 at
 With the NMOS pair, S drifted 51 mV in the 5 us after the reset switch opened at tt (release bench, limit 3 mV). Cause: MID, the joined gates and drains of the pair, carries about 200 fF of gate capacitance and reaches IN and S only through picoamps; it stayed near VSS from sleep and charged from IN for microseconds, and the loop answered by moving S. Fix: a minimum complementary switch ties MID to S while RST = 1, so MID starts every record at its own level (S then moves by less than 1 mV over 1.8 us).
 
 ## S drifting after release at the hot corners
-With TEST_MODE falling one clock before M5_RST, S still drifted 3.1 mV at ss_hot and -3.2 mV at ff_hot in the 5 us after release (release bench on the extracted tia, limit 3 mV). Two causes showed in the node voltages. At release, IN settles a few mV away from its reset-held level (the lines are still settling), and the capacitance on IN outside C1 takes its charge through C1, so S steps by 2.5 times that, -11.7 mV at ss_hot; the 10u/8u M5 (33 Mohm at ss 85 C) then relaxed that step within the window. At ff_hot the 2u dummy switch left the floating dummy plate 18 mV below VSS when TM fell, and the plate leaked back by 15 mV in 5 us, pushing its charge into IN. Fix: M5 at 5u/8u, about three times the resistance hot (8 mV of offset at ss_cold, within 20 mV), and the dummy switch at 0.5u, which moves the plate a quarter as far (schematic at ff_hot: -4.6 mV with 2u, -1.6 mV with 0.5u; a half-size dummy device on the plate driven by TM's complement gave -1.5 mV and was left out).
+With TM falling one clock before RST, S still drifted 3.1 mV at ss_hot and -3.2 mV at ff_hot in the 5 us after release (release bench on the extracted tia, limit 3 mV). Two causes showed in the node voltages. At release, IN settles a few mV away from its reset-held level (the lines are still settling), and the capacitance on IN outside C1 takes its charge through C1, so S steps by 2.5 times that, -11.7 mV at ss_hot; the 10u/8u M5 (33 Mohm at ss 85 C) then relaxed that step within the window. At ff_hot the 2u dummy switch left the floating dummy plate 18 mV below VSS when TM fell, and the plate leaked back by 15 mV in 5 us, pushing its charge into IN. Fix: M5 at 5u/8u, about three times the resistance hot (8 mV of offset at ss_cold, within 20 mV), and the dummy switch at 0.5u, which moves the plate a quarter as far (schematic at ff_hot: -4.6 mV with 2u, -1.6 mV with 0.5u; a half-size dummy device on the plate driven by TM's complement gave -1.5 mV and was left out).
 
 ## Filtered rail inside the band, and its settling at wake
 RD first hung from a 21 kOhm rppd with 2.4 pF to VSS, a corner near 3 MHz. Because RD carries the signal current, the rail's own impedance adds to RD below a few MHz: the mid-band transimpedance rose to 256 kOhm at 5 MHz while 20 MHz gave 184 kOhm, and the bandwidth against the 5 MHz level fell to 21.6 MHz at typical. With 11 kOhm into 10 pF the response was flat, but the rail only starts to drop by I1 times RF once EN rises, and it settled with its 110 ns time constant through the wake: 146 ns at typical against 150 ns. With 5.5 kOhm it took 158 ns at ss_cold. Fix: 3 kOhm into 10 pF (0.5u x 5u rppd), which wakes in 85 ns at ss_cold, at the cost of supply rejection (next entry). The two MIM units of CF each stay under the kit's largest plate (5625 um^2), which a single 82 um unit would exceed; a first drawing with two abutting units also broke the TopMetal1 spacing at their seam, because the kit draws the top plate almost to the unit's edge.
@@ -39,7 +39,7 @@ The first cut (M1 2u/0.3u at 4 uA, gm1 76 uS, M4 L = 0.2u) peaked 1.7 dB with th
 With M2 at 20u/0.3u and M1 at 0.6u/0.3u, VGS2 + VGS1 reached 1.0 V at ss, 1.08 V, 0 C, and M4 left saturation by 40 mV. Fix: M1 at 3u/1u in deep weak inversion (long device, low Vth), and M2 at 30u/0.3u and 80 uA (gm/ID 17). The headroom bench prints the margins at every corner.
 
 ## Sequencer input bridge passed X between two thresholds
-With adc_bridge thresholds at 0.4 and 0.6 of the supply, a slow edge passed X to Icarus, which counted 0-X-1 on CLK as two rising edges: M5_RST fell after 30 ns instead of 60 ns. Fix: one threshold at half supply.
+With adc_bridge thresholds at 0.4 and 0.6 of the supply, a slow edge passed X to Icarus, which counted 0-X-1 on CLK as two rising edges: RST fell after 30 ns instead of 60 ns. Fix: one threshold at half supply.
 
 ## Icarus 13 $isunknown on a concatenation
 `$isunknown({a, b})` returned 1 for known scalars. Fix: test a packed vector, or `(^{...}) === 1'bx`.

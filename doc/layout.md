@@ -36,7 +36,7 @@ at its left edge. Between the spines are four rows:
 - The reset row: the switch driver, the midpoint switch MMN, and the reset switch MRN next to the
   IN spine.
 
-The switch driver is a chain of three inverters (RST to RST_N, RST_D and RST_B), drawn as one block
+The switch driver is a chain of three inverters (RST to RST_I, RST_D and RST_B), drawn as one block
 at the left end of the reset row with the NMOS on the row and the PMOS above them in one well.
 Each stage's drains share a Metal2 column, which crosses to the next stage's gate. RST comes
 straight down from the top edge onto the first gate, so it never runs near IN. RST_D and RST_B
