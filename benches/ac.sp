@@ -30,7 +30,7 @@ let in_offset_mv = 1e3 * (v(xtia.xfb.s) - v(in))
 print in_offset_mv
 
 * element attached
-ac dec 40 1e5 1e9
+ac dec 40 1e4 1e9
 set wr_singlescale
 set wr_vecnames
 let zre = real(v(out))
@@ -40,7 +40,7 @@ wrdata ac.dat zre zim
 * element removed, dummy element switched in
 alter CEL 1e-18
 alter @VTM[dc] = vhigh
-ac dec 40 1e5 1e9
+ac dec 40 1e4 1e9
 let zre = real(v(out))
 let zim = imag(v(out))
 wrdata ac_test.dat zre zim

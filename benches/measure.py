@@ -267,3 +267,15 @@ def amplitude_at_floor(amplitudes, margins, floor):
         raise MeasureError(f"margin below {floor:g} already at the smallest amplitude")
     fraction = (margins[k - 1] - floor) / (margins[k - 1] - margins[k])
     return float(amplitudes[k - 1] + fraction * (amplitudes[k] - amplitudes[k - 1]))
+
+
+def excursion(time, values, start, stop, reference_time):
+    """Largest departure of a waveform over [start, stop] from its value at reference_time, with its sign."""
+    time = np.asarray(time, float)
+    values = np.asarray(values, float)
+    if start < time[0] or stop > time[-1] or reference_time > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:g}..{stop:g} s or reference {reference_time:g} s outside the record")
+    reference = float(np.interp(reference_time, time, values))
+    inside = (time >= start) & (time <= stop)
+    departure = np.concatenate([np.interp([start, stop], time, values), values[inside]]) - reference
+    return float(departure[np.argmax(np.abs(departure))])

@@ -8,12 +8,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import tester  # noqa: E402
 
 ECHO_FREQUENCY = 20e6
-TEST_LEVEL = 0.1
-TEST_DUTY = 0.6
-# cap_cmim 1.8 um x 1.8 um at typical: 1.5 fF/um^2 area, 40 aF/um perimeter
-INJECTOR_NOMINAL = 1.5e-15 * 1.8 * 1.8 + 0.04e-15 * 4 * 1.8
 SIGNAL_PEAK = 0.02
 # drift of S is read from 0.2 us after the reset switch opens, over 5 us
 RELEASE_SETTLED = 0.2e-6
@@ -45,9 +42,10 @@ def report(name, value):
 
 
 def injected_current():
-    """Fundamental of the injected current: square plate swing through the nominal Cinj."""
-    swing = 2 / math.pi * TEST_LEVEL * math.sin(math.pi * TEST_DUTY)
-    return 2 * math.pi * ECHO_FREQUENCY * INJECTOR_NOMINAL * swing
+    """Fundamental of the injected current: the burst's plate swing through the nominal Cinj."""
+    timing = tester.burst_timing()
+    capacitance, _ = tester.nominal()
+    return tester.injected_current(capacitance, tester.TEST_LEVEL, timing["duty"], timing["frequency"])
 
 
 def rising_edge(time, values, level):
@@ -187,6 +185,17 @@ def post_linear(folder):
     report("largest_echo_na", measure.amplitude_at_floor(peaks, least_margins, LINEAR_MARGIN) * 1e9)
 
 
+# the wake's tail: OUT against its level 1 us after enable, from 150 ns to 1 us
+TAIL_WINDOW = (150e-9, 1e-6)
+WAKE_REFERENCE = 1e-6
+
+
+def wake_tail(time, output, enable):
+    """Largest excursion of OUT over the tail window from its level 1 us after enable, in magnitude."""
+    start, stop = TAIL_WINDOW
+    return abs(measure.excursion(time, output, enable + start, enable + stop, enable + WAKE_REFERENCE))
+
+
 def post_channel(folder):
     data = measure.read_table(os.path.join(folder, "channel.dat"),
                               ["time", "supply", "supply_current", "logic_current", "output", "rx_enable",
@@ -203,6 +212,7 @@ def post_channel(folder):
 
     # wake: settling to the level 1 us after enable
     report("settle_ns", measure.settle_time(time, data["output"], enable) * 1e9)
+    report("tail_mv", wake_tail(time, data["output"], enable) * 1e3)
 
     # active power, awake, before the echo
     active = measure.window_mean(time, data["supply_current"], enable + 0.8e-6, enable + 1.0e-6)
@@ -259,10 +269,13 @@ def post_release(folder):
 
 
 def post_reset(folder):
-    data = measure.read_table(os.path.join(folder, "reset.dat"), ["time", "supply", "reset", "input", "source_m1"])
+    data = measure.read_table(os.path.join(folder, "reset.dat"),
+                              ["time", "supply", "enable", "reset", "input", "source_m1", "output"])
     time = data["time"]
     offset = data["source_m1"] - data["input"]
-    release = measure.edge(time, data["reset"], float(np.median(data["supply"])) / 2, rising=False)
+    half = float(np.median(data["supply"])) / 2
+    enable = measure.edge(time, data["enable"], half, rising=True)
+    release = measure.edge(time, data["reset"], half, rising=False, after=enable)
 
     # S - IN with the switch still closed, 0.2 us after it opens, and the step between
     closed = measure.at_time(time, offset, release - RESET_BEFORE)
@@ -270,6 +283,25 @@ def post_reset(folder):
     report("residual_mv", closed * 1e3)
     report("offset_mv", settled * 1e3)
     report("injection_mv", (settled - closed) * 1e3)
+
+    # wake of OUT from EN rising, and its tail
+    report("settle_ns", measure.settle_time(time, data["output"], enable) * 1e9)
+    report("tail_mv", wake_tail(time, data["output"], enable) * 1e3)
+
+
+def post_resleep(folder):
+    data = measure.read_table(os.path.join(folder, "resleep.dat"), ["time", "supply", "enable", "output"])
+    time = data["time"]
+    half = float(np.median(data["supply"])) / 2
+    first = measure.edge(time, data["enable"], half, rising=True)
+    asleep = measure.edge(time, data["enable"], half, rising=False, after=first)
+    second = measure.edge(time, data["enable"], half, rising=True, after=asleep)
+
+    # the first wake from the sleep operating point, the second after a short sleep
+    report("first_settle_ns", measure.settle_time(time, data["output"], first) * 1e9)
+    report("sleep_ns", (second - asleep) * 1e9)
+    report("settle_ns", measure.settle_time(time, data["output"], second) * 1e9)
+    report("tail_mv", wake_tail(time, data["output"], second) * 1e3)
 
 
 def post_bias_wake(folder):
@@ -301,16 +333,32 @@ def post_bias_wake(folder):
 def post_testread(folder):
     freq, zmag = ac_transimpedance(folder)
     reference = measure.value_at(freq, zmag, ECHO_FREQUENCY)
-    data = measure.read_table(os.path.join(folder, "testread.dat"), ["time", "supply", "output", "inject"])
-    time = data["time"]
+
+    # the read as the procedure takes it: the anti-alias filter, samples locked to CLK and
+    # the window counted from TEST_EN; the filter's gain at 20 MHz is calibrated out
+    columns = ["time", "supply", "output", "inject", "clock", "test_enable"]
+    data = measure.read_table(os.path.join(folder, "testread.dat"), columns)
     supply = float(np.median(data["supply"]))
-    burst = rising_edge(time, data["inject"], supply / 2)
-    period = 1 / ECHO_FREQUENCY
-    amplitude = measure.tone(time, data["output"], ECHO_FREQUENCY, burst + 2 * period, burst + 12 * period)
-    read = abs(amplitude) / injected_current()
+    timing = tester.burst_timing()
+    instants = tester.read_window(data["time"], data["clock"], data["test_enable"], data["inject"], supply, timing)
+    grid, filtered = tester.anti_alias(data["time"], data["output"])
+    samples = tester.sample(grid, filtered, instants)
+    gain = math.sqrt(tester.filter_power(timing["frequency"]))
+    amplitude = tester.bin_amplitude(instants, samples, timing["frequency"]) / gain
+    read = amplitude / injected_current()
+
+    # noise of one read, from .noise: ngspice's devices are silent in the transient
+    noise = measure.read_table(os.path.join(folder, "testread_noise.dat"), ["frequency", "output_density"])
+    window = len(instants) / (tester.SAMPLES_PER_CLOCK * tester.CLOCK_FREQUENCY)
+    rate = tester.SAMPLES_PER_CLOCK * tester.CLOCK_FREQUENCY
+    rms = tester.bin_noise(noise["frequency"], noise["output_density"], timing["frequency"], rate, window)
+
     report("zt_ac_kohm", reference / 1e3)
     report("zt_read_kohm", read / 1e3)
     report("error_db", 20 * math.log10(read / reference))
+    report("read_amplitude_mv", amplitude * 1e3)
+    report("read_noise_db", tester.noise_db(amplitude, rms))
+    report("averaged_noise_db", tester.noise_db(amplitude, rms / math.sqrt(tester.AVERAGED_READS)))
 
 
 BENCHES = {
@@ -323,6 +371,7 @@ BENCHES = {
     "psrr": post_psrr,
     "release": post_release,
     "reset": post_reset,
+    "resleep": post_resleep,
     "bias_wake": post_bias_wake,
     "linear": post_linear,
 }

@@ -1,4 +1,4 @@
-reset: input level when the reset switch opens after a wake
+reset: input level when the reset switch opens after a wake, and the wake of OUT
 .include ../cells/channel.spice
 .include fixture.inc
 .include ../build/rtl/sequencer_timing.inc
@@ -30,14 +30,17 @@ RINJ INJS INJ 100
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(rst) v(in) v(xtia.xfb.s)
-tran 0.05n 500n
+save v(vdd) v(en) v(rst) v(in) v(xtia.xfb.s) v(out)
+* past 1 us after EN, the level that the wake settles to
+tran 0.05n 1.1u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
+let enable = v(en)
 let reset = v(rst)
 let input = v(in)
 let source_m1 = v(xtia.xfb.s)
-wrdata reset.dat supply reset input source_m1
+let output = v(out)
+wrdata reset.dat supply enable reset input source_m1 output
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Test-mode read: the AC run and the test-mode transient, one ngspice process each."""
+"""Test-mode read: the AC run, the test-mode transient and its noise, one ngspice process each."""
 import os
 import re
 import subprocess
@@ -7,9 +7,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import post  # noqa: E402
 
-# ngspice's d_cosim runs the logic once per process, so the AC reference and
-# the transient with the sequencer are two runs of one mismatch sample
-DECKS = ("testread_ac.sp", "testread_tran.sp")
+# ngspice's d_cosim runs the logic once per process, so the AC reference, the
+# transient with the sequencer and the read's noise are three runs of one mismatch sample
+DECKS = ("testread_ac.sp", "testread_tran.sp", "testread_noise.sp")
 STAGED = ("sequencer_io.inc",)
 ERROR = re.compile(r"^\s*(Error|Fatal)\b|interrupted due to error|Timestep too small|Unable to open", re.I | re.M)
 

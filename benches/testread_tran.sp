@@ -9,6 +9,12 @@ testread, second run: element removed, test mode through the sequencer
 
 XSEQ CLK RST_N RX_EN TEST_EN EN RST INJ TM VDD 0 sequencer_io
 
+* probe at OUT
+* the largest load that the read allows: 5 pF with the next stage's 2 pF, and an
+* active probe's 1 Mohm
+CPROBE OUT 0 3p
+RPROBE OUT 0 1meg
+
 * clock
 * 100 MHz, 100 ps edges, 50 ohm source, 20 fF of pin
 VCLK CLKS 0 pulse(0 {vdd} 5n 0.1n 0.1n 4.9n 10n)
@@ -27,13 +33,15 @@ RTE TES TEST_EN 1k
 .options method=gear reltol=1e-4
 
 .control
-save v(vdd) v(out) v(inj)
+save v(vdd) v(out) v(inj) v(clk) v(test_en)
 tran 0.1n 1.35u
 set wr_singlescale
 set wr_vecnames
 let supply = v(vdd)
 let output = v(out)
 let inject = v(inj)
-wrdata testread.dat supply output inject
+let clock = v(clk)
+let test_enable = v(test_en)
+wrdata testread.dat supply output inject clock test_enable
 .endc
 .end

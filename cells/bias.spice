@@ -108,11 +108,29 @@ XpdiodeSleep pdiode EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * filter capacitor seven times faster. Every boost device sits on the line
 * itself and is switched at its source, so that it runs at the main device's
 * drain voltage and its switch's charge stays off the line when it drops out.
-XlegBoost leg_boost IBIAS leg_boost_source VSS sg13_lv_nmos w=7.2u l=2u ng=6
+XlegBoost leg_boost boost_gate leg_boost_source VSS sg13_lv_nmos w=7.2u l=2u ng=6
 XlegBoostWake leg_boost_source WAKE VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4
 XlegBoostEnable pdiode WAKE leg_boost VSS sg13_lv_nmos w=4u l=0.13u
 XpdiodeBoostHeader pdiode_boost_source WAKE_B VDD VDD sg13_lv_pmos w=27u l=0.13u ng=6
 XpdiodeBoost pdiode pdiode pdiode_boost_source VDD sg13_lv_pmos w=18u l=0.15u ng=6
+
+* boost leg gate
+* sampled from IBIAS in sleep and held awake by a PMOS in accumulation
+* (about 1 pF, no gate leakage). On IBIAS the legs' channel charge at WAKE
+* and their source switches' kick when WAKE falls pulled the pin 5 mV low
+* at ss_cold, and the VBNF copy was captured low with it. The held gate
+* droops by the legs' channel charge instead, which trims the boost: VBPF
+* is captured within 1.6 mV of its level at every corner (bias_wake bench),
+* and a dummy that returned part of that charge let VBPF overshoot at ss_hot.
+* Once RST falls (PASS), a clear holds the gate at VSS, so that no node
+* floats in an awake operating point; cleared on READY instead, while the
+* legs' switches were still opening, it kicked VBPF 1.6 mV lower at ss_hot.
+* Sleep recharges the gate from IBIAS through the 0.5u/1u switch (low Vth
+* at IBIAS's level). The pin's recovery after a short sleep has not been
+* simulated.
+XboostSample boost_gate EN_B IBIAS VSS sg13_lv_nmos w=0.5u l=1u
+XboostHold VSS boost_gate VSS VSS sg13_lv_pmos w=20u l=5u ng=2
+XboostClear boost_gate PASS VSS VSS sg13_lv_nmos w=0.3u l=1u
 
 * VBPF filter
 * 0.15u/5u PMOS on, 1.06 Mohm at tt, 16 Mohm at ss_cold and 0.5 Mohm at
@@ -178,8 +196,12 @@ XvbnfClamp vbnf_diode EN_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XfilterNA vbnf_diode VDD vbnf_filter VSS sg13_lv_nmos w=0.15u l=7.5u
 XfilterNB vbnf_filter VDD VBNF VSS sg13_lv_nmos w=0.15u l=7.5u
 XcapN VBNF VSS cap_cmim w=16u l=16u
-XbypassN vbnf_diode RST VBNF VSS sg13_lv_nmos w=0.5u l=0.13u
-XbypassNP vbnf_diode RST_B VBNF VDD sg13_lv_pmos w=0.5u l=0.13u
+* bypass at 1u: only its NMOS conducts at VBNF's 0.4 V at ss_cold, and at
+* 0.5u it left VBNF 2 mV behind the diode when RST fell. The half-size dummy
+* on RST_B takes back the switch's channel charge at release.
+XbypassN vbnf_diode RST VBNF VSS sg13_lv_nmos w=1u l=0.13u
+XbypassNP vbnf_diode RST_B VBNF VDD sg13_lv_pmos w=1u l=0.13u
+XbypassDummy VBNF RST_B VBNF VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * VBN compensation
 * 26u x 26u cap_cmim (1 pF) sets the wake driver loop's dominant pole: VBN
@@ -191,6 +213,7 @@ XcapVBN VBN VSS cap_cmim w=26u l=26u
 * and filter 10 fF, the wake and driver controls across the block 10 fF each,
 * the other internal lines 5 fF
 XWPD pdiode VSS cparasitic c=10f
+XWBOOST boost_gate VSS cparasitic c=5f
 XWCASC cascode VSS cparasitic c=5f
 XWVBNFD vbnf_diode VSS cparasitic c=5f
 XWVBNFG vbnf_gate VSS cparasitic c=5f

@@ -2,7 +2,9 @@
 .subckt injector INJ TM TEST IN VDD VSS
 
 * injection capacitor
-* 1.8u x 1.8u, about 5.2 fF with its perimeter, gives 38 nA at 20 MHz from 0.1 V
+* 5.15 fF in the kit's model with its perimeter, about 40 nA at 20 MHz from
+* 0.1 V. The read equation's nominal, which adds the wiring to IN, is measured
+* on the drawn tia by benches/cinj.py into benches/injector.toml.
 XCI IN PLATE cap_cmim w=1.8u l=1.8u
 
 * plate switches

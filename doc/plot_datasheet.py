@@ -17,6 +17,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
 ECHO_FREQUENCY = 20e6
 ZT_LIMIT = 120e3
+ZT_START = 10e3
 NOISE_LIMIT = 350e-15
 WAKE_LIMIT = 150e-9
 WAKE_BAND = 5e-3
@@ -53,13 +54,21 @@ def wake_record(folder, corner="tt"):
 
 
 def plot_transimpedance(folder, target, run):
+    # log scale: the sink's rise below 1 MHz reaches megohms
     figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=90)
     for corner in CORNERS:
         freq, zmag = transimpedance(folder, corner)
-        axis.semilogx(freq / 1e6, zmag / 1e3, color=COLOURS[corner], linewidth=1.0, label=corner)
+        if freq[0] > 1.01 * ZT_START:
+            raise measure.MeasureError(f"the ac run at {corner} starts at {freq[0]:g} Hz, the plot at {ZT_START:g} Hz")
+        axis.loglog(freq / 1e6, zmag / 1e3, color=COLOURS[corner], linewidth=1.0, label=corner)
     axis.axhline(ZT_LIMIT / 1e3, color="gray", linestyle=":", linewidth=0.8)
     axis.axvline(ECHO_FREQUENCY / 1e6, color="gray", linestyle="--", linewidth=0.8)
-    axis.set_xlim(0.1, 1000)
+    axis.set_xlim(ZT_START / 1e6, 1000)
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_yticks([20, 50, 120, 200, 500, 1000, 2000, 5000])
+    axis.set_ylim(20, 5000)
+    axis.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _: f"{value:g}"))
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("|Zt| at OUT (kOhm)")
     axis.set_title(f"Transimpedance into 2 pF, 90 fF element ({SOURCE})", fontsize=9)

@@ -38,8 +38,16 @@ ROWS = [
     ("bias_startup", "Worst bias line 1 us after wake", "<= 2 mV", EXTRACTED),
     ("headroom_echo", "Least saturation margin over a 50 nA echo", ">= 50 mV", REPLICAS),
     ("headroom_bias", "Least saturation margin of the bias mirrors", ">= 50 mV", EXTRACTED),
+    ("wake_tail", "Largest excursion of OUT 150 ns to 1 us after EN", "<= 2.5 mV", EXTRACTED),
+    ("wake_tail_channel", "The same, whole channel from RX_EN", "<= 2.5 mV", EXTRACTED),
+    ("wake_short_sleep", "Wake after 200 ns of sleep", "<= 150 ns", EXTRACTED),
+    ("wake_short_sleep_tail", "Its excursion 150 ns to 1 us after EN", "<= 2.5 mV", EXTRACTED),
     ("model_gain", "Model mid-band transimpedance against the transistors", "+-1 dB", MODEL),
+    ("model_curve", "Model Zt against the transistors, worst over 2 to 100 MHz", "<= 0.5 dB", MODEL),
+    ("model_noise", "Model input noise at 20 MHz against .noise", "+-0.5 dB", MODEL),
+    ("model_zt", "Model transimpedance at 20 MHz", ">= 120 kOhm", MODEL),
     ("model_snr", "Model A-scan SNR against the noise equation (stretch)", "+-1 dB", MODEL),
+    ("cinj_nominal", "Nominal Cinj against the extracted tia", "+-1 %", EXTRACTED),
 ]
 LOGIC = [
     ("logic_bench", "Sequencer testbench, failed checks", "0"),
@@ -56,6 +64,9 @@ MISMATCH = [
     ("bw_mismatch", "-3 dB bandwidth from the 1 MHz level", ">= 30 MHz"),
     ("noise_mismatch", "Input noise at 20 MHz", "<= 350 fA/rtHz"),
     ("reset_offset_mismatch", "S minus IN 0.2 us after release", "+-20 mV"),
+    ("wake_mismatch", "Wake to 5 mV, reset bench", "<= 150 ns"),
+    ("wake_tail_mismatch", "Largest excursion of OUT 150 ns to 1 us after EN", "<= 2.5 mV"),
+    ("testread_mismatch_ss_cold", "Test-mode read error", "+-1.5 dB"),
 ]
 
 
@@ -108,7 +119,6 @@ def main(path):
         if "tt" not in found:
             raise SystemExit(f"no figure of {row} in {path}")
         print(f"| {label} | {limit} | {found['tt'][0]:.4g} |")
-
 
 
 if __name__ == "__main__":

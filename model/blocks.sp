@@ -7,29 +7,13 @@ model blocks: schematic core with the extracted wiring, driven at IN and at G
 .include $ROOT/benches/fixture.inc
 .include wiring.inc
 
-* channel from tia's schematic blocks
-* The blocks are joined as in tia so that their devices can be probed and
-* M1's gate driven; the extraction's wiring of IN, G and RDN comes from
-* wiring.inc. The buffer hangs from RDN through VSENSE, which reads its input
-* current.
-XFB IN G RDN VBNF RST EN VDD 0 fbnet
-XAMP IN GA VBPF VCAS EN VDD 0 core_amp
-XINJ INJ TM TEST IN VDD 0 injector
-XBIAS IBIAS EN RST VBN VBNF VBPF VCAS VDD 0 bias
-XBUF RDB OUT VBN VDD 0 buffer
-VSENSE RDN RDB dc 0
-
-* inter-block wire loads
-* a copy of those in cells/channel.spice: change both together
-XWBN VBN 0 cparasitic c=8f
-XWBNF VBNF 0 cparasitic c=8f
-XWBPF VBPF 0 cparasitic c=8f
-XWCAS VCAS 0 cparasitic c=8f
-XWRDN RDB 0 cparasitic c=4f
-XWOUT OUT 0 cparasitic c=10f
-
-* drive in series between the core amplifier and M1's gate
-VPROBE GA G dc 0 ac 0
+* channel from its own netlist
+* joins.inc is cells/channel.spice with tia opened into its schematic blocks,
+* so that their devices can be probed: VPROBE drives M1's gate from the core
+* amplifier's output GA, and the buffer hangs from RDN through VSENSE, which
+* reads its input current. The extraction's wiring of IN, G and RDN comes
+* from wiring.inc.
+.include joins.inc
 
 * transducer element
 CEL IN 0 90f

@@ -20,8 +20,10 @@ VTM TMS 0 0
 RTM TMS TM 100
 
 * input level
-* IN hangs on the gigaohms of M5, so the operating point starts it near its awake level
-.nodeset v(IN)=0.45
+* IN hangs on the gigaohms of M5, so the operating point starts it near its
+* awake level. RDN and OUT start low as well: with the M1 sink on VBN (the
+* planted sink fault) the operating point at ss_cold converged only from there.
+.nodeset v(IN)=0.45 v(RDN)=0.5 v(OUT)=0.1
 
 
 .control

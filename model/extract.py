@@ -10,9 +10,10 @@ from model.simulate import measure
 MID_BAND = 5e6
 INPUT_READ = 20e6
 
-# frequency spans of the single-pole fits
+# frequency spans of the single-pole fits, and of the model's curve against the transistors
 AMPLIFIER_FIT = (1e6, 50e6)
 BUFFER_FIT = (1e6, 100e6)
+CURVE_SPAN = (2e6, 100e6)
 
 
 def single_pole(frequency, response, span):
@@ -108,11 +109,16 @@ def parameters(folder, cell):
     )
 
 
-def wake_record(folder, time):
-    """OUT from EN rising, against its level at the end of the transient, on a record's time grid."""
-    data = measure.read_table(os.path.join(folder, "wake.dat"), ["time", "output", "enable"])
-    high = float(data["enable"].max())
-    start = measure.edge(data["time"], data["enable"], high / 2)
-    after = data["time"] - start
-    level = data["output"] - data["output"][-1]
-    return np.where(time <= after[-1], np.interp(time, after, level), 0.0)
+def curve_error(p, frequency, response, span=CURVE_SPAN):
+    """Largest difference in dB of the model's |Zt| from a simulated curve over span, and its frequency."""
+    frequency = np.asarray(frequency, float)
+    response = np.asarray(response, complex)
+    inside = (frequency >= span[0]) & (frequency <= span[1])
+    if frequency[0] > span[0] or frequency[-1] < span[1] or inside.sum() < 3:
+        raise measure.MeasureError(f"the curve does not cover {span[0]:g}..{span[1]:g} Hz")
+    if np.any(np.abs(response[inside]) <= 0):
+        raise measure.MeasureError("the curve has a zero transimpedance")
+    modelled = np.abs(equations.transimpedance(p, frequency[inside]))
+    difference = 20 * np.log10(modelled / np.abs(response[inside]))
+    worst = int(np.argmax(np.abs(difference)))
+    return float(difference[worst]), float(frequency[inside][worst])

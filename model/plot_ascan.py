@@ -9,7 +9,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import bench, extract, netlist  # noqa: E402
+from model import ascan, bench, extract, netlist  # noqa: E402
 from model.simulate import measure  # noqa: E402
 
 
@@ -19,37 +19,55 @@ def main(argv):
         return 2
     folder, output = argv[1], argv[2]
 
-    # the run's parameters and one firing
-    cell = netlist.read_cell(os.path.join(folder, "cells.spice"), "tia")
-    p = extract.parameters(folder, cell)
-    noise = measure.read_table(os.path.join(folder, "channel_noise.dat"), ["frequency", "output_density"])
-    density = extract.log_interpolator(noise["frequency"], noise["output_density"])
-    time, records, measured, predicted = bench.pulse_echo(p, folder, density)
-    print(f"plot_ascan: SNR {measured:.2f} dB over {len(records)} records, {predicted:.2f} dB predicted")
+    # the run's parameters and its records
+    try:
+        cell = netlist.read_cell(os.path.join(folder, "cells.spice"), "tia")
+        p = extract.parameters(folder, cell)
+        noise = measure.read_table(os.path.join(folder, "channel_noise.dat"), ["frequency", "output_density"])
+        density = extract.log_interpolator(noise["frequency"], noise["output_density"])
+        print(f"plot_ascan: building {bench.FIRINGS} firings from {folder}")
+        _, records, result, predicted = bench.pulse_echo(p, folder, density)
+    except (OSError, netlist.NetlistError, measure.MeasureError, ascan.RecordError) as error:
+        print(f"plot_ascan: {error}", file=sys.stderr)
+        return 1
+    print(f"plot_ascan: SNR {result.late:.2f} dB late in the record, {predicted:.2f} dB predicted, "
+          f"dead zone {result.dead_zone * 1e9:.0f} ns")
 
-    # wake, whole record and the echo
-    figure, (wake, whole, echo) = plt.subplots(3, 1, figsize=(6.4, 6.0))
-    microseconds = time * 1e6
-    start = time < 0.3e-6
-    wake.plot(microseconds[start] * 1e3, records[0][start] * 1e3, linewidth=0.8, color="tab:blue")
-    wake.set_xlabel("time after EN rises (ns)")
-    wake.set_ylabel("OUT (mV)")
-    whole.plot(microseconds, records[0] * 1e3, linewidth=0.4, color="tab:blue")
-    whole.set_xlim(0, microseconds[-1])
-    whole.set_ylim(-20, 20)
+    # first echo firing, raw and through the matched filter
+    time = records.plan.time
+    firing = records.records[records.echo_rows[0]]
+    signal = ascan.analytic(firing, bench.SAMPLE_RATE, bench.ECHO_FREQUENCY, bench.FRACTIONAL_BANDWIDTH)[0]
+    figure, (whole, early, depth) = plt.subplots(3, 1, figsize=(6.4, 7.2))
+
+    whole.plot(time * 1e6, firing, linewidth=0.5, color="tab:blue")
+    whole.set_xlim(time[0] * 1e6, time[-1] * 1e6)
     whole.set_xlabel("time after EN rises (us)")
-    whole.set_ylabel("OUT (mV)")
-    whole.axvspan(*[edge * 1e6 for edge in bench.ECHO_WINDOW], color="tab:orange", alpha=0.3)
-    whole.axvspan(*[edge * 1e6 for edge in bench.EMPTY_WINDOW], color="tab:gray", alpha=0.3)
+    whole.set_ylabel("OUT (V)")
+    whole.set_title("one firing: sleep, wake and a train of echoes", fontsize=9)
 
-    around = (time > bench.ECHO_DELAY - 0.4e-6) & (time < bench.ECHO_DELAY + 0.4e-6)
-    echo.plot(microseconds[around], records[0][around] * 1e3, linewidth=0.6, color="tab:blue", label="one firing")
-    echo.plot(microseconds[around], np.mean(records, axis=0)[around] * 1e3, linewidth=0.8, color="black",
-              label=f"mean of {len(records)} firings")
-    echo.axvspan(*[edge * 1e6 for edge in bench.ECHO_WINDOW], color="tab:orange", alpha=0.3)
-    echo.set_xlabel("time after EN rises (us)")
-    echo.set_ylabel("OUT (mV)")
-    echo.legend(loc="upper right", fontsize=7)
+    # envelope against the noise near the wake
+    near = (time > -0.1e-6) & (time < 1.2e-6)
+    early.semilogy(time[near] * 1e9, np.abs(signal[near]) * 1e3, linewidth=0.8, color="tab:blue",
+                   label="envelope, one echo firing")
+    early.semilogy(result.depths * 1e9, np.sqrt(result.noise) * 1e3, color="black", linewidth=1.0,
+                   label=f"rms of {records.blank_rows.size} blank firings")
+    early.axvline(result.dead_zone * 1e9, color="tab:red", linewidth=0.8, linestyle="--", label="dead zone")
+    early.set_xlim(-100, 1200)
+    early.set_xlabel("time after EN rises (ns)")
+    early.set_ylabel("after the filter (mV)")
+    early.legend(loc="upper right", fontsize=7)
+
+    # SNR over the record
+    depth.plot(result.depths * 1e6, result.snr, linewidth=0.8, color="tab:blue", label="record")
+    depth.axhline(result.late, color="black", linewidth=0.8, label=f"late value {result.late:.1f} dB")
+    depth.axhline(result.late - 1, color="black", linewidth=0.6, linestyle=":", label="1 dB below")
+    depth.axhline(predicted, color="tab:orange", linewidth=0.8, linestyle="--",
+                  label=f"noise equation {predicted:.1f} dB")
+    depth.axvline(result.dead_zone * 1e6, color="tab:red", linewidth=0.8, linestyle="--")
+    depth.set_ylim(min(float(result.snr.min()), result.late - 12) - 2, result.late + 3)
+    depth.set_xlabel("echo depth after EN rises (us)")
+    depth.set_ylabel("SNR (dB)")
+    depth.legend(loc="lower right", fontsize=7)
 
     figure.tight_layout()
     figure.savefig(output, dpi=90)

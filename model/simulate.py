@@ -101,7 +101,13 @@ def reset_cycles():
 
 
 def write_includes(folder, cell):
-    """Wiring, passives and wake timing that the decks include."""
+    """Joins, wiring, passives and wake timing that the decks include."""
+    lines = ["* cells/channel.spice with tia opened into its blocks, and the model's probes"]
+    cells = os.path.join(ROOT, "cells")
+    lines += netlist.probed_channel(os.path.join(cells, "channel.spice"), os.path.join(cells, "tia.spice"))
+    with open(os.path.join(folder, "joins.inc"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
     wiring = {name: netlist.wiring(cell, net) for name, net in
               (("IN", "IN"), ("G", netlist.GATE_NET), ("RDN", "RDN"), ("S", netlist.SOURCE_NET))}
     if not all(wiring.values()):

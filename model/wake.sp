@@ -27,7 +27,8 @@ RINJ INJS INJ 100
 set wr_singlescale
 set wr_vecnames
 save v(out) v(en)
-tran 0.2n 1u
+* run 3 us past EN, because the A-scan holds OUT's last level for the rest of each firing
+tran 0.2n 3.05u
 let output = v(out)
 let enable = v(en)
 wrdata wake.dat output enable

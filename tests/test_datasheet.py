@@ -25,13 +25,15 @@ def full_values(tmp_path, psrr=2.5, sleep_tt=0.01, sleep_ff_hot=0.5):
     """A values.csv with every row of the characteristics table at every corner."""
     figures = {"zt": 183.7, "bw": 53.5, "bw_1mhz": 50.1, "reset_offset": -4.2, "peaking": 0.0, "noise": 250.0, "stability": 60.0, "power": 0.63,
                "wake": 79.0, "function": 183.6, "testread": 0.47, "psrr": psrr, "headroom_echo": 90.0,
-               "model_gain": 0.01, "model_snr": 0.1}
+               "model_gain": 0.01, "model_snr": 0.1, "wake_tail_channel": 1.2, "wake_tail": 1.1,
+               "model_curve": 0.3, "model_noise": 0.1}
     lines = [HEADER]
     for corner in datasheet_table.CORNERS:
         for row, value in figures.items():
             lines.append(f"{row},{corner},{value},u,schematic\n")
         sleep = sleep_ff_hot if corner == "ff_hot" else sleep_tt
         lines.append(f"sleep,{corner},{sleep},uA,schematic\n")
+    lines.append("wake_short_sleep,ss_cold,111.0,ns,schematic\n")
     return write(tmp_path / "spec" / "values.csv", "".join(lines))
 
 
@@ -275,3 +277,62 @@ def test_logic_table_judges_once_and_reports_the_rx_en_window(tmp_path):
         "RX_EN hold after the falling edge of CLK (ns)", "", "-0.14", ""]
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.logic_table(values, datasheet_table.read_limits(), {}, "a test run")
+
+
+def test_corner_caps_from_the_locked_limits():
+    caps = datasheet_table.corner_caps()
+    assert caps == {"tt": "typ", "ss_cold": "wcs", "ss_hot": "wcs", "ff_cold": "bcs", "ff_hot": "bcs"}
+
+
+def test_injector_table_from_the_committed_record():
+    _, record = datasheet_table.tester.nominal()
+    text = datasheet_table.injector_table()
+    assert "| Drawn Cinj, cap_cmim | 1.8 um x 1.8 um |" in text
+    # 1.5 fF/um^2 x 3.24 um^2 + 40 aF/um x 7.2 um
+    assert "| Kit model at typical, area and perimeter | 5.148 fF |" in text
+    assert f"| Nominal Cinj of the read equation | {record['effective_ff']:.3f} fF |" in text
+
+
+def budget_run(tmp_path, ss_cold=1.0, samples=(0.9, 1.1)):
+    values = {"testread": {corner: (value, "dB") for corner, value in
+                           zip(datasheet_table.CORNERS, [0.2, ss_cold, 0.9, -0.6, -0.55])}}
+    values["testread_mismatch_ss_cold"] = {f"ss_cold sample {k}": (value, "dB") for k, value in enumerate(samples, 1)}
+    figures = {"testread": {corner: {"read_noise_db": 0.08} for corner in datasheet_table.CORNERS}}
+    return values, figures
+
+
+@pytest.mark.parametrize("samples", [(0.9, 1.1), (1.1, 0.9)])
+def test_budget_table_sums_and_limit(tmp_path, samples):
+    values, figures = budget_run(tmp_path, samples=samples)
+    text = datasheet_table.budget_table(values, figures, "a test run")
+    assert "testread bench of a test run" in text
+    assert "| Mismatch | -0.10 | +0.10 |" in text
+    assert "| Noise, averaged | -0.06 | +0.06 |" in text
+    rows = [line.split("|") for line in text.splitlines() if line.startswith("| ") and "(dB)" not in line]
+    terms = [row for row in rows if row[1].strip() not in ("Sum", "Term", "---")]
+    high = sum(float(row[3]) for row in terms)
+    total = [row for row in rows if row[1].strip() == "Sum"][0]
+    assert float(total[3]) == pytest.approx(high, abs=0.03)
+    limit = float(text.split("Zt_read >= ")[1].split(" kOhm")[0])
+    assert limit == pytest.approx(120 * 10 ** (float(total[3]) / 20), rel=0.005)
+
+
+def test_budget_table_needs_every_corner(tmp_path):
+    values, figures = budget_run(tmp_path)
+    del figures["testread"]["ff_hot"]
+    assert datasheet_table.budget_table(values, figures, "run") is None
+    values, figures = budget_run(tmp_path)
+    del values["testread"]["tt"]
+    assert datasheet_table.budget_table(values, figures, "run") is None
+
+
+def test_main_refuses_an_unknown_block(tmp_path):
+    path = full_values(tmp_path)
+    assert datasheet_table.main([path, "--run", "run", "--blocks", "nonsense"]) == 1
+
+
+def test_budget_table_counts_a_sample_of_both_rows_once(tmp_path):
+    values, figures = budget_run(tmp_path)
+    values["testread_mismatch"] = dict(values["testread_mismatch_ss_cold"])
+    text = datasheet_table.budget_table(values, figures, "run")
+    assert "mismatch samples 2 at ss_cold" in text

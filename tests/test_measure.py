@@ -215,11 +215,6 @@ def test_read_table_good_missing_and_garbled(tmp_path):
         measure.read_table(str(short), ["frequency", "zre"])
 
 
-def test_injected_current_near_39_na():
-    # 2 pi 20 MHz x 5.15 fF x 0.1 V x (2/pi) sin(0.6 pi)
-    assert post.injected_current() == pytest.approx(39.2e-9, rel=0.01)
-
-
 def test_rising_edge_not_falling():
     time = np.linspace(0, 1, 101)
     values = np.where((time > 0.2) & (time < 0.6), 1.0, 0.0)

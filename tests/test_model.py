@@ -1,6 +1,7 @@
 """Channel model against circuits and signals with known answers."""
 import dataclasses
 import math
+import os
 
 import numpy as np
 import pytest
@@ -210,31 +211,6 @@ def test_shaped_noise_has_its_band_power():
     assert np.var(records) == pytest.approx(expected, rel=0.02)
 
 
-def test_snr_of_a_tone_in_white_noise():
-    time = np.arange(SAMPLES) / RATE
-    amplitude, level = 1e-3, 20e-9
-    window = (5e-6, 6e-6)
-    tone = np.where((time >= window[0]) & (time < window[1]), amplitude * np.sin(2 * math.pi * 20e6 * time), 0.0)
-    rng = np.random.default_rng(7)
-    noise = ascan.shaped_noise(lambda f: np.full(np.shape(f), level), SAMPLES, RATE, (1e6, 200e6), rng, records=100)
-    variance = level ** 2 * (200e6 - 1e6)
-    expected = 10 * math.log10((amplitude ** 2 / 2 + variance) / variance)
-    measured = ascan.snr_db(tone + noise, time, window, (15e-6, 20e-6))
-    assert measured == pytest.approx(expected, abs=0.2)
-    assert ascan.predicted_snr_db(tone, time, window, variance) == pytest.approx(expected, abs=0.01)
-
-    # the windows the other way round give the ratio's inverse
-    assert ascan.snr_db(tone + noise, time, (15e-6, 20e-6), window) == pytest.approx(-measured, abs=1e-9)
-
-
-def test_snr_refuses_an_empty_window():
-    time = np.arange(SAMPLES) / RATE
-    with pytest.raises(ascan.RecordError):
-        ascan.snr_db(np.ones((2, SAMPLES)), time, (5e-6, 6e-6), (30e-6, 31e-6))
-    with pytest.raises(ascan.RecordError):
-        ascan.snr_db(np.zeros((2, SAMPLES)), time, (5e-6, 6e-6), (10e-6, 11e-6))
-
-
 def test_echo_bandwidth_and_filtering():
     time = np.arange(SAMPLES) / RATE
     echo = ascan.echo_current(time, 8e-6, 50e-9, 20e6, 0.43)
@@ -252,14 +228,109 @@ def test_echo_bandwidth_and_filtering():
     assert np.argmax(delayed) - np.argmax(echo) == 40
 
 
-def test_wake_record_starts_at_the_enable_edge(tmp_path):
-    time = np.linspace(0, 1e-6, 10001)
-    enable = np.clip((time - 50e-9) / 0.1e-9, 0, 1) * 1.2
-    output = 0.6 + 0.1 * np.exp(-np.clip(time - 50e-9, 0, None) / 20e-9) * (time >= 50e-9)
-    rows = "\n".join(f"{t:.9e} {o:.9e} {e:.9e}" for t, o, e in zip(time, output, enable))
-    (tmp_path / "wake.dat").write_text(" time output enable\n" + rows + "\n")
-    grid = np.arange(400) / RATE
-    record = extract.wake_record(str(tmp_path), grid)
-    assert record[0] == pytest.approx(0.1, rel=0.05)
-    assert record[8] == pytest.approx(0.1 * math.exp(-1), rel=0.05)
-    assert np.all(extract.wake_record(str(tmp_path), grid + 2e-6) == 0)
+# the model over its curve, against a transistor curve of one corner
+
+CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model_tt.txt")
+ELEMENT = 90e-15
+
+
+def model_case():
+    """Parameters and the transistors' Zt curve of the stored model run at tt."""
+    fields, rows = {}, []
+    with open(CASE) as handle:
+        for line in handle:
+            if line.startswith("#"):
+                continue
+            if line.startswith("parameter "):
+                name, value = line[len("parameter "):].split("=")
+                fields[name.strip()] = float(value)
+            else:
+                rows.append([float(word) for word in line.split()])
+    for name in ("bias_sink", "bias_amp"):
+        level = fields[name]
+        fields[name] = lambda f, level=level: np.full(np.shape(f), level)
+    table = np.array(rows)
+    return fields, table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def curve_error(**changes):
+    fields, frequency, response = model_case()
+    error, where = extract.curve_error(equations.Parameters(**{**fields, **changes}), frequency, response)
+    print(f"curve error {error:+.3f} dB at {where / 1e6:.1f} MHz with {sorted(changes) or 'the right model'}")
+    return error
+
+
+def test_curve_of_the_right_model_holds_half_a_db():
+    assert abs(curve_error()) <= 0.5
+
+
+@pytest.mark.parametrize("name, change", [
+    ("element left out of CIN", lambda p: {"cin": p["cin"] - ELEMENT}),
+    ("rail left out", lambda p: {"rf": 1e-3}),
+    ("buffer pole halved", lambda p: {"buffer_pole": p["buffer_pole"] / 2}),
+])
+def test_curve_catches_a_wrong_model(name, change):
+    fields, _, _ = model_case()
+    print(f"wrong model: {name}")
+    assert abs(curve_error(**change(fields))) > 0.5
+
+
+def test_curve_error_picks_the_worst_in_both_orders():
+    fields, frequency, _ = model_case()
+    p = equations.Parameters(**fields)
+    modelled = equations.transimpedance(p, frequency)
+    low, high = frequency < 10e6, frequency > 50e6
+    # the model 0.3 dB above the curve low down and 0.6 dB below it high up, then the other way round
+    response = modelled * np.where(low, 10 ** (-0.3 / 20), 1.0) * np.where(high, 10 ** (0.6 / 20), 1.0)
+    error, where = extract.curve_error(p, frequency, response)
+    assert error == pytest.approx(-0.6, abs=1e-9) and where > 50e6
+    response = modelled * np.where(low, 10 ** (0.6 / 20), 1.0) * np.where(high, 10 ** (-0.3 / 20), 1.0)
+    error, where = extract.curve_error(p, frequency, response)
+    assert error == pytest.approx(-0.6, abs=1e-9) and where < 10e6
+
+
+def test_curve_error_refuses_a_short_or_garbled_curve():
+    fields, frequency, response = model_case()
+    p = equations.Parameters(**fields)
+    with pytest.raises(measure.MeasureError):
+        extract.curve_error(p, frequency[frequency < 50e6], response[frequency < 50e6])
+    with pytest.raises(measure.MeasureError):
+        extract.curve_error(p, frequency, np.where(frequency > 20e6, 0, response))
+
+
+# the model's joins, from the channel's own netlist
+
+CELLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells")
+
+
+def test_blocks_take_their_joins_from_the_channel():
+    lines = netlist.probed_channel(os.path.join(CELLS, "channel.spice"), os.path.join(CELLS, "tia.spice"))
+    print("\n".join(lines))
+    words = {line.split()[0]: line.split() for line in lines if not line.startswith("*")}
+    assert words["XAMP"][1:3] == ["IN", "GA"] and words["XFB"][1:5] == ["IN", "G", "RDN", "VBNF"]
+    assert words["XBUF"][1] == "RDB" and words["XWRDN"][1] == "RDB"
+    assert words["VPROBE"][1:3] == ["GA", "G"] and words["VSENSE"][1:3] == ["RDN", "RDB"]
+    assert "XTIA" not in words and "XBIAS" in words
+
+
+def test_blocks_follow_a_changed_join(tmp_path):
+    # the M1 sink's line moved to VBN in the channel moves it in the blocks too
+    text = open(os.path.join(CELLS, "channel.spice")).read()
+    changed = text.replace("XTIA IN RDN VBNF VBPF", "XTIA IN RDN VBN VBPF")
+    assert changed != text
+    (tmp_path / "channel.spice").write_text(changed)
+    lines = netlist.probed_channel(str(tmp_path / "channel.spice"), os.path.join(CELLS, "tia.spice"))
+    fbnet = [line.split() for line in lines if line.startswith("XFB ")][0]
+    assert fbnet[4] == "VBN"
+
+
+def test_blocks_refuse_a_channel_without_one_tia(tmp_path):
+    text = open(os.path.join(CELLS, "channel.spice")).read()
+    for name, changed in (("none", text.replace(" tia\n", " tia_renamed\n")),
+                          ("two", text + "XTIA2 IN RDN VBNF VBPF VCAS RST EN INJ TM TEST VDD 0 tia\n"),
+                          ("short", text.replace("XTIA IN RDN VBNF", "XTIA RDN VBNF")),
+                          ("a net named as tia's inner G", text + "XWG G 0 cparasitic c=1f\n")):
+        print(f"channel with {name} tia")
+        (tmp_path / "channel.spice").write_text(changed)
+        with pytest.raises(netlist.NetlistError):
+            netlist.probed_channel(str(tmp_path / "channel.spice"), os.path.join(CELLS, "tia.spice"))

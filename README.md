@@ -116,8 +116,11 @@ switch's turn-off charge lands while the reset switch still ties IN to S; a late
 then moves no charge into IN.
 
 For the production read you leave the element off, apply 0.1 V to TEST, raise RX_EN and then
-TEST_EN, and take the 20 MHz bin of OUT over ten burst periods after the first two. The injected
-fundamental is 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi), 39 nA for the nominal 5.15 fF.
+TEST_EN, and take the 20 MHz bin of OUT over ten burst periods, 50 clocks from the 33rd rising
+edge of CLK after TEST_EN, sampled at 400 MS/s behind a 100 MHz anti-alias filter through an
+active probe. The injected fundamental is 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi), 40.3 nA for the
+nominal Cinj of 5.296 fF, the drawn core's value at typical (`benches/injector.toml`). The
+datasheet gives the whole procedure, its error budget and the test limit.
 
 Device sizes come from the gm/ID, switch and delay tables that `python3 -m sizing` sweeps from
 the kit's models into `build/sizing/`; each device carries its reason beside it. The schematics

@@ -28,7 +28,7 @@ IBIAS.
 
   TEST   INJ   TM                                    VDD --- 3 kOhm ---+--- VDDF
     |     |     |                                                      |    10 pF to VSS
-  [injector: Cinj 5.15 fF, 90 fF dummy element]                       RD 21 kOhm
+  [injector: Cinj 5.3 fF, 90 fF dummy element]                        RD 21 kOhm
     |                                                                  |
     IN --+---- C1 150 fF ----+---- S ---- M1 source     M1 drain ---- RDN ---[buffer]--- OUT
     |    |   M5, reset       |                                             NMOS        2 pF
@@ -54,8 +54,8 @@ IBIAS.
 | VDD | supply | |
 | VSS | ground | |
 
-The sequencer drives the channel's internal controls EN (BIAS_EN), RST (M5_RST), INJ and TM
-(TEST_MODE) through kit buffers (sg13g2_buf_2).
+The sequencer drives the channel's internal controls EN, RST, INJ and TM through kit buffers
+(sg13g2_buf_2).
 
 ## Operating conditions
 
@@ -164,11 +164,21 @@ every device keeps 50 mV.
 
 ![Transimpedance at the five corners](datasheet_zt.png)
 
-The transimpedance at OUT against frequency, with the 90 fF element attached and 2 pF at OUT,
+The transimpedance at OUT from 10 kHz to 1 GHz, with the 90 fF element attached and 2 pF at OUT,
 at the five corners. The dotted line is the 120 kOhm limit at 20 MHz. The curves come from the ac
-bench (extracted tia, schematic bias and buffer) of the clean-clone CI run at commit efaa0ba,
-plotted by `python3 doc/plot_datasheet.py`. The rise below 1 MHz lies outside the echo band and is not
-specified.
+bench (extracted tia, schematic bias and buffer), run with `signoff sim` at each corner on the
+working tree of commit b3b3edf, and are plotted by `python3 doc/plot_datasheet.py`.
+
+Below the echo band Zt rises. Between 1 and 5 MHz it sits on the shelf of RD's rail filter, 1.07
+to 1.10 times its 5 MHz level at 1 MHz. Below a few hundred kilohertz it rises as 1/f, to 1.7 to
+2.1 times the 5 MHz level at 100 kHz, and levels off at a few kilohertz. The cause is the output
+conductance of the M1 sink (about 1.6 uS at tt). The element current that flows through C1 swings
+S by I/(2 pi f C1), and the sink turns that swing into a current that M1 carries into RD beside the
+current gain of 1 + C2/C1. At DC the element current reaches S through M5, which swings S by that current times
+M5's resistance, and Zt reaches 13 MOhm at tt and 0.56 MOhm at ff_hot, where M5 is least
+resistive. The rise lies outside the echo
+band and is not specified, but the next stage must tolerate it, and so must anything that the
+channel picks up below 1 MHz.
 
 ![Input-referred noise](datasheet_noise.png)
 
@@ -222,10 +232,10 @@ to 1.0 us after it). In sleep OUT rests about 0.15 V below VDD, because the buff
 ### Wake
 
 RX_EN is sampled on the rising edge of CLK. On the edge that first sees it high the sequencer
-asserts BIAS_EN, and it keeps M5_RST asserted for RESET_CYCLES = 6 more clocks (60 ns) while the bias
-lines settle with their filters bypassed. TEST_MODE is asserted through these clocks but the last,
-so the dummy element's plate starts every record at VSS. M5_RST is then released and the channel
-receives.
+asserts EN and enters WAKE, and it keeps RST asserted for RESET_CYCLES = 6 more clocks (60 ns)
+while the bias lines settle with their filters bypassed. TM is asserted through these clocks but the
+last, so the dummy element's plate starts every record at VSS. RST is then released and the channel
+receives in IDLE.
 
 ![Wake from sleep at typical](datasheet_wake.png)
 
@@ -259,7 +269,7 @@ CLK whatever RX_EN does. Keep CLK running through a reset.
 
 ### Test-mode enable
 
-TEST_EN may come asynchronously from a tester. It passes a two-flop synchroniser, so TEST_MODE
+TEST_EN may come asynchronously from a tester. It passes a two-flop synchroniser, so TM
 follows a change of TEST_EN on the third rising edge of CLK after it (25 ns at typical for an edge
 between clock edges). The synchroniser is clocked only while the channel is awake, and TEST_EN has
 no effect in sleep.
@@ -300,69 +310,163 @@ routed design needs, from its input delay and slack.
 
 ## Test mode and the tester procedure
 
-In test mode the injector switches the bottom plate of a 5.15 fF capacitor (Cinj, cap_cmim of 1.8
-um x 1.8 um) on IN between the TEST level and VSS at 20 MHz, three clocks high and two low. While
-TEST_MODE is asserted, a 90 fF on-chip dummy element is connected to IN, so the loop sees the same
-input capacitance with no transducer as with one. The read of OUT then gives the channel's
-transimpedance at 20 MHz.
+In test mode the injector switches the bottom plate of Cinj, a small cap_cmim on IN, between the
+TEST level and VSS at 20 MHz, three clocks high and two low. While TM is asserted, a 90 fF on-chip
+dummy element is connected to IN, so the loop sees the same input capacitance with no transducer as
+with one. The read of OUT then gives the channel's transimpedance at 20 MHz, which a production
+tester can take with no transducer attached.
+
+### Injection capacitance
+
+The read equation takes the nominal Cinj of the table below, the injection capacitance of the drawn
+core at typical. The cinj bench (`benches/cinj.py`) measures it on the extracted tia at tt. With
+INJ and TM high it drives TEST with a 20 MHz signal, and it divides the response at OUT by the
+transimpedance from a current at IN in the same operating point. The quotient is the capacitance
+through which the plate's swing reaches IN, the wiring between IN and the plate included. Magic also
+places a small capacitance between the two plates of every cap_cmim, a fringe that the kit's
+perimeter term already holds, so the bench extracts the injector's device cell alone in Magic and
+subtracts that part.
+
+<!-- generated injector: doc/datasheet_table.py -->
+Generated by `python3 doc/datasheet_table.py` from `cells/injector.spice` and `benches/injector.toml`, which `benches/cinj.py` wrote from the cinj bench at tt (extracted tia).
+
+| Quantity | Value |
+|---|---|
+| Drawn Cinj, cap_cmim | 1.8 um x 1.8 um |
+| Kit model at typical, area and perimeter | 5.148 fF |
+| Injection capacitance of the extracted tia at tt | 5.383 fF |
+| Magic's fringe between the plates of the lone device | 0.087 fF |
+| Nominal Cinj of the read equation | 5.296 fF |
+| Tolerance at the kit's MIM corners (bcs, wcs) | +-0.486 fF (+-9.2%) |
+| Injected fundamental I_inj at 0.1 V | 40.29 nA |
+<!-- end of generated injector -->
+
+The tolerance of Cinj is that of the kit's cap_cmim corners (cornerCAP.lib), which move the area
+capacitance by 10% at bcs and wcs and keep the perimeter term. The read follows it, so it reads
+high at the slow corners (cap wcs) and low at the fast ones (cap bcs). The mismatch of Cinj is in
+the kit's mismatch models and therefore in the mismatch runs. Note that the extracted netlist still
+counts the plates' fringe twice, so every simulated read sits about 0.14 dB above a read of the
+same silicon.
+
+The cinj row of the sign-off compares the nominal in `benches/injector.toml` with the layout at
+every run and fails beyond 1%. After a change to the injector or its wiring, you must measure it
+again and write the file:
+
+    signoff sim signoff/channel.toml cinj --corner tt --samples 0 --out build/cinj
+    python3 benches/cinj.py --write build/cinj/spec/cinj/tt/command.log
 
 ### Connections
 
 | Pin | Tester connection |
 |---|---|
 | IN | open, with no element attached |
-| TEST | 0.1 V through 50 ohm, as in the testbench |
+| TEST | 0.1 V within 0.5 mV of VSS at the die (Kelvin sensed), through at most 50 ohm |
 | IBIAS | 10 uA, on throughout |
 | VDD | within the operating range |
-| CLK | 100 MHz, running throughout |
+| CLK | 100 MHz from the tester's time base, running throughout |
 | RST_N, RX_EN | digital drivers at VDD levels, RX_EN changing only while CLK is low |
-| TEST_EN | digital driver at VDD levels, asynchronous |
-| OUT | digitiser input, with the 2 pF load of the next stage |
+| TEST_EN | digital driver at VDD levels, changing at a falling edge of CLK |
+| OUT | active probe at the needle, at most 3 pF and at least 1 MOhm |
+
+The buffer is sized for the 2 pF of the next stage. A probe card and tester channel add 20 to 30
+pF, which would lower Zt at 20 MHz by 0.46 dB (20 pF in all) to 1.30 dB (30 pF) at tt, so OUT
+must see at most 5 pF in all during the read. The testbench reads with 3 pF and 1 MOhm added to
+the 2 pF, which raise Zt at 20 MHz by 0.04 dB at tt.
 
 ### Sequence
 
-1. Pulse RST_N low with CLK running, then release it. The channel sleeps.
-2. Assert RX_EN while CLK is low. The channel wakes in less than 150 ns.
-3. Assert TEST_EN (the testbench does so 400 ns after RX_EN). The sequencer waits SETTLE_CYCLES =
-   20 clocks after TEST_MODE rises and then drives BURST_PERIODS = 16 periods of INJ. With TEST_EN
-   rising at 500 ns between clock edges, TEST_MODE rises at 525 ns and INJ at 725 ns.
-4. Record OUT from the start of the burst until at least 12 periods (600 ns) after it.
-5. Release TEST_EN after the burst (800 ns after it began), then RX_EN.
+Count the rising edges of CLK from the falling edge at which TEST_EN is asserted. The counts follow
+from the sequencer's parameters (two synchroniser stages, SETTLE_CYCLES = 20, BURST_PERIODS = 16,
+five clocks a period), and the testbench takes them from the RTL.
 
-A TEST_EN released during the burst ends it at the next period boundary. INJ finishes its period and
-TEST_MODE stays asserted to its end, so every pulse that is sent is a test charge with the dummy
-element connected.
+| Step | Action | Rising edge of CLK |
+|---|---|---|
+| 1 | Pulse RST_N low with CLK running, then release it. The channel sleeps. | |
+| 2 | Assert RX_EN while CLK is low. The channel wakes within 150 ns. | |
+| 3 | Assert TEST_EN at a falling edge of CLK, at least 400 ns after RX_EN. | 0 |
+| 4 | TM rises, and the dummy element is connected. | 3 |
+| 5 | INJ starts the burst of 16 periods. | 23 |
+| 6 | Capture OUT for 50 clocks (ten periods, 500 ns). | 33 to 83 |
+| 7 | The burst ends. Release TEST_EN, then RX_EN. | 103 |
+| 8 | Repeat from step 2 for each of the 16 reads that are averaged. | |
+
+The capture starts two periods after the first pulse, so that the loop's response to the start of
+the burst has settled. The testread bench fails if INJ does not rise in the clock that the count
+gives.
+
+### Sampling
+
+Sample OUT at 400 MS/s, four samples per clock, on a sample clock locked to CLK, so that the window
+holds exactly ten periods in 200 samples and the bin needs no window function. Place a low-pass
+anti-alias filter of at least second order with its corner at 100 MHz ahead of the digitiser, and
+calibrate the gain of the probe, filter and digitiser at 20 MHz with a known sine at the needle to
+within 0.05 dB.
+
+The injected current is a train of short charge pulses at the plate's edges, so OUT carries strong
+harmonics of 20 MHz. On the testread transient at tt of the run that the budget below comes from,
+the read with the filter at 400 MS/s came within 0.005 dB of the tone's continuous amplitude, and
+without the filter it came out 0.09 dB high. At 100 MS/s the samples fall on the same points of
+every pulse, and the read gave one fifth of the tone without the filter and 0.16 dB too little
+behind it.
 
 ### Read
 
 The injected fundamental at f = 20 MHz is
 
-    I_inj = 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi) = 39.2 nA
+    I_inj = 2 pi f Cinj V_TEST (2/pi) sin(0.6 pi)
 
-with the nominal Cinj = 5.15 fF and V_TEST = 0.1 V, the duty of 0.6 giving the factor sin(0.6 pi).
-Take one DFT bin at 20 MHz of OUT over exactly ten burst periods (500 ns), starting two periods
-(100 ns) after the first rise of INJ, so that the loop's response to the start of the burst has
-settled. With N uniform samples v_n at times t_n in that window and their mean removed, the
-amplitude is
+with the nominal Cinj and V_TEST = 0.1 V, the duty of 0.6 giving the factor sin(0.6 pi). With the N
+samples v_n of one window at times t_n, the amplitude at OUT is
 
-    V_OUT = (2/N) |sum over n of v_n exp(-j 2 pi f t_n)|
+    V_OUT = (2/N) |sum over n of v_n exp(-j 2 pi f t_n)| / G
 
-and the read transimpedance is Zt_read = V_OUT / I_inj. At typical V_OUT is about 7.7 mV (a 195.7 kOhm read in the CI run at efaa0ba, extracted tia).
+where G is the calibrated gain of the probe, filter and digitiser at 20 MHz. Average the complex
+sums of the 16 reads before taking the magnitude. Their phase repeats, because every window is
+locked to CLK and counted from TEST_EN. The read transimpedance is Zt_read = V_OUT / I_inj, and V_OUT
+is about 7.7 mV at typical.
 
-### Pass limits
+### Noise and averaging
 
-The read agrees with the AC transimpedance at 20 MHz with the element attached within +-1.5 dB at
-every corner and in 16 mismatch samples at typical (rows Test-mode read error of the tables above,
-error = 20 log10(Zt_read / Zt_AC)). The testread bench takes both figures from the same mismatch
-sample, the AC run with the element and the test-mode transient without it. Because the read
-equation uses the nominal Cinj, the read follows the MIM capacitor's corner. It reads high where
-the capacitors are large (cap wcs at the slow corners) and low where they are small. On the
-extracted core it also reads about 0.39 dB higher than on the schematic, because the layout adds
-0.23 fF between IN and the injector's plate (`doc/layout.md`).
+ngspice's devices make no noise in a transient, so the testread bench estimates the noise of one
+read from `.noise` instead. It takes the output noise density at OUT in test mode with the probe
+load, sums it over every band that 400 MS/s folds onto 20 MHz, weighted by the filter, and divides
+by the 500 ns window. One read carries 0.073 to 0.093 dB rms over the five corners (0.077 dB at
+tt), and the average of 16 reads a quarter of that. Without the filter, at 100 MS/s, one read at tt
+would carry 0.22 dB rms. The probe and digitiser add their own noise to the channel's 49 nV/rtHz at
+OUT, so their input noise must stay below 10 nV/rtHz.
 
-Within the corners and mismatch simulated, a read of Zt_read therefore bounds the channel's
-transimpedance at 20 MHz between Zt_read - 1.5 dB and Zt_read + 1.5 dB. A read of at least 142.6
-kOhm shows that the 120 kOhm transimpedance limit is met.
+### Error budget and test limits
+
+The read error is 20 log10(Zt_read / Zt_AC), against the AC transimpedance at 20 MHz with the
+element attached and 2 pF at OUT. The testread rows hold it within 1.5 dB at every corner, in 16
+mismatch samples at tt and in 16 at ss_cold. The testread bench takes both figures from the same
+mismatch sample, the AC run with the element and the test-mode transient without it.
+
+The budget below draws the test limit from the simulated read and from what the simulation leaves
+out. The channel's own read offset is the simulated error at each corner with that corner's Cinj
+term taken out, which leaves the dummy against the element, the plate's edges, the load at OUT, the
+sampling and the doubled fringe. The mismatch term is the spread of the samples about the read of
+their corner. Noise is three sigma of 16 averaged reads at the noisiest corner, and the TEST level
+and tester gain are the tolerances of the connections above. The terms add linearly.
+
+<!-- generated budget: doc/datasheet_table.py -->
+Generated by `python3 doc/datasheet_table.py` from the testread bench of `signoff sim` at the five corners and in 16 mismatch samples at ss_cold, on the working tree of commit b3b3edf (five corners, mismatch samples 16 at ss_cold).
+
+| Term | Low (dB) | High (dB) | Basis |
+|---|---|---|---|
+| Cinj at the kit's MIM corners | -0.84 | +0.76 | area capacitance +-10% |
+| Read offset of the channel | +0.14 | +0.29 | testread at every corner, Cinj's corner taken out |
+| Mismatch | -0.10 | +0.11 | testread mismatch samples about their corner |
+| Noise, averaged | -0.07 | +0.07 | 3 sigma of 16 reads averaged, from .noise |
+| TEST level | -0.04 | +0.04 | +-0.5 mV at the pin |
+| Tester gain | -0.05 | +0.05 | calibrated at 20 MHz |
+| Sum | -0.96 | +1.33 | |
+
+Test limit: Zt_read >= 139.9 kOhm, the 120 kOhm limit raised by a guard band of 1.33 dB, the high sum.
+<!-- end of generated budget -->
+
+The channel's transimpedance at 20 MHz then lies between Zt_read minus the high sum and Zt_read
+minus the low sum, in dB. A read at or above the test limit shows that the 120 kOhm limit is met.
 
 ## Linear range
 

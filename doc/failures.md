@@ -127,3 +127,39 @@ One sign-off run let the long-RD fault pass. signoff builds faults in parallel, 
 
 ## Planted sink fault voided by a failed operating point
 With the new VBNF branch, the planted fault that puts the M1 sink on VBN no longer let the model's channel deck find its operating point at ss_cold: gmin and source stepping failed, the model refused ngspice's transient fallback, and sign-off counted the fault as not caught, although the model's gain error reached 4.4 dB at tt and 12.8 dB at ss_hot (clean-clone CI run at d62c8bb). The fallback put IN 124 mV below S, a state that IN's gigaohms of M5 allow in DC but no wake through the reset switch reaches. Fix: the deck starts IN near its awake level with a nodeset (model gain error at ss_cold -0.010 dB against -0.011 dB before on the design; 41.7 dB under the fault).
+
+## Wake tail from the boost legs' charge on IBIAS
+At ss_cold OUT entered the 5 mV band 80 ns after EN and rose again to +4.4 mV above its level 180 ns after RX_EN, then decayed over a microsecond (channel bench, extracted tia). The boost legs of the PMOS diode branch, 14.4 um^2 of gate on IBIAS, took their channel charge when WAKE rose, and their source switches kicked the pin when WAKE fell. IBIAS sat 4.9 mV low when RST fell and the VBNF diode copied the dip, while the 0.5u VBNF bypass left VBNF another 2.1 mV behind its diode. VBNF was captured 5.3 mV low, settled through its filter over about 400 ns, and the M1 sink's lost current lifted OUT. VDDF, S, IN and G were ruled out on the same waveforms. Fix: the boost legs' gate is its own node, sampled from IBIAS in sleep and held awake by a PMOS in accumulation, and the VBNF bypass is 1u with a half-size dummy on RST_B. The tail is now 0.10 to 1.65 mV at the five corners (reset bench).
+
+## Boost gate on VBN, and other boost variants
+Three variants of the boost were dropped before the sampled gate. On VBN, IBIAS stayed flat, but VBN starts from VSS, so the PMOS diode came down late, VCAS was captured 11 mV low and the wake slowed. Boost legs at L = 0.5u carried a quarter of the gate charge, but the boost current rose and VCAS was captured 34 mV high. A dummy on IBIAS driven from EN did not track the corners (IBIAS -2.3 mV at ss_cold, +3.6 mV at ff_hot when RST fell). A dummy that returned part of the legs' charge to the held gate let VBPF overshoot (bias_startup 2.16 mV at ss_cold and 2.44 mV at ss_hot against 2 mV).
+
+## VBNF bypass at 2u
+A 2u bypass pair closed VBNF on its diode, but its own channel charge pulled VBNF 2.4 mV low at ff_hot when RST fell, for a tail of 1.97 mV. Fix: 1u, with a half-size NMOS dummy on RST_B.
+
+## Held boost gate floating awake
+With the held gate free while awake, the model's blocks deck found no DC path for it, and its operating point at ss_cold fell back to a transient. A clear on READY held it at VSS but still moved while the legs' switches opened and kicked VBPF 1.6 mV lower at ss_hot. Fix: the clear is driven by PASS, once RST has fallen.
+
+## Wake slower once the tail was gone
+With the tail mended, the wake at ss_cold moved from 83.8 ns to 117 ns (channel bench, extracted tia). The VBNF error had masked the recovery of VDDF, RD's rail filter (RF CF, about 36 ns at wcs), whose settling now sets the last millivolts. The row is met with 33 ns to spare at ss_cold and 105 to 119 ns in 16 mismatch samples there (reset bench).
+
+## Sink fault moving both sides of the model
+Once the model's blocks took their joins from the channel's own netlist, the planted fault that puts the M1 sink on VBN moved the model and the transistors alike, so the model's gain row no longer failed under it. The fault now fails the row of the model's own transimpedance at 20 MHz (3.05 kOhm at ss_cold, 47.2 kOhm at ss_hot). Under the fault the model's channel deck also needed RDN and OUT in its nodeset at ss_cold, and the wake transient still moved 29 to 110 uV in its last 500 ns at tt and ff_hot, which the A-scan first refused. The A-scan now accepts a drift up to a tenth of the 2.5 mV tail limit, because its echo-band filter removes a slow drift.
+
+## A-scan wake transient not settled at ss_cold
+A 2 us wake transient still moved 91 uV in its last 500 ns at ss_cold as the bias lines settled, and the record holds the last level. Fix: the model's wake deck runs 3 us past EN.
+
+## A record with no wake read a dead zone
+A record with no wake transient gave a 120 ns dead zone, because the noise switches on at EN and the zero-phase filter spreads that step, so the first echoes read up to 1.1 dB above the late SNR. Fix: only an SNR more than 1 dB below the late value counts.
+
+## Read equation on the drawn Cinj
+The read sat at +1.30 dB at ss_cold (limit 1.5 dB), because the extraction adds 0.23 fF between IN and the injector's plate, and 0.087 fF of that is Magic's plate fringe, which the kit's perimeter term already holds. Fix: the nominal Cinj is the cinj bench's 5.383 fF less that fringe, 5.296 fF, in benches/injector.toml. ss_cold reads about +1.0 dB. The netlist still counts the fringe twice, so every simulated read sits about 0.14 dB high.
+
+## Read sampled without an anti-alias filter, or at the clock rate
+The injected current is a train of charge pulses at the plate's edges, so OUT carries strong harmonics, and samples locked to CLK land on the same points of every pulse. At 100 MS/s the read gave a fifth of the tone, and at 400 MS/s without a filter it read 0.09 dB high. Fix: 400 MS/s locked to CLK behind a filter of at least second order at 100 MHz, calibrated at 20 MHz.
+
+## Probe-card load at OUT
+20 to 30 pF of probe card and tester channel lowered Zt at 20 MHz by 0.46 to 1.30 dB at tt. Fix: the read takes OUT through an active probe, at most 5 pF in all.
+
+## Read noise deck without a noise input
+`.noise` with VTESTER as its input source warned that the source had no AC value, stopped with "Too many iterations without convergence" and wrote no noise plot. Fix: a 0 A current source at IN with ac 1 serves as the noise input.

@@ -65,8 +65,12 @@ cascode, the VCAS line and the buffer is left out.
 The bench runs four decks at the corner, each through the sign-off header (models, corner,
 temperature) and the sign-off netlist (the extracted tia, the schematic bias and buffer). The
 extracted tia can't be opened or probed at its devices, so the active parameters come from the
-schematic blocks (`cells/fbnet.spice`, `core_amp.spice` and `injector.spice`) joined as in the
-channel, with the extracted wiring of IN, G and RDN lumped to ground, as the loop bench does.
+schematic blocks (`cells/fbnet.spice`, `core_amp.spice` and `injector.spice`), with the extracted
+wiring of IN, G and RDN lumped to ground, as the loop bench does. The blocks are not joined by hand:
+`model/netlist.py` writes `joins.inc` in the run folder from `cells/channel.spice` and
+`cells/tia.spice` as they stand, with tia opened into its blocks and two probes inserted (VPROBE
+between the core amplifier's output and M1's gate, VSENSE between RDN and whatever hangs on it
+outside tia), so a change of the channel's joins reaches the model too.
 
 | Parameter | Symbol | Simulation | How |
 |---|---|---|---|
@@ -90,30 +94,83 @@ read from `rtl/sequencer.sv`), and TM is high through the reset window but for i
 
 ## Pulse-echo record
 
-Each firing is a record of 25 us from the rise of EN. It holds the wake transient of `wake.sp`
-(OUT against its level 950 ns after EN), the echo of the element passed through the model's
-Zt(s), and Gaussian noise whose density follows the output noise that `.noise` gives the
-transistors at the corner. Every firing has its own noise from one seeded generator, so the record
-set is the same at every run. The SNR is the RMS over the echo window of all records against the
-RMS over the empty window, and the prediction uses the same windows with the noiseless firing and
-the noise power that the model's equation gives at OUT over the same band.
+The record is a long train of firings, as the channel sees them when it is woken for each
+transmit and put to sleep in between. Each firing lasts 8 us. For the first 2 us the channel
+sleeps and OUT sits at the sleep level that `wake.sp` gives before EN rises. EN then rises, and
+the awake 6 us begin with the wake transient of the transistors at the corner. `wake.sp` runs 3 us
+past EN, and the record holds OUT's last level for the rest of the firing, so the bench refuses a
+transient whose last 500 ns still move by more than 0.25 mV, a tenth of the wake's tail limit. A
+slower drift than that is taken out by the echo-band filter. The return to sleep is not simulated
+and enters the record as a step at the end of the firing, 300 ns after the deepest echo. Note that
+every wake starts from the DC sleep operating point, as the wake row does, and not from the level
+that a 2 us sleep would leave.
+
+Gaussian noise is added only while EN is high. Its density is the output noise that `.noise`
+gives the transistors at the corner, and every firing draws its own noise from one seeded
+generator, so the record is the same at every run. Echo firings and blank firings alternate, and a
+blank firing is a receive with the transmitter off. An echo firing carries a train of echoes 400 ns
+apart, each a Gaussian burst of element current passed through the model's Zt(s). The first echo
+of the train moves on by 20 ns from one echo firing to the next, so that over 20 echo firings every
+depth of a 20 ns grid from 100 ns to 5.7 us after EN carries an echo. The echo is added through
+the awake Zt(s) during the wake as well, so the record holds the wake's own output but not a gain
+that is still settling.
 
 | Setting | Value |
 |---|---|
 | sample rate | 400 MHz |
-| echo | 20 MHz, 43% fractional bandwidth at -6 dB (Gaussian, sigma 43.6 ns), 50 nA peak, 8 us after EN |
-| echo window | 7.9 to 8.1 us |
-| empty window | 20 to 24 us |
+| firings | 1000 (500 echo, 500 blank), 2 us asleep and 6 us awake, seed 20140225 |
+| echo | 20 MHz, 43% fractional bandwidth at -6 dB (Gaussian, sigma 43.6 ns), 50 nA peak |
+| echo depths | 100 ns to 5.7 us after EN, every 20 ns, 25 echoes at each |
+| matched filter | Gaussian band-pass of unit peak at 20 MHz, 8.6 MHz wide at -6 dB |
 | noise band | 1 to 200 MHz, the span of the noise simulation |
-| firings | 200, seed 20140225 |
+| late span | echo depths from 3 us |
+
+### Signal-to-noise ratio
+
+Every firing passes through a zero-phase band-pass filter whose response is the spectrum of the
+echo burst, and the envelope is the magnitude of the filtered record's analytic signal. At each
+depth the signal is the mean, over the 25 echo firings that hold it, of the envelope's peak within
+72.6 ns of the depth (the half width of a filtered echo's envelope at -6 dB). The noise is the rms
+of the 500 filtered blank firings over the same span. The wake's output is the same in every
+firing and appears in the blank firings too, so it counts as noise, as it would on a display. The
+SNR at a depth is 20 log10 of the peak over the rms, and `snr_db` is the same ratio over every depth
+in the late span. The prediction `snr_model_db` is the envelope peak of one noiseless echo over the
+rms of the noise that the noise equation gives at OUT, in(f) |Zt(f)|, through the same filter.
+`snr_error_db` is `snr_db` minus `snr_model_db`, so a positive error means that the transistors
+are quieter in the echo band than the equation.
+
+The dead zone `dead_zone_ns` is the depth after EN from which no echo before the late span falls
+more than 1 dB below `snr_db`. An echo close to EN can read slightly above `snr_db`, because the
+noise only fades in over the filter's length after EN, and that does not count.
 
 ![A-scan at typical](../doc/ascan_tt.png)
 
-`doc/ascan_tt.png` comes from the model at tt, run by `make ascan` at commit b34da92 (the `model`
-bench of `signoff/channel.toml` on the extracted tia, then `model/plot_ascan.py` on its run folder). The top
-panel is the wake transient of the transistors, the middle one a whole record with the echo window
-(orange) and the empty window (grey), and the bottom one the echo of one firing with the mean of
-all 200.
+`doc/ascan_tt.png` comes from the model at tt, from `signoff sim signoff/channel.toml model
+--corner tt` and then `model/plot_ascan.py` on its run folder (what `make ascan` runs). The top
+panel is OUT in the first echo firing, whose echoes lie at 100, 500, 900 ns and on. The middle one
+is the envelope of that firing after the filter and the rms of the blank firings at each depth,
+near the wake. The bottom one is the SNR at each depth against its late value and the prediction.
+
+The table gives the A-scan figures of the model bench, from `signoff sim signoff/channel.toml model
+--corner CORNER`, one run at each corner on the working tree after commit 21d4f21. They come from
+the model, with its parameters from the extracted tia and the schematic blocks, and the wake and the
+noise density from the extracted channel.
+
+| Corner | OUT asleep (V) | OUT awake (V) | SNR (dB) | Predicted (dB) | SNR error (dB) | SNR at 100 ns (dB) | Dead zone (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.049 | 0.609 | 34.73 | 34.53 | +0.20 | 10.4 | 260 |
+| ss_cold | 0.928 | 0.443 | 34.74 | 34.62 | +0.12 | 9.1 | 260 |
+| ss_hot | 0.927 | 0.486 | 32.94 | 32.77 | +0.17 | 10.1 | 260 |
+| ff_cold | 1.167 | 0.757 | 35.64 | 35.42 | +0.22 | 10.4 | 260 |
+| ff_hot | 1.164 | 0.769 | 33.73 | 33.66 | +0.06 | 10.2 | 260 |
+
+The echo is the same on both sides, so the SNR error is the gap between the equation's output
+noise and that of `.noise` through the matched filter. Integrated through the filter, the two
+densities differ by 0.07 (ff_hot) to 0.23 dB (ff_cold), which accounts for each error within 0.01
+dB, so the record's statistics and the peak taken in noise add less than that. The dead zone is 260 ns at every corner,
+about 180 ns after OUT comes within 5 mV of its awake level. OUT falls by 0.4 to 0.5 V from its
+sleep level and dips towards ground within 30 ns of EN, and the matched filter, whose impulse
+response has a sigma of 44 ns, spreads that excursion over about 150 ns on either side.
 
 ## Results
 
