@@ -62,7 +62,7 @@ tolerances: rtl layout
 # then its table and curves; mismatch samples at tt only
 DATASHEET_DIR     := build/datasheet
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-DATASHEET_BENCHES := ac noise loop psrr channel testread headroom linear model
+DATASHEET_BENCHES := ac noise loop psrr channel testread headroom linear reset resleep model
 DATASHEET_ONCE    := sequencer flow
 DATASHEET_SAMPLED := ac testread
 DATASHEET_SAMPLES ?= 16
