@@ -126,8 +126,8 @@ XpdiodeBoost pdiode pdiode pdiode_boost_source VDD sg13_lv_pmos w=18u l=0.15u ng
 * floats in an awake operating point; cleared on READY instead, while the
 * legs' switches were still opening, it kicked VBPF 1.6 mV lower at ss_hot.
 * Sleep recharges the gate from IBIAS through the 0.5u/1u switch (low Vth
-* at IBIAS's level). The pin's recovery after a short sleep has not been
-* simulated.
+* at IBIAS's level), within the 200 ns of sleep that the resleep bench
+* allows between firings at ss_cold.
 XboostSample boost_gate EN_B IBIAS VSS sg13_lv_nmos w=0.5u l=1u
 XboostHold VSS boost_gate VSS VSS sg13_lv_pmos w=20u l=5u ng=2
 XboostClear boost_gate PASS VSS VSS sg13_lv_nmos w=0.3u l=1u

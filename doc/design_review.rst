@@ -178,7 +178,7 @@ read block by block: the circuits with simulations of their own, the layout with
 kit's own decks and the extracted netlist, the model, the datasheet and the tester procedure.
 Its findings are D1 to D17. The plan was then revised (a core for supply rejection, and a
 four-channel group), and that revision was read by hand calculation alone; its findings are P1 to
-P9. Results now are those of the CI run named in the README (clean-clone CI at commit efaa0ba).
+P9. Results now are those of the CI run named in the README (clean-clone CI at commit 7d9eb12).
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
      - None that fits: the core revision planned for it was withdrawn after P1 to P4. The row
        stays on the pending list with its analysis, and the datasheet asks for a supply that is
        quiet in the echo band.
-     - psrr row at every corner. Not met: 2.26 to 3.10 nA/mV. On the pending list with its analysis.
+     - psrr row at every corner. Not met: 2.26 to 3.09 nA/mV. On the pending list with its analysis.
    * - D2
      - The 0.3u complementary reset switch is about 40 kOhm at ss_cold, so the reset did not
        finish in 60 ns: S - IN after release +17.9 mV at ss_cold and up to 31 mV under
@@ -207,9 +207,9 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
        driven through three local inverters; a 2.2 fF MIM from RST_B onto IN and onto MID, with
        the drawn core's RST_B wiring, returns their channel charge. A short reset bench
        drives EN, TM and RST as the sequencer does.
-     - reset_offset row (reset bench) at every corner: -4.2 to +1.0 mV; reset_offset_mismatch, 16
-       samples each, -4.5 to -4.0 mV at ss_cold and -4.2 to -3.7 mV at ss_hot; release_drift -0.2
-       to -0.8 mV; wake 68 to 84 ns. Met.
+     - reset_offset row (reset bench) at every corner: -4.4 to +1.0 mV; reset_offset_mismatch, 16
+       samples each, -4.7 to -4.1 mV at ss_cold and -4.1 to -3.5 mV at ss_hot; release_drift -0.8
+       to -1.4 mV; wake 75 to 117 ns. Met.
    * - D3
      - 110 fF element, IBIAS 9 uA and one mismatch sample gave 29.3 MHz at ss_hot; from a 1 MHz
        reference the nominal ss_hot bandwidth was 29.6 MHz, because VBNF came through a
@@ -259,36 +259,51 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
      - Test-mode read off-centre, +1.24 dB at ss_cold and up to 1.31 dB under mismatch, partly
        from an extraction fringe that the MIM model already holds.
      - moderate
-     - Open: the read equation's nominal Cinj is to become the drawn core's effective value,
-       with the read under mismatch at ss_cold. Not changed in this revision.
-     - testread rows at every corner and 16 samples at tt. +1.30 dB at ss_cold against 1.5 dB; 0.35 to 0.56 dB in 16 samples at tt.
+     - The read equation's nominal Cinj is the drawn core's value at typical (5.296 fF), the
+       cinj bench's 5.383 fF on the extracted tia less the 0.087 fF of plate fringe that Magic
+       adds to a lone cap_cmim. It lives in benches/injector.toml, which the bench writes, and
+       the cinj_nominal row checks it against the layout at every run.
+     - testread rows at every corner, 16 samples at tt and 16 at ss_cold; cinj_nominal. +1.05 dB at ss_cold and 0.95 to 1.18 dB in its 16 samples, 0.12 to 0.34 dB in 16 at tt (the clean-clone CI run at 7d9eb12). Met.
    * - D9
      - The tester procedure states no load at OUT, no sampling, averaging, window, guard band or
        error budget, and the simulated read is noiseless.
      - serious
-     - Open: a procedure with the load, coherent sampling, averaging, the window in clocks, an
-       error budget and test limits is still to be written.
-     - None yet.
+     - The datasheet's procedure: an active probe at OUT (5 pF in all), 400 MS/s locked to CLK
+       behind a second-order 100 MHz filter, the window in clocks from TEST_EN, 16 reads
+       averaged, the read's noise from .noise, and an error budget from which the test limit
+       is drawn. The testread bench takes the read that way.
+     - testread rows. Test limit 140.1 kOhm from a budget of -0.96/+1.35 dB; one read's noise 0.072 to 0.093 dB rms (the clean-clone CI run at 7d9eb12). Met.
    * - D10
      - The model's gain row passes a wrong model (equation 1, infinite loop gain, G = C2/C1, the
        rail left out, A0 halved all within 1 dB at 5 MHz); model/blocks.sp is a hand copy.
      - moderate
-     - Open: blocks from the channel's own netlist, the model judged over 2 to 100 MHz and on
-       its noise at 20 MHz.
-     - model_gain row only. Open.
+     - The blocks deck's joins are written from cells/channel.spice and cells/tia.spice with
+       the probes inserted; the model is judged over 2 to 100 MHz (0.5 dB) and on its input
+       noise at 20 MHz (0.5 dB). The circuit fault of the M1 sink on VBN now fails the model's
+       own transimpedance row, since it moves both sides of the gain row alike.
+     - model_curve, model_noise and model_zt at every corner; pytest cases for the element left
+       out of CIN (+2.34 dB), the rail left out (-1.02 dB) and the buffer pole halved
+       (-0.55 dB). Curve 0.17 to 0.35 dB, noise 0.003 to 0.22 dB (the clean-clone CI run at 7d9eb12). Met.
    * - D11
      - The A-scan SNR is a window's mean square over mostly out-of-band noise, and no sleep
        interval is simulated.
      - serious
-     - Open: SNR as envelope peak over in-band rms noise, records with their sleep intervals,
-       a dead-zone figure. Listed on the pending list (model_ascan_cycles).
-     - model_snr stretch row only. Open.
+     - Records of 1,000 firings, each 2 us asleep at OUT's sleep level and 6 us awake with the
+       transistors' wake transient, echo and blank firings in turn, echoes from 100 ns after EN
+       on, noise only while awake. SNR is the envelope's peak over the rms noise after a
+       band-pass filter matched to the 43% echo; the prediction takes the noise equation through
+       the same filter; the dead zone is the depth from which the SNR stays within 1 dB of its
+       late value.
+     - model_snr stretch row; tests/test_ascan.py. SNR 32.9 to 35.6 dB, 0.06 to 0.22 dB above the prediction; dead zone 260 ns at every corner (the clean-clone CI run at 7d9eb12). Met.
    * - D12
      - One signal under several names (BIAS_EN, EN, EN_Q), state names that differ between the
        RTL and the documents, Cinj in three files.
      - moderate
-     - Open: the names are to be unified through the hierarchy and the documents.
-     - Open.
+     - EN, RST, INJ and TM from the RTL's ports through the cells, benches and documents; the
+       documents use the RTL's states (SLEEP, WAKE, IDLE, SETTLE, BURST, ENDING, DONE); Cinj's
+       drawn size lives in cells/injector.spice and its nominal in benches/injector.toml; the
+       layout reads every size from cells/.
+     - Read across the files. Met.
    * - D13
      - Size comments that simulation contradicts (A0, the VBNF copy, the VBPF filter), and a
        0.15u/15u device outside the model's validated length.
@@ -301,8 +316,10 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
    * - D14
      - A capital letter in the checkout's path breaks d_cosim, since ngspice lowercases sim_args.
      - minor
-     - Open.
-     - Open.
+     - The harness names its image sequencer.vvp, relative to the run folder, and links it there
+       by a shell line, which keeps its case.
+     - tests/test_cosim_path.py runs the harness from a checkout under capitals and shows the
+       absolute path failing there. Met.
    * - D15
      - Xleg kept 47 mV above VDSsat at ss_hot (26 mV with IBIAS +10%), behind a 1u/0.13u enable
        switch.
@@ -313,8 +330,9 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
    * - D16
      - Zt rises 1.5 to 1.9 times below 1 MHz, megohms at DC, with no explanation.
      - minor
-     - Open: the curve from 10 kHz and its explanation go into the datasheet.
-     - Open.
+     - The ac bench sweeps from 10 kHz, and the datasheet shows Zt to 1 GHz and explains the
+       rise (the M1 sink's output conductance, and RD's rail filter between 1 and 5 MHz).
+     - ac bench. Zt at 100 kHz is 1.66 to 2.09 times its 5 MHz value and 0.56 to 3.7 MOhm at 10 kHz (ac bench of the clean-clone CI run at 7d9eb12). Met.
    * - D17
      - RST ran 4 um beside IN without RST_B, the D2 bar crossed M2's gates, and ports sat inside
        the cell on small pads with no pin shapes.
@@ -345,6 +363,17 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
      - serious
      - The rail stays at 3 kOhm and 10 pF, and the bandwidth is also judged from 1 MHz.
      - bw_1mhz row at every corner. 34.5 to 65.6 MHz. Met.
+   * - E9
+     - The wake's tail stood 0.56 mV from the band at ss_cold (+4.44 mV at 180 ns after RX_EN),
+       and one of six mismatch samples of another draw left the band.
+     - serious
+     - The boost legs' gate, on IBIAS, pulled the pin 4.9 mV low at wake, and the VBNF copy and
+       its 0.5u bypass captured VBNF 5.3 mV low. The boost gate is now sampled from IBIAS in
+       sleep and held, and the bypass is 1u with a dummy on RST_B.
+     - wake_tail and wake_tail_channel at every corner, wake_mismatch and wake_tail_mismatch
+       in 16 samples at ss_cold and ss_hot, wake_short_sleep at ss_cold. Tail at most 1.87 mV
+       (2.21 mV under mismatch), wake 117 ns at ss_cold and 105 to 119 ns in its samples
+       (the clean-clone CI run at 7d9eb12). Met.
    * - P5
      - A gated fan-out line for the four-channel group cannot both draw nothing in sleep and
        settle in 20 ns.
@@ -356,7 +385,7 @@ P9. Results now are those of the CI run named in the README (clean-clone CI at c
      - minor
      - Charge compensation by a minimum MIM from RST_B rather than a half-size NMOS, whose gate
        leaked tens of pA into IN at ff; the switch width sets the balance on the drawn core.
-     - reset_offset +1.0 mV at ff_cold and +0.6 mV at ff_hot; release_drift -0.8 mV at ff_hot.
+     - reset_offset +1.0 mV at ff_cold and +0.8 mV at ff_hot; release_drift -1.4 mV at ff_hot.
        Met.
    * - P7
      - 400 ohm of multiplexer gate into 2.3 pF with the buffer's output resistance puts a pole

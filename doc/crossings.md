@@ -13,22 +13,22 @@ each crossing, with no mismatch, on the extracted tia, and writes `build/crossin
 | ss_passives_bcs | ss | 1.08 V | 85 C | bcs, bcs |
 | ff_passives_wcs | ff | 1.32 V | 0 C | wcs, wcs |
 
-The figures below come from `make crossings` at commit efaa0ba (extracted tia, schematic bias
-and buffer). Every block works at every crossing and every figure meets the row that the same
+The figures below come from `make crossings` at commit 7d9eb12 (extracted tia, schematic bias
+and buffer), after the bias block's wake boost was changed to a sampled and held gate. Every block works at every crossing and every figure meets the row that the same
 figure has at the five corners, so no crossing was added as a row.
 
 ## ac
 
 | Crossing | S minus IN (mV) | Zt at 20 MHz (kOhm) | Bandwidth from 5 MHz (MHz) | Bandwidth from 1 MHz (MHz) | Peaking (dB) | Peaking in test mode (dB) |
 |---|---|---|---|---|---|---|
-| ss_cold_high | 10.80 | 206.7 | 63.5 | 53.7 | 0 | 0 |
+| ss_cold_high | 10.85 | 206.7 | 63.4 | 53.7 | 0 | 0 |
 | ff_hot_low | 0.14 | 162.4 | 49.4 | 40.0 | 0 | 0 |
 | ss_passives_bcs | 0.17 | 157.3 | 42.4 | 36.4 | 0 | 0 |
-| ff_passives_wcs | 4.67 | 209.6 | 70.8 | 59.9 | 0 | 0 |
+| ff_passives_wcs | 4.67 | 209.5 | 70.8 | 59.9 | 0 | 0 |
 
 The least bandwidth, 36.4 MHz from the 1 MHz level (42.4 MHz from 5 MHz) against 30 MHz, comes with slow transistors and low-resistance
 passives at 85 C, where the core amplifier's gain and RD are both at their lowest. The largest
-offset of IN from S, 10.8 mV against 20 mV, comes with slow transistors at 0 C and high supply,
+offset of IN from S, 10.9 mV against 20 mV, comes with slow transistors at 0 C and high supply,
 where M5 is slowest.
 
 ## headroom
@@ -37,19 +37,19 @@ Saturation margins in mV (limits 50 mV, buffer sink 60 mV, bias mirrors 50 mV).
 
 | Crossing | M2 | M3 | M4 | M1 | M1 sink | Buffer sink | Least bias mirror |
 |---|---|---|---|---|---|---|---|
-| ss_cold_high | 113.0 | 457.1 | 328.9 | 656.4 | 281.8 | 358.2 | 259.8 |
-| ff_hot_low | 91.0 | 97.6 | 351.9 | 548.9 | 92.7 | 204.7 | 95.8 |
-| ss_passives_bcs | 139.2 | 260.7 | 171.8 | 464.8 | 182.2 | 112.4 | 121.1 |
+| ss_cold_high | 113.0 | 457.2 | 328.9 | 656.4 | 281.8 | 358.1 | 259.8 |
+| ff_hot_low | 90.9 | 97.7 | 351.9 | 549.0 | 92.7 | 204.8 | 95.8 |
+| ss_passives_bcs | 139.2 | 260.8 | 171.7 | 464.7 | 182.1 | 112.4 | 121.1 |
 | ff_passives_wcs | 66.2 | 295.2 | 507.4 | 740.1 | 191.3 | 448.0 | 170.8 |
 
 ## bias_wake
 
 | Crossing | Wake window (ns) | Boosts off before RST (ns) | Worst line 1 us after wake (mV) | VBN overshoot |
 |---|---|---|---|---|
-| ss_cold_high | 33.9 | 26.1 | 0.97 | 5.4% |
-| ff_hot_low | 24.2 | 35.8 | 0.20 | 8.3% |
-| ss_passives_bcs | 25.7 | 34.3 | 0.34 | 4.7% |
-| ff_passives_wcs | 33.0 | 27.0 | 0.33 | 8.4% |
+| ss_cold_high | 33.9 | 26.1 | 0.92 | 6.7% |
+| ff_hot_low | 24.2 | 35.8 | 0.56 | 7.3% |
+| ss_passives_bcs | 25.7 | 34.3 | 1.11 | 4.5% |
+| ff_passives_wcs | 33.0 | 27.0 | 0.36 | 7.5% |
 
 The wake window is an RC delay of an rppd and a cap_cmim, so it follows the passives' corner and
 not the transistors'. No run needed ngspice's transient fallback.

@@ -151,15 +151,15 @@ panel is OUT in the first echo firing, whose echoes lie at 100, 500, 900 ns and 
 is the envelope of that firing after the filter and the rms of the blank firings at each depth,
 near the wake. The bottom one is the SNR at each depth against its late value and the prediction.
 
-The table gives the A-scan figures of the model bench, from `signoff sim signoff/channel.toml model
---corner CORNER`, one run at each corner on the working tree after commit 21d4f21. They come from
+The table gives the A-scan figures of the model bench in the clean-clone CI run at commit 7d9eb12,
+one run at each corner. They come from
 the model, with its parameters from the extracted tia and the schematic blocks, and the wake and the
 noise density from the extracted channel.
 
 | Corner | OUT asleep (V) | OUT awake (V) | SNR (dB) | Predicted (dB) | SNR error (dB) | SNR at 100 ns (dB) | Dead zone (ns) |
 |---|---|---|---|---|---|---|---|
 | tt | 1.049 | 0.609 | 34.73 | 34.53 | +0.20 | 10.4 | 260 |
-| ss_cold | 0.928 | 0.443 | 34.74 | 34.62 | +0.12 | 9.1 | 260 |
+| ss_cold | 0.928 | 0.443 | 34.74 | 34.62 | +0.12 | 8.8 | 260 |
 | ss_hot | 0.927 | 0.486 | 32.94 | 32.77 | +0.17 | 10.1 | 260 |
 | ff_cold | 1.167 | 0.757 | 35.64 | 35.42 | +0.22 | 10.4 | 260 |
 | ff_hot | 1.164 | 0.769 | 33.73 | 33.66 | +0.06 | 10.2 | 260 |
@@ -174,29 +174,30 @@ response has a sigma of 44 ns, spreads that excursion over about 150 ns on eithe
 
 ## Results
 
-Figures of `signoff sim signoff/channel.toml model --corner CORNER` at commit b34da92, one run
-for each corner, on the extracted tia. The gain error is the model's transimpedance at 5 MHz
-against the transistors' AC, and the SNR error is the record's SNR against the prediction of the
-noise equation. Both rows are met at every corner with wide margin. The clean-clone CI run at
-commit 327506d gave the same gain and SNR errors to the digits shown.
+Figures of the model bench in the clean-clone CI run at commit 7d9eb12, one run for each corner,
+on the extracted tia (model, parameters from the extracted tia and the schematic blocks). The gain
+error is the model's transimpedance at 5 MHz against the transistors' AC. The curve error is the
+largest difference of the two curves from 2 to 100 MHz, at the frequency given, and the noise
+error the model's input noise at 20 MHz against `.noise`. All three are met at every corner.
 
-Note that the SNR row tells little about the noise equation's form. Equation 6 as published reads
-12% low at 20 MHz, yet it would still predict the record's SNR within 0.6 dB, because most of the
-record's noise lies between 30 and 150 MHz.
+| Corner | Zt model (kOhm) | Zt transistors (kOhm) | Gain error (dB) | Curve error (dB) | In model, 20 MHz (fA/rtHz) | In transistors (fA/rtHz) | Noise error (dB) | Zt model, 20 MHz (kOhm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 204.2 | 204.8 | -0.026 | 0.27 (63 MHz) | 260 | 255 | +0.16 | 186.6 |
+| ss_cold | 214.6 | 214.9 | -0.011 | 0.34 (56 MHz) | 258 | 257 | +0.02 | 192.3 |
+| ss_hot | 180.9 | 181.0 | -0.005 | 0.35 (50 MHz) | 319 | 318 | +0.04 | 159.8 |
+| ff_cold | 187.4 | 188.4 | -0.045 | 0.17 (79 MHz) | 235 | 229 | +0.22 | 171.8 |
+| ff_hot | 224.5 | 225.3 | -0.032 | 0.27 (63 MHz) | 287 | 287 | +0.00 | 203.9 |
 
-| Corner | Zt model (kOhm) | Zt transistors (kOhm) | Gain error (dB) | In model, 20 MHz (fA/rtHz) | In transistors (fA/rtHz) | SNR (dB) | SNR error (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 204.6 | 204.6 | +0.002 | 254 | 250 | 12.19 | +0.14 |
-| ss_cold | 216.3 | 216.0 | +0.015 | 251 | 251 | 13.75 | +0.04 |
-| ss_hot | 181.6 | 181.2 | +0.022 | 312 | 311 | 12.50 | -0.10 |
-| ff_cold | 187.8 | 188.1 | -0.015 | 230 | 224 | 11.43 | +0.22 |
-| ff_hot | 224.8 | 224.8 | -0.002 | 281 | 282 | 11.88 | +0.11 |
+The curve row tells a wrong model from the right one where the gain row at 5 MHz did not. On the
+transistor curve of the model run at tt (`tests/cases/model_tt.txt`), the right model stays within
+0.27 dB, while the element left out of CIN misses by +2.34 dB, the rail left out by -1.02 dB and a
+buffer pole halved by -0.55 dB (`tests/test_model.py`).
 
 The planted fault `tests/faults/sink_line_vbn.patch` joins tia's VBNF port to VBN in
-`cells/channel.spice`, so the M1 sink runs at about ten times its current. The model's blocks stay joined
-as designed, and in the fault check of `signoff run` the gain error became +4.4 dB at tt, +41.5 dB at
-ss_cold and +12.4 dB at ss_hot (+0.3 and +0.4 dB at ff_cold and ff_hot), so the model_gain row
-fails.
+`cells/channel.spice`, so the M1 sink runs at about ten times its current. Because the model's
+blocks take their joins from the same netlist, the fault moves the model and the transistors
+alike, and it is the model's own transimpedance at 20 MHz that fails: 3.05 kOhm at ss_cold in the
+fault check of that CI run (row model_zt, at least 120 kOhm).
 
 ## Running it
 
@@ -209,13 +210,19 @@ and the figures below, and leaves each deck, its log and its data in the run fol
 | Figure | Meaning |
 |---|---|
 | gain_error_db | model Zt against the transistors at 5 MHz, row model_gain (+-1 dB) |
-| snr_db | SNR of the records |
-| snr_model_db | SNR that the noise equation predicts |
+| curve_error_db, curve_signed_db, curve_worst_mhz | largest model Zt error from 2 to 100 MHz, its sign and frequency, row model_curve (0.5 dB) |
+| noise_error_db | model input noise at 20 MHz against `.noise`, row model_noise (+-0.5 dB) |
+| zt_model_20mhz_kohm | the model's transimpedance at 20 MHz, row model_zt (at least 120 kOhm) |
+| snr_db | late SNR of the record, envelope peak over rms noise after the matched filter |
+| snr_model_db | SNR that the noise equation predicts through the same filter |
 | snr_error_db | snr_db - snr_model_db, row model_snr (+-1 dB, stretch) |
+| snr_first_db, dead_zone_ns | SNR of the echo 100 ns after EN, and the depth from which the SNR stays within 1 dB of snr_db |
+| out_sleep_v, out_awake_v | OUT asleep before EN and at the end of the wake transient |
 | zt_model_kohm, zt_transistors_kohm | the two transimpedances at 5 MHz |
 | in_model_20mhz_fa, in_transistors_20mhz_fa | input noise at 20 MHz of the equation and of `.noise` |
 | a0, f0_mhz, gm1_us, follower_mhz, loop_gain, cin_ff, c1_ff, c2_ff, rd_kohm, buffer_gain, buffer_mhz, vn_nv, sink_fa | parameters |
 
 `make ascan` runs the bench at tt and writes the A-scan plot. The tests of the equations, the
-fits and the record are in `tests/test_model.py`. The bench reads the extracted net names of tia
+fits and the curve are in `tests/test_model.py`, those of the record and its SNR in
+`tests/test_ascan.py`. The bench reads the extracted net names of tia
 (`xfb_s`, `xfb_vddf`, `g`), so it does not run with `--schematic`.
