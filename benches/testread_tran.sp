@@ -22,7 +22,7 @@ RCLK CLKS CLK 50
 CCLK CLK 0 20f
 
 * reset and enables
-* RX_EN at 102 ns, while CLK is low; TEST_EN raised at 500 ns, in RUN
+* RX_EN at 102 ns, while CLK is low; TEST_EN raised at 500 ns, in IDLE
 VRSTN RSTNS 0 pwl(0 0 20n 0 20.1n {vdd})
 RRSTN RSTNS RST_N 1k
 VRX RXS 0 pwl(0 0 102n 0 102.1n {vdd})

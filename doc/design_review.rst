@@ -60,7 +60,7 @@ tia; the README's table has the figures at every corner.
      - The sequencer asserts TM through the whole WAKE state, while RST holds IN at
        S, so the dummy's plate starts every record at VSS and a later TM rise moves no
        charge.
-     - testread bench raises TEST_EN 400 ns after RX_EN, in RUN; testread rows.
+     - testread bench raises TEST_EN 400 ns after RX_EN, in IDLE; testread rows.
    * - C2
      - Sleep pulled the IBIAS pin to VSS, so each wake had to recharge 2 pF of pad and trace
        with the 10 uA bench current (about 70 ns), and no bench carried that capacitance.

@@ -1,3 +1,4 @@
+"""The wake of OUT, its tail and a wake after a short sleep, against records with known answers."""
 import math
 
 import numpy as np
