@@ -115,14 +115,17 @@ XpdiodeBoostHeader pdiode_boost_source WAKE_B VDD VDD sg13_lv_pmos w=27u l=0.13u
 XpdiodeBoost pdiode pdiode pdiode_boost_source VDD sg13_lv_pmos w=18u l=0.15u ng=6
 
 * boost leg gate
-* sampled from IBIAS in sleep and held awake by a PMOS in accumulation
-* (about 1 pF, no gate leakage). On IBIAS the legs' channel charge at WAKE
+* sampled from IBIAS in sleep and held awake by a 20u x 5u PMOS in
+* accumulation, about 1 pF with a gate leakage of picoamps. On IBIAS the legs' channel charge at WAKE
 * and their source switches' kick when WAKE falls pulled the pin 5 mV low
 * at ss_cold, and the VBNF copy was captured low with it. The held gate
 * droops by the legs' channel charge instead, which trims the boost: VBPF
-* is captured within 1.6 mV of its level at every corner (bias_wake bench),
-* and a dummy that returned part of that charge let VBPF overshoot at ss_hot.
-* Once RST falls (PASS), a clear holds the gate at VSS, so that no node
+* is captured within 2.8 mV of its level when RST falls, and every line is
+* within 1.6 mV of its level 1 us after EN at every corner (bias_wake
+* bench). A dummy that returned part of that charge let VBPF overshoot at
+* ss_hot.
+* Once RST falls (PASS), a minimum clear, long for low leakage in sleep,
+* holds the gate at VSS, so that no node
 * floats in an awake operating point; cleared on READY instead, while the
 * legs' switches were still opening, it kicked VBPF 1.6 mV lower at ss_hot.
 * Sleep recharges the gate from IBIAS through the 0.5u/1u switch (low Vth

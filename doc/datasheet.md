@@ -391,7 +391,9 @@ again and write the file:
 The buffer is sized for the 2 pF of the next stage. A probe card and tester channel add 20 to 30
 pF, which would lower Zt at 20 MHz by 0.46 dB (20 pF in all) to 1.30 dB (30 pF) at tt, so OUT
 must see at most 5 pF in all during the read. The testbench reads with 3 pF and 1 MOhm added to
-the 2 pF, which raise Zt at 20 MHz by 0.04 dB at tt.
+the 2 pF, which raise Zt at 20 MHz by 0.04 dB at tt. These three figures come from the ac bench at
+tt with the load at OUT changed, run outside CI on the working tree of commit b3b3edf (extracted
+tia).
 
 ### Sequence
 
@@ -452,8 +454,9 @@ read from `.noise` instead. It takes the output noise density at OUT in test mod
 load, sums it over every band that 400 MS/s folds onto 20 MHz, weighted by the filter, and divides
 by the 500 ns window. One read carries 0.072 to 0.093 dB rms over the five corners (0.077 dB at
 tt), and the average of 16 reads a quarter of that. Without the filter, at 100 MS/s, one read at tt
-would carry 0.22 dB rms (the same estimate with the filter taken out, outside CI). The probe and digitiser add their own noise to the channel's 49 nV/rtHz at
-OUT, so their input noise must stay below 10 nV/rtHz.
+would carry 0.22 dB rms (the same estimate with the filter taken out, outside CI). The probe and digitiser add their own noise to the channel's output noise, about
+47 nV/rtHz at 20 MHz at tt (255.3 fA/rtHz of input noise times 185.6 kOhm in the CI run at
+7d9eb12), so their input noise must stay below 10 nV/rtHz.
 
 ### Error budget and test limits
 

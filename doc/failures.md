@@ -163,3 +163,6 @@ The injected current is a train of charge pulses at the plate's edges, so OUT ca
 
 ## Read noise deck without a noise input
 `.noise` with VTESTER as its input source warned that the source had no AC value, stopped with "Too many iterations without convergence" and wrote no noise plot. Fix: a 0 A current source at IN with ac 1 serves as the noise input.
+
+## Logic image path lowercased by ngspice
+A checkout under a path with capitals could not run the d_cosim benches, because ngspice lowercases the strings of a .model line and the sequencer's image was named by its absolute path. ngspice then printed "Unable to open input file" and hung rather than failing (tests/test_cosim_path.py shows both). Fix: the harness names the image sequencer.vvp, relative to the run folder, and links it there with a shell line in its own .control block, whose case ngspice keeps.
